@@ -1,0 +1,43 @@
+# Gouvel: benches, design runs and sign-off
+PYTHON ?= python3
+CONFIG = signoff/gouvel.toml
+
+.PHONY: check test signoff burst gmid loop headroom dac-settling balance quantizer-check clean
+
+# the README's test command, also run by CI
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# main job: the typical-corner burst, its figures and a plot of the code and spectrum
+burst:
+	signoff sim $(CONFIG) burst --corner tt
+	$(PYTHON) design/plot_burst.py build/signoff/gouvel.sim.burst/spec/burst/tt doc/burst_tt.png
+
+# design runs; results are recorded in doc/design_notes.rst
+gmid:
+	$(PYTHON) design/gmid.py
+
+loop:
+	$(PYTHON) design/loop_scaling.py
+	$(PYTHON) design/loop_scaling.py --breakdown --s0 0.28
+	$(PYTHON) design/loop_scaling.py --settings --s0 0.28
+
+headroom:
+	cd design && $(PYTHON) headroom.py --corner ss_cold
+
+dac-settling:
+	cd design && $(PYTHON) dac_settling.py --corner ss_cold
+
+balance:
+	cd design && $(PYTHON) balance.py --corner tt
+
+quantizer-check:
+	cd design/runs && $(PYTHON) quantizer_check.py tt ss_cold ff_hot
+
+clean:
+	rm -rf build

@@ -1,0 +1,114 @@
+"""Quantizer measurements from transient waveforms: clock edges, thresholds, delays, kickback, power."""
+import numpy as np
+
+
+def _check(time, *signals):
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise ValueError("time must be a 1-D array of at least two points")
+    if not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise ValueError("time must be finite and non-decreasing")
+    arrays = []
+    for signal in signals:
+        signal = np.asarray(signal, dtype=float)
+        if signal.shape != time.shape:
+            raise ValueError(f"signal of shape {signal.shape} does not match time of shape {time.shape}")
+        if not np.all(np.isfinite(signal)):
+            raise ValueError("signal holds NaN or infinite values")
+        arrays.append(signal)
+    return time, arrays
+
+
+def crossings(time, signal, level, direction=+1):
+    """Times where signal crosses level upwards (direction +1) or downwards (-1), linearly interpolated."""
+    time, (signal,) = _check(time, signal)
+    above = signal > level
+    if direction > 0:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    before, after = signal[index], signal[index + 1]
+    fraction = (level - before) / (after - before)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def clock_edges(time, clock, level, start=-np.inf, stop=np.inf):
+    """Rising clock edges between start and stop."""
+    edges = crossings(time, clock, level, +1)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2:
+        raise ValueError("fewer than two rising clock edges in the window")
+    return edges
+
+
+def decisions(time, output, edges, level, margin):
+    """Output state after each edge but the last, read margin seconds before the following edge."""
+    time, (output,) = _check(time, output)
+    if margin <= 0 or margin >= np.min(np.diff(edges)):
+        raise ValueError("margin must be positive and shorter than a clock period")
+    return np.interp(edges[1:] - margin, time, output) > level
+
+
+def threshold(time, ramp, output, edges, level, margin):
+    """Ramp value at which the output turns high, halfway between the last low and the first high decision.
+
+    The ramp must rise slowly and the decisions must go from all low to all high exactly once.
+    """
+    time, (ramp, output) = _check(time, ramp, output)
+    states = decisions(time, output, edges, level, margin)
+    if states.all() or not states.any():
+        raise ValueError("the output never changes state over the ramp")
+    first_high = int(np.argmax(states))
+    if not states[first_high:].all():
+        raise ValueError("decisions are not monotonic over the ramp (hysteresis, metastability or a falling ramp)")
+    sampled = np.interp(edges[:-1], time, ramp)
+    if np.any(np.diff(sampled) <= 0):
+        raise ValueError("the ramp does not rise at every clock edge")
+    return 0.5 * (sampled[first_high - 1] + sampled[first_high])
+
+
+def settling_delays(time, output, edges, low, high, margin):
+    """Delay from each edge to the output's last crossing of its settling level, for edges where it changes.
+
+    The settling level is high for a rising output and low for a falling one. An output that has not crossed
+    it by margin seconds before the next edge gets an infinite delay. Returns (edge times, delays).
+    """
+    time, (output,) = _check(time, output)
+    if not low < high:
+        raise ValueError("low must lie below high")
+    middle = 0.5 * (low + high)
+    before = np.interp(edges[:-1] - margin, time, output) > middle
+    after = np.interp(edges[1:] - margin, time, output) > middle
+    changed = np.flatnonzero(before != after)
+    delays = []
+    for k in changed:
+        window = (time > edges[k]) & (time < edges[k + 1] - margin)
+        level, direction = (high, +1) if after[k] else (low, -1)
+        inside = np.flatnonzero(window)
+        if inside.size < 2:
+            raise ValueError("too few time points inside a clock period")
+        span = slice(max(inside[0] - 1, 0), inside[-1] + 2)
+        found = crossings(time[span], output[span], level, direction)
+        found = found[(found > edges[k]) & (found < edges[k + 1] - margin)]
+        delays.append(found[-1] - edges[k] if found.size else np.inf)
+    return edges[changed], np.array(delays)
+
+
+def peak_deviation(time, signal, reference, start, stop):
+    """Largest absolute difference between signal and reference (an array or a constant) in a window."""
+    time, (signal,) = _check(time, signal)
+    reference = np.broadcast_to(np.asarray(reference, dtype=float), time.shape)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise ValueError("no time points inside the window")
+    return float(np.max(np.abs(signal[inside] - reference[inside])))
+
+
+def average(time, signal, start, stop):
+    """Time average of a signal over a window, by the trapezoid rule."""
+    time, (signal,) = _check(time, signal)
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise ValueError("the window must lie inside the record and have positive length")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, signal)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))

@@ -1,0 +1,115 @@
+"""Deck pieces for runs of the whole modulator, shared by the burst bench and the design runs."""
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CP = 1.53e-12
+CLOCK_PERIOD = 5e-9
+FIRST_EDGE = 2.55e-9
+# TGC step 1 (6 dB): DAC span S0 / 2 with S0 = 0.28 V, centred on 0.8 V
+SPAN = 0.14
+REFERENCE_CENTRE = 0.8
+RESIDUAL_TARGET = 75e-15
+GAIN_BITS = {0: "high low low low", 6: "low high low low", 12: "low low high low", 18: "low low low high"}
+
+
+def element(cp_scale=1.0, motional=True, source="0"):
+    """Butterworth-Van Dyke element from ELEC to ground, acoustic source in series with the motional arm."""
+    lines = ["* element", f"cp elec 0 {CP * cp_scale:.4e}"]
+    if motional:
+        lines += ["rm elec m1 8.2k", "lm m1 m2 1.305m", f"cm m2 {source} 0.776p"]
+    return "\n".join(lines) + "\n"
+
+
+def references(span=SPAN, resistance=10, refp_ac=""):
+    """DAC and ladder references and the supply, each through its source resistance."""
+    return f"""* supply and references
+vdd vdd_s 0 {{vdd}}
+rdd vdd_s vdd 0.5
+vrefp refp_s 0 {REFERENCE_CENTRE + span / 2} {refp_ac}
+rrefp refp_s refp {resistance}
+vrefn refn_s 0 {REFERENCE_CENTRE - span / 2}
+rrefn refn_s refn {resistance}
+vqp qp_s 0 1.2
+rqp qp_s qp {resistance}
+vqn qn_s 0 0.8
+rqn qn_s qn {resistance}
+vlow low 0 0
+vhigh high 0 {{vdd}}
+"""
+
+
+def clock():
+    return """* clock: 200 MHz, 100 ps edges, 50 ohm
+vclk clk_s 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+rclk clk_s clk 50
+"""
+
+
+def code_bits(code):
+    return " ".join("high" if code >> bit & 1 else "low" for bit in range(6))
+
+
+def top(clock_node, reset, gain_db, code, trim="low", pattern="low", trim_reset="low"):
+    """The macro, its outputs loaded by the DAC select gates they would drive."""
+    loads = "\n".join(f"cd{k} d{k} 0 5f" for k in range(7))
+    return f"""xdut vdd 0 elec {clock_node} {reset} {GAIN_BITS[gain_db]} {code_bits(code)} {trim} {pattern} {trim_reset}
++ refp refn qp qn d0 d1 d2 d3 d4 d5 d6 gouvel
+{loads}
+"""
+
+
+def residual_deck(models, cp_scale, code, gain_db=6, span=SPAN):
+    """AC run of the bridge residual: E driven from VREFP with every DAC output held on it, Rf closed.
+
+    The latch outputs DB are held low by sources, so the reset and trim state is not needed.
+    The second sweep drives a current into N for the TIA's transimpedance.
+    """
+    holds = "\n".join(f"vhold{k} xdut.db{k} 0 0" for k in range(7))
+    return f"""* bridge residual at Cp x{cp_scale}, code {code}
+{models}
+{references(span, refp_ac="ac 1")}
+{element(cp_scale, motional=False)}
+* a choke holds E's DC at VCM and is open at the test frequency
+lhold elec xdut.vcm 1k
+{top("low", "low", gain_db, code)}
+{holds}
+iin 0 xdut.xbridge.n dc 0 ac 0
+.nodeset v(xdut.tia)=1.0
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let ve = v(elec)
+let vt = v(xdut.tia)
+alter vrefp acmag=0
+alter iin acmag=1
+ac lin 1 1meg 1meg
+let zt = v(xdut.tia)
+print real(ac1.ve) imag(ac1.ve) real(ac1.vt) imag(ac1.vt) real(zt) imag(zt) > residual.out
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, name, text):
+    """Write and run one deck in folder; raise when ngspice fails or falls back to a transient operating point."""
+    folder = Path(folder)
+    (folder / name).write_text(text)
+    log = folder / (Path(name).stem + ".log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    report = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {name}; see {log}")
+    if "Transient op started" in report and "uic" not in text:
+        raise RuntimeError(f"{name}: the DC operating point failed; see {log}")
+    return report
+
+
+def read_residual(folder):
+    """The six numbers that residual_deck prints: V(E), V(TIA) and Zt as complex values."""
+    text = (Path(folder) / "residual.out").read_text()
+    values = [float(line.split("=")[1]) for line in text.splitlines() if "=" in line]
+    if len(values) != 6:
+        raise RuntimeError(f"{folder}/residual.out: expected six values, found {len(values)}")
+    return complex(*values[0:2]), complex(*values[2:4]), -complex(*values[4:6])

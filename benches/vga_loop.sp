@@ -1,0 +1,32 @@
+vga_loop: VGA loop gain at each setting by voltage and current injection at the feedback wire
+.include benches/vga_setup.spice
+* the injection source sits across the wire from the OTA output to the string top; it shorts that wire for DC
+vinj xvga.fb out dc 0 ac 0
+iinj 0 out dc 0 ac 0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let high = v(vdd)
+set high = "$&high"
+alter vin acmag = 0
+foreach setting g0 g1 g2 g3
+  alter v$setting dc = $high
+  alter vinj acmag = 1
+  alter iinj acmag = 0
+  ac dec 40 100k 3g
+  let voltage_ratio = -v(out)/v(xvga.fb)
+  set voltage_plot = $curplot
+  alter vinj acmag = 0
+  alter iinj acmag = 1
+  ac dec 40 100k 3g
+  let current_ratio = (1 + i(vinj))/(-i(vinj))
+  let loop = (current_ratio*{$voltage_plot}.voltage_ratio - 1)/(current_ratio + {$voltage_plot}.voltage_ratio + 2)
+  let loop_re = real(loop)
+  let loop_im = imag(loop)
+  wrdata loop_{$setting}.dat loop_re loop_im
+  alter v$setting dc = 0
+end
+.endc
+.end

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+"""DAC settling on each TGC step at one corner (design run).
+
+All seven DAC inputs step together (code 0 to 7) through 100 ohm with 100 ps edges, with
+Cref, the element and the TIA in place. We report the time from the input edge until the
+DAC output stays within 1% of its step. Node E is not judged: after the step the motional
+current keeps moving it, which is the loop filter at work.
+"""
+import argparse
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import modulator  # noqa: E402
+from corner import CORNERS, header  # noqa: E402
+from measure.settle import settle_time  # noqa: E402
+from measure.waveform import read_wrdata  # noqa: E402
+
+S0 = 0.28
+CENTRE = 0.8
+EDGE = 5e-9
+
+
+def deck(corner, step):
+    span = S0 / 2 ** step
+    inputs = " ".join(f"db{k}" for k in range(7))
+    sources = "\n".join(f"rdb{k} dbs db{k} 100" for k in range(7))
+    return f"""* DAC settling, TGC step {step}
+{header(corner, cells=("bias", "bridge"), top=False)}
+vdd vdd 0 {{vdd}}
+vcm vcm 0 1.0
+vrefp refp_s 0 {CENTRE + span / 2}
+rrefp refp_s refp 10
+vrefn refn_s 0 {CENTRE - span / 2}
+rrefn refn_s refn 10
+vlow low 0 0
+vhigh high 0 {{vdd}}
+vdbs dbs 0 pwl(0 {{vdd}} {EDGE} {{vdd}} {EDGE + 100e-12} 0)
+{sources}
+cp e 0 1.53p
+rm e m1 8.2k
+lm m1 m2 1.305m
+cm m2 0 0.776p
+rhold e vcm 1g
+xbias vdd 0 ib_bridge ib_vga bias
+vvga vdd ib_vga 0
+xbridge vdd 0 e tia vcm low low low low high low high high high low refp refn {inputs} ib_bridge bridge
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p 25n
+wrdata settle.dat v(xbridge.xd0.d)
+.endc
+.end
+"""
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="ss_cold", choices=list(CORNERS))
+    args = parser.parse_args()
+    print(f"DAC settling at {args.corner}, schematic, code 0 to 7")
+    print(f"{'step':>4} {'span V':>7} {'DAC 1% ns':>9}")
+    for step in range(4):
+        with tempfile.TemporaryDirectory() as work:
+            modulator.run_ngspice(work, "settle.sp", deck(args.corner, step))
+            table = read_wrdata(Path(work, "settle.dat"), ["time", "v(xbridge.xd0.d)"])
+        time, output = table["time"], table["v(xbridge.xd0.d)"]
+        start = output[time < EDGE][-1]
+        settled = settle_time(time, output - start, output[-1] - start, tolerance=0.01)
+        if settled is None:
+            sys.exit(f"dac_settling: step {step} never settles")
+        print(f"{step:4d} {S0 / 2 ** step:7.3f} {(settled - EDGE) * 1e9:9.2f}")
+
+
+if __name__ == "__main__":
+    main()
