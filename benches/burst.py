@@ -35,7 +35,7 @@ def models():
 
 
 def burst_deck(code):
-    amplitude = modulator.SPAN / 2 * 0.7 / (0.7 + 1.53) / 2
+    amplitude = modulator.SPAN / 2 * modulator.CREF / (modulator.CREF + modulator.CP) / 2
     stop = BURST_START + BURST_LENGTH
     saves = " ".join([f"v(d{k})" for k in range(LEVELS - 1)] + [f"v({node})" for node in SOURCES.values()]
                      + [f"i({source})" for source in SOURCES])

@@ -4,10 +4,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CP = 1.53e-12
+CREF = 0.7e-12
 CLOCK_PERIOD = 5e-9
 FIRST_EDGE = 2.55e-9
-# TGC step 1 (6 dB): DAC span S0 / 2 with S0 = 0.28 V, centred on 0.8 V
-SPAN = 0.14
+# DAC span at 0 dB; TGC step k uses S0 / 2^k, centred on 0.8 V. The 6 dB step is the main one.
+S0 = 0.28
+SPAN = S0 / 2
 REFERENCE_CENTRE = 0.8
 RESIDUAL_TARGET = 75e-15
 GAIN_BITS = {0: "high low low low", 6: "low high low low", 12: "low low high low", 18: "low low low high"}

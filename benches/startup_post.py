@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from measure import settle
-from measure.waveform import MeasurementError, read_wrdata
+from measure.waveform import MeasurementError, read_wrdata, require_operating_point
 
 TOLERANCE = 0.05
 HOLD_S = 2e-6
@@ -17,6 +17,7 @@ MINIMUM_OPERATING_A = 1e-6
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     try:
+        require_operating_point(run)
         forced = read_wrdata(run / "forced.dat", OUTPUTS)
         waveform = read_wrdata(run / "startup.dat", ["time"] + OUTPUTS)
     except MeasurementError as error:

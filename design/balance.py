@@ -38,7 +38,7 @@ RELEASE = PAT_START + (PREROLL_PERIODS + 0.75) * 2 * PAT_HALF
 # Cp - Cc = Cf - Cinj (1 - k) / k, where k = Cref / (Cref + Cp + E wiring) is E's share of the DAC step
 CF = 50e-15
 CINJ = 12e-15
-CREF = 0.7e-12
+CREF = modulator.CREF
 E_WIRING = 30e-15
 
 

@@ -17,8 +17,7 @@ from corner import CORNERS, header  # noqa: E402
 from measure.settle import settle_time  # noqa: E402
 from measure.waveform import read_wrdata  # noqa: E402
 
-S0 = 0.28
-CENTRE = 0.8
+S0 = modulator.S0
 EDGE = 5e-9
 
 
@@ -28,24 +27,15 @@ def deck(corner, step):
     sources = "\n".join(f"rdb{k} dbs db{k} 100" for k in range(7))
     return f"""* DAC settling, TGC step {step}
 {header(corner, cells=("bias", "bridge"), top=False)}
-vdd vdd 0 {{vdd}}
+{modulator.references(span)}
 vcm vcm 0 1.0
-vrefp refp_s 0 {CENTRE + span / 2}
-rrefp refp_s refp 10
-vrefn refn_s 0 {CENTRE - span / 2}
-rrefn refn_s refn 10
-vlow low 0 0
-vhigh high 0 {{vdd}}
 vdbs dbs 0 pwl(0 {{vdd}} {EDGE} {{vdd}} {EDGE + 100e-12} 0)
 {sources}
-cp e 0 1.53p
-rm e m1 8.2k
-lm m1 m2 1.305m
-cm m2 0 0.776p
-rhold e vcm 1g
+{modulator.element()}
+lhold elec vcm 1k
 xbias vdd 0 ib_bridge ib_vga bias
 vvga vdd ib_vga 0
-xbridge vdd 0 e tia vcm low low low low high low high high high low refp refn {inputs} ib_bridge bridge
+xbridge vdd 0 elec tia vcm low low low low high low high high high low refp refn {inputs} ib_bridge bridge
 .control
 set num_threads=1
 set wr_singlescale
