@@ -18,9 +18,9 @@ cm m2 0 0.776p
 lhold e vcm_s 1k
 .nodeset v(tia)=1.0
 
-xbias vdd 0 ib_bridge ib_vga bias
+xbias vdd 0 ib_bridge ib_vga gouvel_bias
 xbridge vdd 0 e tia vcm low low low low high low high high high low refp refn
-+ low low low low high high high ib_bridge bridge
-xvga vdd 0 tia vq vcm low low high low low ib_vga vga
++ low low low low high high high ib_bridge gouvel_bridge
+xvga vdd 0 tia vq vcm low low high low low ib_vga gouvel_vga
 * quantizer input estimate as the VGA's load
 cq vq 0 500f

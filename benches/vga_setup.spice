@@ -21,11 +21,11 @@ vg1 g1 0 0
 vg2 g2 0 0
 vg3 g3 0 0
 
-xbias vdd 0 ib_bridge ib_vga bias
+xbias vdd 0 ib_bridge ib_vga gouvel_bias
 * the bridge's bias sink needs a load: a PMOS diode like the bridge's own
 xmbridge ib_bridge ib_bridge vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xvga vdd 0 in out vcm rst g0 g1 g2 g3 ib_vga vga
-xquantizer vdd 0 clk out vqp vqn vcm d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 qrst quantizer
+xvga vdd 0 in out vcm rst g0 g1 g2 g3 ib_vga gouvel_vga
+xquantizer vdd 0 clk out vqp vqn vcm d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 qrst gouvel_quantizer
 * each latch output drives the DAC select gate and its wire
 cd0 d0 0 10f
 cd1 d1 0 10f

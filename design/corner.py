@@ -12,7 +12,7 @@ CORNERS = {
 }
 
 
-def header(corner, cells=("bias", "bridge", "vga", "quantizer"), top=True):
+def header(corner, cells=("gouvel_bias", "gouvel_bridge", "gouvel_vga", "gouvel_quantizer"), top=True):
     """Model, temperature and supply lines, then the project's cells."""
     c = CORNERS[corner]
     lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]

@@ -26,16 +26,16 @@ def deck(corner, step):
     inputs = " ".join(f"db{k}" for k in range(7))
     sources = "\n".join(f"rdb{k} dbs db{k} 100" for k in range(7))
     return f"""* DAC settling, TGC step {step}
-{header(corner, cells=("bias", "bridge"), top=False)}
+{header(corner, cells=("gouvel_bias", "gouvel_bridge"), top=False)}
 {modulator.references(span)}
 vcm vcm 0 1.0
 vdbs dbs 0 pwl(0 {{vdd}} {EDGE} {{vdd}} {EDGE + 100e-12} 0)
 {sources}
 {modulator.element()}
 lhold elec vcm 1k
-xbias vdd 0 ib_bridge ib_vga bias
+xbias vdd 0 ib_bridge ib_vga gouvel_bias
 vvga vdd ib_vga 0
-xbridge vdd 0 elec tia vcm low low low low high low high high high low refp refn {inputs} ib_bridge bridge
+xbridge vdd 0 elec tia vcm low low low low high low high high high low refp refn {inputs} ib_bridge gouvel_bridge
 .control
 set num_threads=1
 set wr_singlescale

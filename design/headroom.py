@@ -16,7 +16,7 @@ from corner import CORNERS, ROOT, header
 sys.path.insert(0, str(ROOT / "benches"))
 import modulator  # noqa: E402
 
-ANALOG_CELLS = ("bias", "bridge", "vga")
+ANALOG_CELLS = ("gouvel_bias", "gouvel_bridge", "gouvel_vga")
 SWITCH_NAME = re.compile(r"^x(sw|rstb|trimb|patg|tn|tp|sel|s$|inv|p$|n$|m12|m13|m14|l[0-9i]|sp|pr|sn|mr|trb)", re.IGNORECASE)
 
 

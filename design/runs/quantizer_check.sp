@@ -3,7 +3,7 @@
 .temp 27
 .param vdd=1.8
 .param shift=0
-.include ../../circuits/quantizer.spice
+.include ../../circuits/gouvel_quantizer.spice
 
 * supplies and references
 VDD vdd 0 {vdd}
@@ -30,7 +30,7 @@ VIN in_source in_shift pwl(0 0.75 15n 0.75 2515n 1.25 2525n 1.25 2525.1n 0.825
 + 2575n 1.175 2575.1n 0.825 2580n 0.825 2580.1n 1.175 2585n 1.175 2585.1n 0.825)
 RIN in_source in 1k
 
-XQ vdd 0 clk in vqp vqn vcm d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 rst quantizer
+XQ vdd 0 clk in vqp vqn vcm d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 rst gouvel_quantizer
 
 * DAC select gate and wire on every output
 CD0 d0 0 10f

@@ -1,41 +1,41 @@
-* bridge: TIA, Rf and Cf, reset and trim switches, Cref pair, Cc array, DAC
+* gouvel_bridge: TIA, Rf and Cf, reset and trim switches, Cref pair, Cc array, DAC
 
 * Cc bit: units of 50 fF on N, bottom plates switched to VSS
 * switch width scales with the bit, about 1.5 kohm per unit, so every bit has the same time constant
-.subckt bridge_ccbit TOP BOTTOM GATE VSS units=1
+.subckt gouvel_bridge_ccbit TOP BOTTOM GATE VSS units=1
 xc TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult={units} m={units}
 xs BOTTOM GATE VSS VSS sky130_fd_pr__nfet_01v8 w={units} l=0.15 ad={0.29*units} as={0.29*units} pd={2*units+0.58} ps={2*units+0.58}
 * bottom-plate and wiring estimate, 5% of the unit
 cb BOTTOM VSS {2.5f*units}
-.ends bridge_ccbit
+.ends gouvel_bridge_ccbit
 
 * DAC inverter on VREFP and VREFN, lvt, n-well on VREFP
 * W 8 keeps the PMOS edge near 1 ns at the 18 dB step, where it has only 0.82 V of VSG
-.subckt bridge_dacunit IN OUT VREFP VREFN
+.subckt gouvel_bridge_dacunit IN OUT VREFP VREFN
 xp OUT IN VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xn OUT IN VREFN VREFN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends bridge_dacunit
+.ends gouvel_bridge_dacunit
 
 * PAT select: in trim every inverter follows PAT
-.subckt bridge_dacselect DB PAT TRIM TRIMB SEL VDD VSS
+.subckt gouvel_bridge_dacselect DB PAT TRIM TRIMB SEL VDD VSS
 xtn1 DB TRIMB SEL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xtp1 DB TRIM SEL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtn2 PAT TRIM SEL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xtp2 PAT TRIMB SEL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends bridge_dacselect
+.ends gouvel_bridge_dacselect
 
 * one DAC bit with its main and replica Cref units
-.subckt bridge_dacbit DB PAT TRIM TRIMB E N VREFP VREFN VDD VSS
-xsel DB PAT TRIM TRIMB sel VDD VSS bridge_dacselect
-xinv sel d VREFP VREFN bridge_dacunit
+.subckt gouvel_bridge_dacbit DB PAT TRIM TRIMB E N VREFP VREFN VDD VSS
+xsel DB PAT TRIM TRIMB sel VDD VSS gouvel_bridge_dacselect
+xinv sel d VREFP VREFN gouvel_bridge_dacunit
 * main and replica Cref units: two 50 fF cells each
 xcm d E sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=2 m=2
 xcr d N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=2 m=2
 * DAC output wiring and bottom plates
 cd d VSS 10f
-.ends bridge_dacbit
+.ends gouvel_bridge_dacbit
 
-.subckt bridge VDD VSS E OUT VCM RST TRIM PAT TRIM_RESET CC0 CC1 CC2 CC3 CC4 CC5 VREFP VREFN
+.subckt gouvel_bridge VDD VSS E OUT VCM RST TRIM PAT TRIM_RESET CC0 CC1 CC2 CC3 CC4 CC5 VREFP VREFN
 + DB0 DB1 DB2 DB3 DB4 DB5 DB6 IBIAS
 
 * control inverters
@@ -45,9 +45,9 @@ xtrimb_p trimb TRIM VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xtrimb_n trimb TRIM VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * bias from the 10 uA reference: diode at VDD, NMOS diode, cascode levels
-xpref IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpref ibias ibias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 10 uA into the NMOS diode that sets the cascode currents
-xpmir nb IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmir nb ibias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * PMOS input gate level: a 1/8 replica of each input device at 10 uA
 xpbp vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -56,7 +56,7 @@ xnbp vbp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xpcp vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xncp vcp nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NMOS cascode gate: a starved diode at 5 uA, about 1.1 V
-xpcn vcn IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcn vcn ibias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TIA: NMOS pair DC-coupled, gm/ID 15 at L 0.35 (5.2 uA/um): 80 uA each in 16 um gives 1.2 mS
@@ -88,40 +88,40 @@ xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.5 l=73.8
 xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.5 l=73.8
 xrf4 rf3 OUT VSS sky130_fd_pr__res_high_po w=0.5 l=73.8
 * series switch, open in trim: about 1 kohm on, small against Rf
-xswf_n N trimb rfa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswf_p N TRIM rfa VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswf_n n trimb rfa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswf_p n TRIM rfa VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Cf: 45 fF of MIM, with about 5 fF of wiring across Rf
-xcf N OUT sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 mult=1
-cwf N OUT 5f
+xcf n OUT sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 mult=1
+cwf n OUT 5f
 
 * reset: E to VCM, TIA to unity gain
 xswe_n E RST VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswe_p E rstb VCM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswn_n N RST OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswn_p N rstb OUT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswn_n n RST OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswn_p n rstb OUT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim reset: shorts Cf alone, so E keeps floating and the element's ringing is not restarted
 xtrb_p trim_resetb TRIM_RESET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrb_n trim_resetb TRIM_RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xswt_n N TRIM_RESET OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswt_p N trim_resetb OUT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswt_n n TRIM_RESET OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswt_p n trim_resetb OUT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cc array, binary, 50 fF to 3.15 pF
-xcc0 N cb0 CC0 VSS bridge_ccbit units=1
-xcc1 N cb1 CC1 VSS bridge_ccbit units=2
-xcc2 N cb2 CC2 VSS bridge_ccbit units=4
-xcc3 N cb3 CC3 VSS bridge_ccbit units=8
-xcc4 N cb4 CC4 VSS bridge_ccbit units=16
-xcc5 N cb5 CC5 VSS bridge_ccbit units=32
+xcc0 n cb0 CC0 VSS gouvel_bridge_ccbit units=1
+xcc1 n cb1 CC1 VSS gouvel_bridge_ccbit units=2
+xcc2 n cb2 CC2 VSS gouvel_bridge_ccbit units=4
+xcc3 n cb3 CC3 VSS gouvel_bridge_ccbit units=8
+xcc4 n cb4 CC4 VSS gouvel_bridge_ccbit units=16
+xcc5 n cb5 CC5 VSS gouvel_bridge_ccbit units=32
 
 * DAC: seven bits, Cref 0.7 pF per arm
-xd0 DB0 PAT TRIM trimb E N VREFP VREFN VDD VSS bridge_dacbit
-xd1 DB1 PAT TRIM trimb E N VREFP VREFN VDD VSS bridge_dacbit
-xd2 DB2 PAT TRIM trimb E N VREFP VREFN VDD VSS bridge_dacbit
-xd3 DB3 PAT TRIM trimb E N VREFP VREFN VDD VSS bridge_dacbit
-xd4 DB4 PAT TRIM trimb E N VREFP VREFN VDD VSS bridge_dacbit
-xd5 DB5 PAT TRIM trimb E N VREFP VREFN VDD VSS bridge_dacbit
-xd6 DB6 PAT TRIM trimb E N VREFP VREFN VDD VSS bridge_dacbit
+xd0 db0 PAT TRIM trimb E n VREFP VREFN VDD VSS gouvel_bridge_dacbit
+xd1 db1 PAT TRIM trimb E n VREFP VREFN VDD VSS gouvel_bridge_dacbit
+xd2 db2 PAT TRIM trimb E n VREFP VREFN VDD VSS gouvel_bridge_dacbit
+xd3 db3 PAT TRIM trimb E n VREFP VREFN VDD VSS gouvel_bridge_dacbit
+xd4 db4 PAT TRIM trimb E n VREFP VREFN VDD VSS gouvel_bridge_dacbit
+xd5 db5 PAT TRIM trimb E n VREFP VREFN VDD VSS gouvel_bridge_dacbit
+xd6 db6 PAT TRIM trimb E n VREFP VREFN VDD VSS gouvel_bridge_dacbit
 
 * trim charge: in trim an eighth inverter steps with the DAC into 12 fF on N, moving the crossing near Cp = Cc
 xpatg_p patg_b PAT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -130,16 +130,16 @@ xpatg_n1 patg_b PAT patg_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xpatg_n2 patg_m TRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpatg_ip patg patg_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpatg_in patg patg_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpatg_i patg dinj VREFP VREFN bridge_dacunit
-xcinj dinj N sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 mult=1
+xpatg_i patg dinj VREFP VREFN gouvel_bridge_dacunit
+xcinj dinj n sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 mult=1
 
 * reference decoupling
 xdecp VREFP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1
 xdecn VREFN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1
 
 * wiring estimates on the inputs and the output; the N wire to the OTA is where tia_loop breaks the loop
-rwn N ninm 10
+rwn n ninm 10
 cwe E VSS 10f
-cwn N VSS 10f
+cwn n VSS 10f
 cwo OUT VSS 10f
-.ends bridge
+.ends gouvel_bridge
