@@ -1,11 +1,6 @@
 #!/usr/bin/env python3
-"""Burst bench: 5 MHz at -6 dBFS on the 6 dB setting, whole modulator on transistors.
-
-The trim search is not built yet, so the Cc code comes from the bridge residual measured at
-this corner: two AC runs give the residual's line over the code, and the code nearest 75 fF
-(the middle of the trim's target) is taken. Then a 1.5 us burst runs from reset, and the
-5 MHz amplitude of the code is fitted over its last 0.6 us.
-"""
+"""Burst bench: a 5 MHz burst on one TGC step, whole modulator on transistors."""
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -15,10 +10,11 @@ import numpy as np
 import modulator
 from measure.bridge import code_for, residual
 from measure.power import average_power
-from measure.tone import code_to_signal, dbfs, thermometer_code, tone_amplitude
+from measure.tone import code_to_signal, dbfs, largest_line, rail_share, thermometer_code, tone_amplitude
 from measure.waveform import MeasurementError, read_wrdata, sample
 
 TONE_HZ = 5e6
+LINE_SEARCH_HZ = 25e6
 RESET_END = 150e-9
 BURST_START = 0.2e-6
 BURST_LENGTH = 1.5e-6
@@ -34,22 +30,23 @@ def models():
                       f".include {modulator.ROOT / 'circuits/gouvel.spice'}"])
 
 
-def burst_deck(code):
-    amplitude = modulator.SPAN / 2 * modulator.CREF / (modulator.CREF + modulator.CP) / 2
+def burst_deck(code, gain_db, level_dbfs):
+    span = modulator.constants.span(gain_db)
+    amplitude = span / 2 * modulator.CREF / (modulator.CREF + modulator.CP) * 10 ** (level_dbfs / 20)
     stop = BURST_START + BURST_LENGTH
     saves = " ".join([f"v(d{k})" for k in range(LEVELS - 1)] + [f"v({node})" for node in SOURCES.values()]
                      + [f"i({source})" for source in SOURCES])
-    return f"""burst at the 6 dB setting, Cc code {code}
+    return f"""burst at the {gain_db} dB setting, {level_dbfs} dBFS, Cc code {code}
 {models()}
-{modulator.references()}
+{modulator.references(span)}
 {modulator.clock()}
 * reset until {RESET_END * 1e9:.0f} ns
 vrst rst_s 0 pwl(0 {{vdd}} {RESET_END} {{vdd}} {RESET_END + 0.1e-9} 0)
 rrst rst_s rst 100
 {modulator.element(source="src")}
-* acoustic source: -6 dBFS is half of (VREFP - VREFN) / 2 Cref / (Cref + Cp)
+* acoustic source: 0 dBFS is (VREFP - VREFN) / 2 Cref / (Cref + Cp)
 vsrc src 0 sin(0 {amplitude:.5e} {TONE_HZ} {BURST_START} 0 0)
-{modulator.top("clk", "rst", 6, code)}
+{modulator.top("clk", "rst", gain_db, code)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -63,12 +60,14 @@ wrdata burst.dat {saves}
 """
 
 
-def trimmed_code(folder):
+def trimmed_code(folder, gain_db):
+    """Stand-in for the trim search: the code whose residual lies nearest the target, from two AC runs."""
     found = []
     for code in PROBE_CODES:
         work = folder / f"residual_{code}"
         work.mkdir(exist_ok=True)
-        modulator.run_ngspice(work, "residual.sp", modulator.residual_deck(models(), 1.0, code))
+        deck = modulator.residual_deck(models(), 1.0, code, gain_db, modulator.constants.span(gain_db))
+        modulator.run_ngspice(work, "residual.sp", deck)
         v_element, v_output, transimpedance = modulator.read_residual(work)
         found.append(residual(v_element, v_output, transimpedance, 1e6))
     return code_for(modulator.RESIDUAL_TARGET, PROBE_CODES[0], found[0], PROBE_CODES[1], found[1])
@@ -83,17 +82,25 @@ def sampled_codes(table):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gain", type=int, choices=sorted(modulator.GAIN_BITS), default=6, help="TGC step, dB")
+    parser.add_argument("--level", type=float, default=-6.0, help="input level, dBFS")
+    args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
+    rate = 1 / modulator.CLOCK_PERIOD
     try:
-        code, expected = trimmed_code(folder)
-        modulator.run_ngspice(folder, "burst.sp", burst_deck(code))
+        code, expected = trimmed_code(folder, args.gain)
+        modulator.run_ngspice(folder, "burst.sp", burst_deck(code, args.gain, args.level))
         columns = ["time"] + [f"v(d{k})" for k in range(LEVELS - 1)] + [f"v({n})" for n in SOURCES.values()] \
             + [f"i({s})" for s in SOURCES]
         table = read_wrdata(folder / "burst.dat", columns)
         instants, codes = sampled_codes(table)
         stop = table["time"][-1]
         last = instants >= stop - FIT_LENGTH
-        amplitude = tone_amplitude(code_to_signal(codes[last], LEVELS), 1 / modulator.CLOCK_PERIOD, TONE_HZ)
+        signal = code_to_signal(codes[last], LEVELS)
+        amplitude = tone_amplitude(signal, rate, TONE_HZ)
+        line_hz, line = largest_line(signal, rate, TONE_HZ, LINE_SEARCH_HZ)
+        rails = rail_share(codes[instants >= BURST_START], LEVELS)
         power = average_power(table["time"], [table[f"v({n})"] for n in SOURCES.values()],
                               [table[f"i({s})"] for s in SOURCES], BURST_START, stop)
     except (MeasurementError, RuntimeError) as error:
@@ -103,6 +110,10 @@ def main():
     print(f"cc_code = {code}")
     print(f"cc_residual_ff = {expected * 1e15:.1f}")
     print(f"tone_dbfs = {dbfs(amplitude):.3f}")
+    print(f"tone_error_db = {dbfs(amplitude) - args.level:.3f}")
+    print(f"rail_pct = {100 * rails:.2f}")
+    print(f"other_line_dbfs = {dbfs(max(line, 1e-6)):.2f}")
+    print(f"other_line_mhz = {line_hz / 1e6:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
 
 

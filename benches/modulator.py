@@ -2,15 +2,16 @@
 import subprocess
 from pathlib import Path
 
+import constants
+
 ROOT = Path(__file__).resolve().parents[1]
-CP = 1.53e-12
-CREF = 0.7e-12
-CLOCK_PERIOD = 5e-9
-FIRST_EDGE = 2.55e-9
-# DAC span at 0 dB; TGC step k uses S0 / 2^k, centred on 0.8 V. The 6 dB step is the main one.
-S0 = 0.28
-SPAN = S0 / 2
-REFERENCE_CENTRE = 0.8
+CP = constants.CP
+CREF = constants.CREF
+CLOCK_PERIOD = constants.CLOCK_PERIOD
+FIRST_EDGE = constants.FIRST_EDGE
+S0 = constants.S0
+SPAN = constants.span(6)
+REFERENCE_CENTRE = constants.REFERENCE_CENTRE
 RESIDUAL_TARGET = 75e-15
 GAIN_BITS = {0: "high low low low", 6: "low high low low", 12: "low low high low", 18: "low low low high"}
 
@@ -19,7 +20,7 @@ def element(cp_scale=1.0, motional=True, source="0"):
     """Butterworth-Van Dyke element from ELEC to ground, acoustic source in series with the motional arm."""
     lines = ["* element", f"cp elec 0 {CP * cp_scale:.4e}"]
     if motional:
-        lines += ["rm elec m1 8.2k", "lm m1 m2 1.305m", f"cm m2 {source} 0.776p"]
+        lines += [f"rm elec m1 {constants.RM}", f"lm m1 m2 {constants.LM}", f"cm m2 {source} {constants.CM}"]
     return "\n".join(lines) + "\n"
 
 
@@ -32,9 +33,9 @@ vrefp refp_s 0 {REFERENCE_CENTRE + span / 2} {refp_ac}
 rrefp refp_s refp {resistance}
 vrefn refn_s 0 {REFERENCE_CENTRE - span / 2}
 rrefn refn_s refn {resistance}
-vqp qp_s 0 1.2
+vqp qp_s 0 {constants.VQP}
 rqp qp_s qp {resistance}
-vqn qn_s 0 0.8
+vqn qn_s 0 {constants.VQN}
 rqn qn_s qn {resistance}
 vlow low 0 0
 vhigh high 0 {{vdd}}
@@ -42,8 +43,9 @@ vhigh high 0 {{vdd}}
 
 
 def clock():
-    return """* clock: 200 MHz, 100 ps edges, 50 ohm
-vclk clk_s 0 pulse(0 {vdd} 2.5n 100p 100p 2.4n 5n)
+    period, edge = constants.CLOCK_PERIOD, constants.CLOCK_EDGE
+    return f"""* clock: 200 MHz, 50 ohm
+vclk clk_s 0 pulse(0 {{vdd}} {constants.CLOCK_DELAY} {edge} {edge} {period / 2 - edge} {period})
 rclk clk_s clk 50
 """
 

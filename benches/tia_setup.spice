@@ -1,17 +1,18 @@
 * TIA fixture: bias, bridge with the element and code 29, VGA at 6 dB as load
 * Rm is noiseless here: the TIA rows exclude its noise. The DAC inputs hold code 4.
+.include benches/constants.spice
 vdd vdd 0 {vdd}
-vcm vcm_s 0 1.0
+vcm vcm_s 0 {level_vcm}
 rcm vcm_s vcm 1k
-vrefp refp 0 0.87
-vrefn refn 0 0.73
+vrefp refp 0 {reference_centre + span_zero_db / 4}
+vrefn refn 0 {reference_centre - span_zero_db / 4}
 vlow low 0 0
 vhigh high 0 {vdd}
 
-cp e 0 1.53p
-rm e m1 8.2k noisy=0
-lm m1 m2 1.305m
-cm m2 0 0.776p
+cp e 0 {element_cp}
+rm e m1 {element_rm} noisy=0
+lm m1 m2 {element_lm}
+cm m2 0 {element_cm}
 * E floats between resets. A choke holds its DC at VCM for the small-signal runs and is open at
 * signal frequencies; a gigaohm there left Newton at the mercy of the TIA's gain and failed the
 * operating point now and then.

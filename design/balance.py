@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Trim detection on the whole modulator: the balance run (design run).
-
-For each Cp scale we first measure the bridge residual Cp - Cc (element and E-side
-parasitics against the array and N-side parasitics) at each Cc code by an AC run, then
-run the modulator in trim mode at each code and read the detector: the code at the end
-of the PAT-high half period minus the code at the end of the following PAT-low half, after
-a pre-roll with Cf shorted by TRIM_RESET. The polarity must flip within one Cc LSB of the intended
-crossing, and one Cc LSB should move the difference by four quantizer LSBs or more.
-"""
+"""Trim detection on the whole modulator at each Cp scale: the balance run (design run)."""
 import argparse
 import sys
 import tempfile

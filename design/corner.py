@@ -1,20 +1,31 @@
-"""Kit model lines for the locked corners, for design runs outside signoff."""
+"""Kit model lines for a locked corner or a crossing, for design runs outside signoff."""
 import os
+import sys
 from pathlib import Path
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/combined"
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+from constants import CORNERS  # noqa: E402
 
-CORNERS = {
-    "tt": dict(process="tt", vdd=1.8, temp=27, res="nom", cap="nom", rescap="res_typical__cap_typical"),
-    "ss_cold": dict(process="ss", vdd=1.62, temp=-20, res="high", cap="high", rescap="res_high__cap_high"),
-    "ff_hot": dict(process="ff", vdd=1.98, temp=85, res="low", cap="low", rescap="res_low__cap_low"),
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/combined"
+RESCAP = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}
+# passives against transistors: the kit pairs res and cap corners only as typical, high or low
+CROSSINGS = {
+    "ss_1v98_cold": dict(process="ss", vdd=1.98, temp=-20, res="high", cap="high"),
+    "ss_1v62_hot": dict(process="ss", vdd=1.62, temp=85, res="high", cap="high"),
+    "ff_1v62_hot": dict(process="ff", vdd=1.62, temp=85, res="low", cap="low"),
+    "ff_1v98_cold": dict(process="ff", vdd=1.98, temp=-20, res="low", cap="low"),
+    "ss_passives_low": dict(process="ss", vdd=1.62, temp=-20, res="low", cap="low"),
+    "ff_passives_high": dict(process="ff", vdd=1.98, temp=85, res="high", cap="high"),
 }
+ALL_CORNERS = {**CORNERS, **CROSSINGS}
+CELLS = ("gouvel_bias", "gouvel_bridge", "gouvel_vga", "gouvel_quantizer")
 
 
-def header(corner, cells=("gouvel_bias", "gouvel_bridge", "gouvel_vga", "gouvel_quantizer"), top=True):
+def header(corner, cells=CELLS, top=True):
     """Model, temperature and supply lines, then the project's cells."""
-    c = CORNERS[corner]
+    c = ALL_CORNERS[corner]
+    rescap = RESCAP[c["res"]]
     lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
     lines += [f".include {KIT}/continuous/parameters_fet_{c['process']}.spice",
               f".include {KIT}/continuous/parameters_res_{c['res']}.spice",
@@ -23,10 +34,11 @@ def header(corner, cells=("gouvel_bias", "gouvel_bridge", "gouvel_vga", "gouvel_
               for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
     lines += [f".include {KIT}/corners/{c['process']}.spice",
               f".include {KIT}/corners/{c['process']}/specialized_cells.spice",
-              f".include {KIT}/rescap/{c['rescap']}.spice",
-              f".include {KIT}/rescap/{c['rescap']}__lin.spice",
+              f".include {KIT}/rescap/{rescap}.spice",
+              f".include {KIT}/rescap/{rescap}__lin.spice",
               f".temp {c['temp']}",
-              f".param vdd={c['vdd']}"]
+              f".param vdd={c['vdd']}",
+              f".include {ROOT}/benches/constants.spice"]
     lines += [f".include {ROOT}/circuits/{cell}.spice" for cell in cells]
     if top:
         lines.append(f".include {ROOT}/circuits/gouvel.spice")

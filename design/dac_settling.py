@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""DAC settling on each TGC step at one corner (design run).
-
-All seven DAC inputs step together (code 0 to 7) through 100 ohm with 100 ps edges, with
-Cref, the element and the TIA in place. We report the time from the input edge until the
-DAC output stays within 1% of its step. Node E is not judged: after the step the motional
-current keeps moving it, which is the loop filter at work.
-"""
+"""DAC settling on each TGC step at one corner (design run)."""
 import argparse
 import sys
 import tempfile

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Make gm/ID tables of the kit's 1.8 V devices from ngspice DC sweeps.
-
-Writes design/gmid/<device>_<corner>.csv (generated; rerun this script to renew them).
-"""
+"""Make the gm/ID tables in design/gmid/ (generated) from ngspice DC sweeps of the kit's 1.8 V devices."""
 import argparse
 import os
 import subprocess

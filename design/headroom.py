@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Headroom of every transistor of the analog stages at one corner (design run).
-
-The whole modulator sits at its operating point with RST released, the clock low and Cc at
-code 27; the TIA and VGA outputs sit at VCM. For each MOSFET we print VDS - VDSAT; switches
-and logic are listed apart because they work in triode.
-"""
+"""VDS - VDSAT of every transistor of the analog stages at one corner (design run)."""
 import argparse
 import re
 import sys

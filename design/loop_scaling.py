@@ -1,143 +1,203 @@
 #!/usr/bin/env python3
-"""Behavioural loop of the Gouvel modulator, used to choose the loop scaling.
-
-The element, the bridge, the TIA, the VGA, the quantizer and the DAC are written as
-their equations and simulated on a 20-step grid per clock. Rm's thermal noise and the
-TIA's input noise current are included; devices are otherwise noiseless.
-"""
+"""Calibrated loop calculation of the Gouvel modulator: stability table, bursts and SNR (design run)."""
 import argparse
+import json
 import math
-from dataclasses import dataclass, replace
+import sys
+from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import numpy as np
 from scipy.linalg import expm
 
+import vector_fit
+from corner import ALL_CORNERS, ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+import constants  # noqa: E402
+
 BOLTZMANN = 1.380649e-23
-CLOCK_HZ = 200e6
+CALIBRATION = ROOT / "build/calibration"
+PARAMETERS = ROOT / "design/loop_parameters.json"
+FIT_BAND_HZ = (3e5, 2e9)
+FIT_ORDER = 14
 SUBSTEPS = 20
-BAND_HZ = (3.125e6, 6.875e6)
-LEVELS = 8
+LEVELS = constants.LEVELS
+T = constants.CLOCK_PERIOD
+INCOMMENSURATE_TONE_HZ = constants.CLOCK_HZ * 409 / 16384
 
 
-@dataclass(frozen=True)
+@dataclass
 class Loop:
-    # element (bench Butterworth-Van Dyke model)
-    rm: float = 8.2e3
-    lm: float = 1.305e-3
-    cm: float = 0.776e-12
-    cp: float = 1.53e-12
-    # bridge
-    cref: float = 0.7e-12
-    cc_residual: float = 75e-15      # Cp - Cc after trim
-    input_extra: float = 0.10e-12    # TIA gate, switch and wiring capacitance on E
-    rf: float = 200e3
-    cf: float = 50e-15
-    tia_pole_hz: float = 60e6        # OTA closed-loop pole beyond Rf Cf
-    tia_noise: float = 0.5e-12       # A/rtHz at N, Rf included
-    # VGA and quantizer
-    vga_gain: float = 2.0
-    vga_gbw_hz: float = 400e6        # one-pole VGA: bandwidth is GBW over gain
-    quantizer_lsb: float = 0.05
-    loop_delay: float = 1.5e-9       # clock edge to DAC step
-    # DAC
-    span: float = 0.14               # VREFP - VREFN at this TGC step
-    rm_noise_on: float = 1.0
-    temperature: float = 300.15
+    """One corner, TGC step, Cp and residual: the fitted transfers to the quantizer input and the rest."""
+    corner: str
+    step_db: int
+    cp_scale: float
+    residual_ff: float
+    a: np.ndarray
+    b: np.ndarray
+    c: np.ndarray
+    d: np.ndarray
+    delay: float
+    tia_noise: float
+    offsets: np.ndarray = field(default_factory=lambda: np.zeros(LEVELS - 1))
+    input_offset: float = 0.0
+    dac_scale: float = 1.0
+    feedthrough_cancel: float = 0.0
 
     @property
-    def c_total(self):
-        return self.cp + self.cref + self.input_extra
+    def span(self):
+        return constants.span(self.step_db) * self.dac_scale
+
+    @property
+    def temperature(self):
+        return ALL_CORNERS[self.corner]["temp"] + 273.15
 
     def full_scale(self):
-        """Source amplitude of 0 dBFS: half the DAC span through Cref against Cp."""
-        return self.span / 2 * self.cref / (self.cref + self.cp)
+        """Source amplitude of 0 dBFS: half the DAC span through Cref against Cp, nominal values."""
+        return constants.span(self.step_db) / 2 * constants.CREF / (constants.CREF + constants.CP)
 
-    def feedthrough_per_lsb(self):
-        """Positive path: one DAC LSB at E, through the TIA follower and VGA, in quantizer LSBs."""
-        return self.span / (LEVELS - 1) * self.cref / self.c_total * self.vga_gain / self.quantizer_lsb
-
-
-def state_matrices(loop):
-    """x = [i_m, q_m, v_e, x_f, v_tia, v_vga]; inputs u = [v_source, i_noise]."""
-    leak = 1 - loop.cc_residual / loop.c_total
-    w_tia = 2 * math.pi * loop.tia_pole_hz
-    w_vga = 2 * math.pi * loop.vga_gbw_hz / loop.vga_gain
-    a = np.zeros((6, 6))
-    b = np.zeros((6, 2))
-
-    # motional arm
-    a[0, 0] = -loop.rm / loop.lm
-    a[0, 1] = -1 / (loop.cm * loop.lm)
-    a[0, 2] = 1 / loop.lm
-    b[0, 0] = -1 / loop.lm
-    a[1, 0] = 1
-
-    # node E between DAC steps
-    a[2, 0] = -1 / loop.c_total
-
-    # Rf || Cf carries the motional current and the bridge residual
-    a[3, 0] = leak / loop.cf
-    a[3, 3] = -1 / (loop.rf * loop.cf)
-    b[3, 1] = 1 / loop.cf
-
-    # TIA output follows E minus the drop on Zf, with the OTA pole
-    a[4, 2] = w_tia
-    a[4, 3] = -w_tia
-    a[4, 4] = -w_tia
-
-    # VGA
-    a[5, 4] = w_vga * loop.vga_gain
-    a[5, 5] = -w_vga
-    return a, b
+    def dac_column(self):
+        """Input column of one code step: the measured transfer is for all seven DAC outputs moving together."""
+        return self.b[:, 0] * self.span / (LEVELS - 1), self.d[0] * self.span / (LEVELS - 1)
 
 
-def discretize(a, b, step):
+def transfer_file(corner, cp_scale, residual_ff, step_db):
+    return CALIBRATION / corner / f"cp{cp_scale}_res{residual_ff:.0f}_{step_db}db.csv"
+
+
+def read_transfer(path):
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing: run design/loop_calibration.py for that corner first")
+    raw = np.loadtxt(path)
+    if raw.ndim != 2 or raw.shape[1] != 7:
+        raise SystemExit(f"{path}: expected seven columns")
+    return raw[:, 0], raw[:, 1::2] + 1j * raw[:, 2::2]
+
+
+def parameters(corner):
+    """Block figures of the corner that the AC runs do not give: loop delay, TIA noise, comparator offsets."""
+    table = json.loads(PARAMETERS.read_text())
+    if corner not in table["delay_ns"]:
+        corner_row = "ss_cold" if corner.startswith("ss") else "ff_hot" if corner.startswith("ff") else "tt"
+    else:
+        corner_row = corner
+    return table["delay_ns"][corner_row] * 1e-9, table["tia_noise_pa"][corner_row] * 1e-12
+
+
+def calibrated(corner, step_db=6, cp_scale=1.0, residual_ff=75.0, check=True):
+    frequency, responses = read_transfer(transfer_file(corner, cp_scale, residual_ff, step_db))
+    keep = (frequency >= FIT_BAND_HZ[0]) & (frequency <= FIT_BAND_HZ[1])
+    poles, residues, constants_ = vector_fit.fit(frequency[keep], responses[keep], FIT_ORDER, iterations=20)
+    if check:
+        fitted = vector_fit.evaluate(frequency[keep], poles, residues, constants_)
+        band = frequency[keep] < 300e6
+        error = np.max(np.abs(fitted[band] - responses[keep][band]) / np.abs(responses[keep][band]))
+        if error > 0.01:
+            raise SystemExit(f"{corner} {step_db} dB Cp x{cp_scale} {residual_ff} fF: fit error {error:.3f}")
+    a, b, c, d = vector_fit.state_space(poles, residues, constants_)
+    delay, tia_noise = parameters(corner)
+    return Loop(corner, step_db, cp_scale, residual_ff, a, b, c, d, delay, tia_noise)
+
+
+def integral(a, b, duration):
+    """exp(A t) over 0..duration, and its integral times b."""
     n, m = b.shape
     block = np.zeros((n + m, n + m))
     block[:n, :n] = a
     block[:n, n:] = b
-    full = expm(block * step)
+    full = expm(block * duration)
     return full[:n, :n], full[:n, n:]
 
 
-def quantize(voltage, loop):
-    thresholds = (np.arange(1, LEVELS) - LEVELS / 2) * loop.quantizer_lsb
-    return int(np.searchsorted(thresholds, voltage))
+def discrete(loop, gain=1.0):
+    """Clock-rate model with the DAC step td after each sample: x+ = Phi x + Ga c[n-1] + Gb c[n]."""
+    column, direct = loop.dac_column()
+    column = column[:, None]
+    late, after_delay = integral(loop.a, column, T - loop.delay)
+    _, before_delay = integral(loop.a, column, loop.delay)
+    phi = expm(loop.a * T)
+    g = gain / constants.QUANTIZER_LSB
+    return phi, late @ before_delay[:, 0], after_delay[:, 0], loop.c, direct, g
 
 
-def simulate(loop, source, clocks, seed=1):
-    """Run the loop for a number of clocks; source(t) is the acoustic source in volts."""
-    step = 1 / CLOCK_HZ / SUBSTEPS
-    a, b = state_matrices(loop)
-    ad, bd = discretize(a, b, step)
-    delay_steps = int(round(loop.loop_delay / step))
+def open_loop(loop, frequencies, gain=1.0):
+    """Loop gain L from the code back to the code; the loop is unstable where it encircles +1."""
+    phi, ga, gb, c, direct, g = discrete(loop, gain)
+    identity = np.eye(len(phi))
+    out = []
+    for f in frequencies:
+        z = np.exp(2j * np.pi * f * T)
+        x = np.linalg.solve(z * identity - phi, ga / z + gb)
+        out.append(g * (c @ x + direct / z))
+    return np.array(out)
+
+
+def closed_loop_poles(loop, gain=1.0):
+    phi, ga, gb, c, direct, g = discrete(loop, gain)
+    n = len(phi)
+    m = np.zeros((n + 1, n + 1))
+    m[:n, :n] = phi + g * np.outer(gb, c)
+    m[:n, n] = ga + g * gb * direct
+    m[n, :n] = g * c
+    m[n, n] = g * direct
+    return np.linalg.eigvals(m)
+
+
+def stability(loop):
+    """Largest pole radius at the loop's gain and at twice it, gain margin at 8 to 12 MHz, NTF peak out of band."""
+    frequencies = np.linspace(0.05e6, constants.CLOCK_HZ / 2, 4000)
+    loop_gain = open_loop(loop, frequencies)
+    ntf = np.abs(1 / (1 - loop_gain))
+    outside = (frequencies < constants.BAND_HZ[0]) | (frequencies > constants.BAND_HZ[1])
+    above = frequencies > constants.BAND_HZ[1]
+    crossings = [k for k in np.nonzero(above)[0][:-1]
+                 if np.sign(loop_gain[k].imag) != np.sign(loop_gain[k + 1].imag) and loop_gain[k].real > 0]
+    if crossings:
+        worst = max(crossings, key=lambda k: loop_gain[k].real)
+        margin, margin_mhz = -20 * math.log10(loop_gain[worst].real), frequencies[worst] / 1e6
+    else:
+        margin, margin_mhz = math.inf, math.nan
+    return dict(radius=ringing_radius(loop), radius_double=ringing_radius(loop, 2.0), margin_db=margin,
+                margin_mhz=margin_mhz, ntf_peak_db=20 * math.log10(ntf[outside].max()),
+                peak_mhz=frequencies[outside][ntf[outside].argmax()] / 1e6)
+
+
+def ringing_radius(loop, gain=1.0):
+    """Largest radius of the closed-loop poles above 1 MHz; the slow coupling poles sit near z = 1 at any gain."""
+    poles = closed_loop_poles(loop, gain)
+    fast = np.abs(np.angle(poles)) > 2 * np.pi * 1e6 * T
+    return max(abs(poles[fast]))
+
+
+def simulate(loop, source, clocks, seed=1, rm_noise=True, tia_noise=True):
+    """Time-domain loop with the 3-bit quantizer, its offsets and the DAC delay on a fine grid."""
+    step = T / SUBSTEPS
+    column, direct = loop.dac_column()
+    inputs = np.column_stack([column, loop.b[:, 1], loop.b[:, 2]])
+    phi, gamma = integral(loop.a, inputs, step)
+    delay_steps = int(round(loop.delay / step))
     rng = np.random.default_rng(seed)
     steps = clocks * SUBSTEPS
     times = np.arange(steps) * step
-    rm_noise = rng.standard_normal(steps) * math.sqrt(4 * BOLTZMANN * loop.temperature * loop.rm / (2 * step)) \
-        * loop.rm_noise_on
-    tia_noise = rng.standard_normal(steps) * loop.tia_noise / math.sqrt(2 * step)
-    drive = np.stack([source(times) + rm_noise, tia_noise], axis=1)
-    jump_e = loop.cref / loop.c_total
-    jump_f = loop.cc_residual / loop.cf
-
-    state = np.zeros(6)
+    rm = math.sqrt(4 * BOLTZMANN * loop.temperature * constants.RM / (2 * step)) * rm_noise
+    drive_source = source(times) + rng.standard_normal(steps) * rm
+    drive_noise = rng.standard_normal(steps) * loop.tia_noise / math.sqrt(2 * step) * tia_noise
+    thresholds = (np.arange(1, LEVELS) - LEVELS / 2) * constants.QUANTIZER_LSB + loop.offsets
+    centre = (LEVELS - 1) / 2
+    state = np.zeros(len(phi))
     code = LEVELS // 2
-    pending = None
+    applied = code
     codes = np.empty(clocks, dtype=int)
-    dac_unit = loop.span / (LEVELS - 1)
     for k in range(steps):
         if k % SUBSTEPS == 0:
-            new_code = quantize(state[5], loop)
-            codes[k // SUBSTEPS] = new_code
-            pending = (k + delay_steps, new_code)
-        if pending is not None and k == pending[0]:
-            step_e = jump_e * dac_unit * (pending[1] - code)
-            state[2] += step_e
-            state[3] += jump_f * step_e
-            code = pending[1]
-            pending = None
-        state = ad @ state + bd @ drive[k]
+            y = loop.c @ state + direct * (applied - centre) + loop.input_offset
+            code = int(np.searchsorted(np.sort(thresholds), y))
+            codes[k // SUBSTEPS] = code
+        if k % SUBSTEPS == delay_steps:
+            applied = code
+        u = np.array([applied - centre, drive_source[k], drive_noise[k]])
+        state = phi @ state + gamma @ u
     return codes
 
 
@@ -146,143 +206,77 @@ def code_signal(codes):
 
 
 def in_band_snr(codes, tone_hz):
-    """In-band SNR in dB from a Blackman-Harris spectrum of the code."""
+    """In-band SNR in dB from a Blackman window spectrum of the code."""
     y = code_signal(codes)
     y = y - y.mean()
     n = len(y)
-    window = np.blackman(n)
-    spectrum = np.abs(np.fft.rfft(y * window)) ** 2
-    freqs = np.fft.rfftfreq(n, 1 / CLOCK_HZ)
-    band = (freqs >= BAND_HZ[0]) & (freqs <= BAND_HZ[1])
-    tone_bin = int(round(tone_hz / CLOCK_HZ * n))
+    spectrum = np.abs(np.fft.rfft(y * np.blackman(n))) ** 2
+    frequencies = np.fft.rfftfreq(n, T)
+    band = (frequencies >= constants.BAND_HZ[0]) & (frequencies <= constants.BAND_HZ[1])
+    tone_bin = int(round(tone_hz * T * n))
     signal = np.zeros_like(band)
     signal[max(tone_bin - 4, 0):tone_bin + 5] = True
-    noise = spectrum[band & ~signal].sum()
-    return 10 * math.log10(spectrum[signal].sum() / noise)
+    return 10 * math.log10(spectrum[signal].sum() / spectrum[band & ~signal].sum())
 
 
-def tone_dbfs(codes, tone_hz, last):
-    """Amplitude of the tone fitted over the last samples, in dBFS."""
-    y = code_signal(codes[-last:])
-    t = np.arange(last) / CLOCK_HZ
-    basis = np.column_stack([np.cos(2 * np.pi * tone_hz * t), np.sin(2 * np.pi * tone_hz * t), np.ones(last)])
-    coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
-    return 20 * math.log10(math.hypot(coefficients[0], coefficients[1]))
-
-
-def sine(amplitude, frequency, start=0.0, stop=math.inf):
+def sine(amplitude, frequency, start=0.0):
     def source(t):
-        gate = (t >= start) & (t < stop)
-        return amplitude * np.sin(2 * np.pi * frequency * (t - start)) * gate
+        return amplitude * np.sin(2 * np.pi * frequency * (t - start)) * (t >= start)
     return source
 
 
-# corners: Rf and MIM move with the kit's res and cap corners; the element is the bench's
-CORNERS = {
-    "tt": dict(),
-    "ss_cold": dict(rf_scale=1.11, cap_scale=1.16, tia_scale=0.7, vga_scale=0.7, temperature=253.15, delay_scale=1.4),
-    "ff_hot": dict(rf_scale=0.87, cap_scale=0.86, tia_scale=1.2, vga_scale=1.2, temperature=358.15, delay_scale=0.8),
-}
+def burst(loop, level_dbfs=-6.0):
+    """The transistor burst: 1.5 us at 5 MHz from reset; tone, largest other line and rail share."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    from measure.tone import largest_line, rail_share, tone_amplitude
+    start = 0.2e-6
+    clocks = int((start + 1.5e-6) / T)
+    codes = simulate(loop, sine(loop.full_scale() * 10 ** (level_dbfs / 20), 5e6, start), clocks)
+    last = code_signal(codes[-int(0.6e-6 / T):])
+    tone = tone_amplitude(last, constants.CLOCK_HZ, 5e6)
+    line_hz, line = largest_line(last, constants.CLOCK_HZ, 5e6, 25e6)
+    return dict(tone_dbfs=20 * math.log10(tone), line_dbfs=20 * math.log10(max(line, 1e-6)),
+                line_mhz=line_hz / 1e6, rail_pct=100 * rail_share(codes[int(start / T):], LEVELS))
 
 
-def at_corner(loop, corner, cp_scale=1.0):
-    c = CORNERS[corner]
-    cap = c.get("cap_scale", 1.0)
-    return replace(
-        loop,
-        cp=loop.cp * cp_scale,
-        cref=loop.cref * cap,
-        cf=loop.cf * cap,
-        rf=loop.rf * c.get("rf_scale", 1.0),
-        tia_pole_hz=loop.tia_pole_hz * c.get("tia_scale", 1.0),
-        vga_gbw_hz=loop.vga_gbw_hz * c.get("vga_scale", 1.0),
-        loop_delay=loop.loop_delay * c.get("delay_scale", 1.0),
-        temperature=c.get("temperature", loop.temperature),
-    )
+def snr(loop, clocks=16384, settle=2000, seed=1, level_dbfs=-6.0):
+    codes = simulate(loop, sine(loop.full_scale() * 10 ** (level_dbfs / 20), INCOMMENSURATE_TONE_HZ),
+                     clocks + settle, seed)
+    return in_band_snr(codes[settle:], INCOMMENSURATE_TONE_HZ), 100 * np.mean((codes == 0) | (codes == LEVELS - 1))
 
 
-def tgc_step(loop, step, s0):
-    """TGC step k: VGA gain 2^k, DAC span S0 / 2^k."""
-    return replace(loop, vga_gain=2.0 ** step, span=s0 / 2 ** step)
-
-
-def burst_figure(loop):
-    """The transistor burst: 1.5 us at -6 dBFS and 5 MHz, tone fitted over the last 0.6 us."""
-    clocks = int(1.5e-6 * CLOCK_HZ)
-    codes = simulate(loop, sine(loop.full_scale() / 2, 5e6), clocks)
-    return tone_dbfs(codes, 5e6, int(0.6e-6 * CLOCK_HZ))
-
-
-def snr_figure(loop, tone_hz, record=16384, seed=1):
-    settle = 2000
-    codes = simulate(loop, sine(loop.full_scale() / 2, tone_hz), record + settle, seed)
-    return in_band_snr(codes[settle:], tone_hz)
-
-
-# a tone near 5 MHz that is no simple fraction of the clock (409 is prime)
-INCOMMENSURATE_TONE_HZ = CLOCK_HZ * 409 / 16384
-
-
-def rail_share(loop, tone_hz, clocks=8000, seed=2):
-    """Share of clocks at the end codes, and SNR, for a -6 dBFS tone: a runaway loop sits at the rails."""
-    codes = simulate(loop, sine(loop.full_scale() / 2, tone_hz), clocks, seed)[2000:]
-    return np.mean((codes == 0) | (codes == LEVELS - 1)), in_band_snr(codes, tone_hz)
-
-
-def settings_table(base, s0):
-    """Every TGC step at every corner and Cp scale, with the incommensurate tone."""
-    print(f"{'step':>4} {'corner':>8} {'Cp':>4} {'feed/LSB':>8} {'rails %':>7} {'SNR dB':>6}")
-    for step in range(4):
-        for corner in CORNERS:
-            for cp_scale in (0.7, 1.0, 1.3):
-                loop = at_corner(tgc_step(base, step, s0), corner, cp_scale)
-                rails, snr = rail_share(loop, INCOMMENSURATE_TONE_HZ)
-                print(f"{step:4d} {corner:>8} {cp_scale:4.1f} {loop.feedthrough_per_lsb():8.2f} "
-                      f"{100 * rails:7.2f} {snr:6.1f}")
-
-
-def noise_breakdown(base, s0):
-    """SNR at typical with each noise source alone, incommensurate tone."""
-    loop = at_corner(tgc_step(base, 1, s0), "tt")
-    cases = {
-        "all": loop,
-        "quantization only": replace(loop, rm_noise_on=0.0, tia_noise=0.0),
-        "Rm only removed": replace(loop, rm_noise_on=0.0),
-        "TIA only removed": replace(loop, tia_noise=0.0),
-    }
-    for name, case in cases.items():
-        print(f"{name:>20}: {snr_figure(case, INCOMMENSURATE_TONE_HZ):5.1f} dB")
+def stability_table(corners):
+    print(f"{'corner':>8} {'step':>4} {'Cp':>4} {'res fF':>6} {'|pole|':>7} {'|pole| x2':>9} {'GM dB':>6} "
+          f"{'at MHz':>6} {'NTF pk dB':>9} {'at MHz':>6}")
+    for corner in corners:
+        for step in (0, 6, 12, 18):
+            for cp in (0.7, 1.0, 1.3):
+                for residual in (0.0, 75.0, 150.0):
+                    s = stability(calibrated(corner, step, cp, residual))
+                    print(f"{corner:>8} {step:4d} {cp:4.1f} {residual:6.0f} {s['radius']:7.3f} {s['radius_double']:9.3f} "
+                          f"{s['margin_db']:6.1f} {s['margin_mhz']:6.1f} {s['ntf_peak_db']:9.1f} {s['peak_mhz']:6.1f}", flush=True)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--s0", type=float, nargs="*", default=[0.28, 0.32, 0.36])
-    parser.add_argument("--cref", type=float, nargs="*", default=[0.7e-12, 1.4e-12])
-    parser.add_argument("--rf", type=float, default=200e3)
-    parser.add_argument("--quick", action="store_true", help="typical corner only")
-    parser.add_argument("--vga-gbw", type=float, default=400e6)
-    parser.add_argument("--settings", action="store_true", help="every TGC step, corner and Cp scale")
-    parser.add_argument("--breakdown", action="store_true", help="SNR with each noise source removed")
+    parser.add_argument("corners", nargs="+", choices=sorted(ALL_CORNERS))
+    parser.add_argument("--table", action="store_true", help="pole and margin table at every step, Cp and residual")
+    parser.add_argument("--burst", nargs="*", type=int, help="bursts at these steps, Cp 1.0, with --residual")
+    parser.add_argument("--residual", type=float, default=75.0, help="fF")
+    parser.add_argument("--snr", action="store_true", help="SNR at -6 dBFS, 4.993 MHz, 6 dB step, Cp 1.0")
     args = parser.parse_args()
-    if args.settings or args.breakdown:
-        base = Loop(cref=args.cref[0], rf=args.rf, vga_gbw_hz=args.vga_gbw)
-        if args.breakdown:
-            noise_breakdown(base, args.s0[0])
-        if args.settings:
-            settings_table(base, args.s0[0])
-        return
-    corners = ["tt"] if args.quick else list(CORNERS)
-
-    print(f"{'Cref pF':>7} {'S0 V':>5} {'corner':>8} {'feed/LSB':>8} {'burst dBFS':>10} "
-          f"{'SNR 5 MHz':>9} {'SNR 4.99 MHz':>12}")
-    for cref in args.cref:
-        for s0 in args.s0:
-            base = Loop(cref=cref, rf=args.rf, vga_gbw_hz=args.vga_gbw)
-            for corner in corners:
-                loop = at_corner(tgc_step(base, 1, s0), corner)
-                worst_feed = at_corner(tgc_step(base, 1, s0), corner, cp_scale=0.7).feedthrough_per_lsb()
-                print(f"{cref * 1e12:7.2f} {s0:5.2f} {corner:>8} {worst_feed:8.2f} {burst_figure(loop):10.2f} "
-                      f"{snr_figure(loop, 5e6):9.1f} {snr_figure(loop, INCOMMENSURATE_TONE_HZ):12.1f}")
+    if args.table:
+        stability_table(args.corners)
+    for corner in args.corners:
+        for step in args.burst or []:
+            loop = calibrated(corner, step, 1.0, args.residual)
+            figures = burst(loop)
+            print(f"burst {corner} {step} dB, {args.residual:.0f} fF: tone {figures['tone_dbfs']:.2f} dBFS, "
+                  f"largest other line {figures['line_dbfs']:.1f} dBFS at {figures['line_mhz']:.1f} MHz, "
+                  f"rails {figures['rail_pct']:.1f}%")
+        if args.snr:
+            value, rails = snr(calibrated(corner, 6, 1.0, args.residual))
+            print(f"snr {corner}: {value:.1f} dB, rails {rails:.1f}%")
 
 
 if __name__ == "__main__":

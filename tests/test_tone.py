@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.tone import code_to_signal, dbfs, thermometer_code, tone_amplitude
+from measure.tone import code_to_signal, dbfs, largest_line, rail_share, thermometer_code, tone_amplitude
 from measure.waveform import MeasurementError
 
 RATE = 200e6
@@ -49,3 +49,45 @@ def test_code_maps_to_plus_minus_one():
 def test_code_out_of_range_fails():
     with pytest.raises(MeasurementError):
         code_to_signal([8], 8)
+
+
+def test_rail_share_counts_both_ends():
+    assert rail_share([0, 7, 3, 4, 7, 2, 5, 1], 8) == pytest.approx(3 / 8)
+    assert rail_share([3, 4, 3, 4], 8) == 0.0
+
+
+def test_rail_share_rejects_bad_codes():
+    with pytest.raises(MeasurementError):
+        rail_share([], 8)
+    with pytest.raises(MeasurementError):
+        rail_share([0, 8], 8)
+
+
+def test_line_beside_tone_is_found_at_its_level():
+    t = np.arange(120) / RATE
+    signal = 0.5 * np.sin(2 * np.pi * 5e6 * t) + 0.1 * np.sin(2 * np.pi * 10.3e6 * t + 1.0) + 0.05
+    frequency, amplitude = largest_line(signal, RATE, 5e6, 25e6)
+    assert frequency == pytest.approx(10.3e6, abs=0.15e6)
+    assert amplitude == pytest.approx(0.1, rel=0.05)
+
+
+def test_tone_alone_is_no_line():
+    t = np.arange(120) / RATE
+    _, amplitude = largest_line(0.7 * np.cos(2 * np.pi * 5e6 * t), RATE, 5e6, 25e6)
+    assert amplitude < 1e-6
+
+
+def test_larger_of_two_lines_wins_in_either_order():
+    t = np.arange(240) / RATE
+    for low, high in ((0.2, 0.05), (0.05, 0.2)):
+        signal = low * np.sin(2 * np.pi * 8e6 * t) + high * np.sin(2 * np.pi * 20e6 * t)
+        frequency, amplitude = largest_line(signal, RATE, 5e6, 25e6)
+        assert amplitude == pytest.approx(max(low, high), rel=0.05)
+        assert frequency == pytest.approx(8e6 if low > high else 20e6, abs=0.2e6)
+
+
+def test_line_search_rejects_garbled_input():
+    with pytest.raises(MeasurementError):
+        largest_line(np.full(120, np.nan), RATE, 5e6, 25e6)
+    with pytest.raises(MeasurementError):
+        largest_line(np.zeros(8), RATE, 5e6, 25e6)
