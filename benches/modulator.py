@@ -76,7 +76,7 @@ def residual_deck(models, cp_scale, code, gain_db=6, span=SPAN):
 lhold elec xdut.vcm 1k
 {top("low", "low", gain_db, code)}
 {holds}
-iin 0 xdut.xbridge.n dc 0 ac 0
+iin 0 xdut.n dc 0 ac 0
 .nodeset v(xdut.tia)=1.0
 .control
 set num_threads=1

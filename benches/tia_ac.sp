@@ -1,6 +1,6 @@
 tia_ac: transimpedance from a current at N to the TIA output
 .include benches/tia_setup.spice
-iin 0 xbridge.n dc 0 ac 1
+iin 0 n dc 0 ac 1
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,6 +1,6 @@
 tia_noise: input-referred current noise at N with Cp and Cref at the input
 .include benches/tia_setup.spice
-iin 0 xbridge.n dc 0 ac 1
+iin 0 n dc 0 ac 1
 .control
 set num_threads=1
 set wr_singlescale

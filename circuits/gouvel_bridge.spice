@@ -5,15 +5,14 @@
 .subckt gouvel_bridge_ccbit TOP BOTTOM GATE VSS units=1
 xc TOP BOTTOM sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult={units} m={units}
 xs BOTTOM GATE VSS VSS sky130_fd_pr__nfet_01v8 w={units} l=0.15 ad={0.29*units} as={0.29*units} pd={2*units+0.58} ps={2*units+0.58}
-* bottom-plate and wiring estimate, 5% of the unit
-cb BOTTOM VSS {2.5f*units}
 .ends gouvel_bridge_ccbit
 
 * DAC inverter on VREFP and VREFN, lvt, n-well on VREFP
 * W 8 keeps the PMOS edge near 1 ns at the 18 dB step, where it has only 0.82 V of VSG
-.subckt gouvel_bridge_dacunit IN OUT VREFP VREFN
+* the NMOS body is the substrate: the core has no isolated p-well
+.subckt gouvel_bridge_dacunit IN OUT VREFP VREFN VSS
 xp OUT IN VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xn OUT IN VREFN VREFN sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn OUT IN VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends gouvel_bridge_dacunit
 
 * PAT select: in trim every inverter follows PAT
@@ -27,16 +26,14 @@ xtp2 PAT TRIMB SEL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * one DAC bit with its main and replica Cref units
 .subckt gouvel_bridge_dacbit DB PAT TRIM TRIMB E N VREFP VREFN VDD VSS
 xsel DB PAT TRIM TRIMB sel VDD VSS gouvel_bridge_dacselect
-xinv sel d VREFP VREFN gouvel_bridge_dacunit
+xinv sel d VREFP VREFN VSS gouvel_bridge_dacunit
 * main and replica Cref units: two 50 fF cells each
 xcm d E sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=2 m=2
 xcr d N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=2 m=2
-* DAC output wiring and bottom plates
-cd d VSS 10f
 .ends gouvel_bridge_dacbit
 
 .subckt gouvel_bridge VDD VSS E OUT VCM RST TRIM PAT TRIM_RESET CC0 CC1 CC2 CC3 CC4 CC5 VREFP VREFN
-+ DB0 DB1 DB2 DB3 DB4 DB5 DB6 IBIAS
++ DB0 DB1 DB2 DB3 DB4 DB5 DB6 IBIAS N NIN
 
 * control inverters
 xrstb_p rstb RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,7 +58,7 @@ xncn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 
 
 * TIA: NMOS pair DC-coupled, gm/ID 15 at L 0.35 (5.2 uA/um): 80 uA each in 16 um gives 1.2 mS
 xmn1 dn1 E nt VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.4 as=3.2 pd=19.2 ps=25.6
-xmn2 dn2 ninm nt VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.4 as=3.2 pd=19.2 ps=25.6
+xmn2 dn2 NIN nt VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.4 as=3.2 pd=19.2 ps=25.6
 * tail driven from the left branch: the local common-mode loop of the current-reuse stage
 xmnt nt x1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.4 as=3.2 pd=19.2 ps=25.6
 * NMOS cascodes, gm/ID about 12 at 80 uA
@@ -75,7 +72,7 @@ xmpc1 x1 vcp dp1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.48
 xmpc2 OUT vcp dp2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.48 pd=23.16 ps=26.64
 * AC coupling of the PMOS gates: 0.4 pF against about 0.12 pF of gate keeps 77% of the signal
 xcp1 E gp1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1
-xcp2 ninm gp2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1
+xcp2 NIN gp2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1
 * pseudo-resistors to vbp: back-to-back diodes, far above 1 Gohm near zero bias, corner below 10 kHz
 xpr1a gp1 gp1 pr1 pr1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpr1b vbp vbp pr1 pr1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -88,40 +85,39 @@ xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.5 l=73.8
 xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.5 l=73.8
 xrf4 rf3 OUT VSS sky130_fd_pr__res_high_po w=0.5 l=73.8
 * series switch, open in trim: about 1 kohm on, small against Rf
-xswf_n n trimb rfa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xswf_p n TRIM rfa VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Cf: 45 fF of MIM, with about 5 fF of wiring across Rf
-xcf n OUT sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 mult=1
-cwf n OUT 5f
+xswf_n N trimb rfa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswf_p N TRIM rfa VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Cf: 45 fF of MIM; the drawn wiring across Rf adds a few fF
+xcf N OUT sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 mult=1
 
 * reset: E to VCM, TIA to unity gain
 xswe_n E RST VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswe_p E rstb VCM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswn_n n RST OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswn_p n rstb OUT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswn_n N RST OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswn_p N rstb OUT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim reset: shorts Cf alone, so E keeps floating and the element's ringing is not restarted
 xtrb_p trim_resetb TRIM_RESET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrb_n trim_resetb TRIM_RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xswt_n n TRIM_RESET OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswt_p n trim_resetb OUT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswt_n N TRIM_RESET OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswt_p N trim_resetb OUT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cc array, binary, 50 fF to 3.15 pF
-xcc0 n cb0 CC0 VSS gouvel_bridge_ccbit units=1
-xcc1 n cb1 CC1 VSS gouvel_bridge_ccbit units=2
-xcc2 n cb2 CC2 VSS gouvel_bridge_ccbit units=4
-xcc3 n cb3 CC3 VSS gouvel_bridge_ccbit units=8
-xcc4 n cb4 CC4 VSS gouvel_bridge_ccbit units=16
-xcc5 n cb5 CC5 VSS gouvel_bridge_ccbit units=32
+xcc0 N cb0 CC0 VSS gouvel_bridge_ccbit units=1
+xcc1 N cb1 CC1 VSS gouvel_bridge_ccbit units=2
+xcc2 N cb2 CC2 VSS gouvel_bridge_ccbit units=4
+xcc3 N cb3 CC3 VSS gouvel_bridge_ccbit units=8
+xcc4 N cb4 CC4 VSS gouvel_bridge_ccbit units=16
+xcc5 N cb5 CC5 VSS gouvel_bridge_ccbit units=32
 
 * DAC: seven bits, Cref 0.7 pF per arm
-xd0 db0 PAT TRIM trimb E n VREFP VREFN VDD VSS gouvel_bridge_dacbit
-xd1 db1 PAT TRIM trimb E n VREFP VREFN VDD VSS gouvel_bridge_dacbit
-xd2 db2 PAT TRIM trimb E n VREFP VREFN VDD VSS gouvel_bridge_dacbit
-xd3 db3 PAT TRIM trimb E n VREFP VREFN VDD VSS gouvel_bridge_dacbit
-xd4 db4 PAT TRIM trimb E n VREFP VREFN VDD VSS gouvel_bridge_dacbit
-xd5 db5 PAT TRIM trimb E n VREFP VREFN VDD VSS gouvel_bridge_dacbit
-xd6 db6 PAT TRIM trimb E n VREFP VREFN VDD VSS gouvel_bridge_dacbit
+xd0 db0 PAT TRIM trimb E N VREFP VREFN VDD VSS gouvel_bridge_dacbit
+xd1 db1 PAT TRIM trimb E N VREFP VREFN VDD VSS gouvel_bridge_dacbit
+xd2 db2 PAT TRIM trimb E N VREFP VREFN VDD VSS gouvel_bridge_dacbit
+xd3 db3 PAT TRIM trimb E N VREFP VREFN VDD VSS gouvel_bridge_dacbit
+xd4 db4 PAT TRIM trimb E N VREFP VREFN VDD VSS gouvel_bridge_dacbit
+xd5 db5 PAT TRIM trimb E N VREFP VREFN VDD VSS gouvel_bridge_dacbit
+xd6 db6 PAT TRIM trimb E N VREFP VREFN VDD VSS gouvel_bridge_dacbit
 
 * trim charge: in trim an eighth inverter steps with the DAC into 12 fF on N, moving the crossing near Cp = Cc
 xpatg_p patg_b PAT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -130,16 +126,10 @@ xpatg_n1 patg_b PAT patg_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xpatg_n2 patg_m TRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpatg_ip patg patg_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpatg_in patg patg_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpatg_i patg dinj VREFP VREFN gouvel_bridge_dacunit
-xcinj dinj n sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 mult=1
+xpatg_i patg dinj VREFP VREFN VSS gouvel_bridge_dacunit
+xcinj dinj N sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 mult=1
 
 * reference decoupling
 xdecp VREFP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1
 xdecn VREFN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1
-
-* wiring estimates on the inputs and the output; the N wire to the OTA is where tia_loop breaks the loop
-rwn n ninm 10
-cwe E VSS 10f
-cwn n VSS 10f
-cwo OUT VSS 10f
 .ends gouvel_bridge
