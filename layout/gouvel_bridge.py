@@ -250,7 +250,7 @@ def fingers(x0, y0, kind, length, finger, gates, drains):
     pins["S"] = (pin_s, (bar_s[0] + bar_s[1]) / 2)
     xs = spans["DA"]
     da_pin = max(xs[-1], pin_s + STUB)
-    rect(MET1, xs[0] - 0.115, bar_da[0], da_pin + 0.16, bar_da[1])
+    rect(MET1, xs[0] - 0.16, bar_da[0], da_pin + 0.16, bar_da[1])
     pins["DA"] = (da_pin, (bar_da[0] + bar_da[1]) / 2)
     if "DB" in spans:
         xs = spans["DB"]
@@ -361,7 +361,7 @@ def draw_rows(x_start, y_start):
 
 
 # ---------------------------------------------------------------- capacitor array
-PITCH_X, PITCH_Y = 6.6, 6.4      # plates 1.2 apart (capm.2b), unrelated metal3 1.34 from capm (Magic capm.11)
+PITCH_X, PITCH_Y = 6.65, 6.4      # plates 1.2 apart (capm.2b), unrelated metal3 1.34 from capm (Magic capm.11)
 COLUMNS, ROWS_INNER = 13, 7
 CREF_COLUMNS = {"main": (2, 10), "replica": (3, 9)}
 
@@ -409,35 +409,36 @@ def draw_array(x0, y0, sites):
         reach_top, reach_bottom = {}, {}
         for ux, top, bottom in units:
             rect(CAPM, ux, uy, ux + UNIT, uy + UNIT)
-            rect(MET3, ux - 0.365, uy - 0.14, ux + UNIT + 0.14, uy + UNIT + 0.14)
-            square(VIA2, ux - 0.2, bottom_y[bottom], 0.2)
+            rect(MET3, ux - 0.415, uy - 0.14, ux + UNIT + 0.14, uy + UNIT + 0.14)
+            square(VIA2, ux - 0.25, bottom_y[bottom], 0.2)
             for k in range(6):
                 square(VIA3, ux + 0.45 + k * 0.8, top_y[top], 0.2)
             reach_top[top] = ux + 0.45 + 5 * 0.8 + 0.2
-            reach_bottom[bottom] = ux - 0.2 + 0.185
+            reach_bottom[bottom] = ux - 0.25 + 0.185
         for net, y in top_y.items():
             sites.append((net, y, MET4, reach_top[net]))
         for net, y in bottom_y.items():
             sites.append((net, y, MET2, reach_bottom[net]))
-    return (x0 - 0.365, y0 - 0.14, x0 + (COLUMNS + 1) * PITCH_X + UNIT + 0.14,
+    return (x0 - 0.415, y0 - 0.14, x0 + (COLUMNS + 1) * PITCH_X + UNIT + 0.14,
             y0 + (ROWS_INNER + 1) * PITCH_Y + UNIT + 0.14)
 
 
 def draw_mim(ux, uy, side, top, bottom, sites):
     """One MIM with its bottom plate reached by a via3 on a metal3 tab at the left."""
     rect(CAPM, ux, uy, ux + side, uy + side)
-    rect(MET3, ux - 0.43, uy - 0.14, ux + side + 0.14, uy + side + 0.14)
-    count = max(1, int((side - 0.9) / 1.0) + 1)
-    step = (side - 0.9) / max(1, count - 1) if count > 1 else 0
+    rect(MET3, ux - 0.49, uy - 0.14, ux + side + 0.14, uy + side + 0.14)
+    count = max(1, int((side - 1.2) / 1.0) + 1)
+    step = (side - 1.2) / max(1, count - 1) if count > 1 else 0
     for i in range(count):
         for j in range(count):
-            square(VIA3, ux + 0.45 + i * step, uy + 0.45 + j * step, 0.2)
-    rect(MET4, ux + 0.35, uy + 0.35, ux + side - 0.35, uy + side - 0.35)
-    y_bottom, y_top = uy + 0.55, uy + side - 0.55
-    square(VIA3, ux - 0.24, y_bottom, 0.2)
-    sites.append((bottom, y_bottom, MET4, ux - 0.24 + 0.2))
+            square(VIA3, ux + 0.6 + i * step, uy + 0.6 + j * step, 0.2)
+    # the top plate's metal4 keeps 0.4 um (met4.5) from the bottom plate's via3 pad
+    rect(MET4, ux + 0.4, uy + 0.4, ux + side - 0.4, uy + side - 0.4)
+    y_bottom, y_top = uy + 0.55, uy + side - 0.6
+    square(VIA3, ux - 0.3, y_bottom, 0.2)
+    sites.append((bottom, y_bottom, MET4, ux - 0.3 + 0.2))
     sites.append((top, y_top, MET4, ux + 0.6))
-    return ux - 0.43, uy - 0.14, ux + side + 0.14, uy + side + 0.14
+    return ux - 0.49, uy - 0.14, ux + side + 0.14, uy + side + 0.14
 
 
 def draw_rf(x0, y0, sites):
@@ -496,7 +497,7 @@ def main(path):
     channels, (rx0, ry0, rx1, ry1) = draw_rows(rows_x, 0)
     # Rf and the loose MIMs right of the rows
     rf_box = draw_rf(rx1 + 2.5, 3.0, sites)
-    mim_x = rf_box[2] + 2.0 + 0.43
+    mim_x = rf_box[2] + 2.0 + 0.49
     y = 0.2
     mim_right = mim_x
     for name, side, top, bottom in MIMS:
@@ -504,7 +505,7 @@ def main(path):
         y = box[3] + 1.5
         mim_right = max(mim_right, box[2])
     lower_top = max(ry1, y, rf_box[3])
-    array_box = draw_array(spine_right + SPINE_GAP + 0.365, lower_top + 1.6, sites)
+    array_box = draw_array(spine_right + SPINE_GAP + 0.415, lower_top + 1.6, sites)
 
     # channel tracks
     spans = {}
@@ -525,7 +526,7 @@ def main(path):
             rect(MET2, x - 0.185, y - 0.15, reach, y + 0.15)
         else:
             square(VIA3, x, y, 0.2)
-            rect(MET4, x - 0.2, y - 0.2, reach, y + 0.2)
+            rect(MET4, x - 0.2, y - 0.17, reach, y + 0.17)
         spans.setdefault(net, []).append(y)
     top_label = array_box[3] + 1.0
     for net, x in spine_x.items():
