@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/gouvel.toml
 
-.PHONY: check test signoff burst packages gmid loop headroom dac-settling balance quantizer-check clean
+.PHONY: check test signoff layout burst packages gmid loop headroom dac-settling balance quantizer-check clean
 
 # the README's test command, also run by CI
 check: test signoff
@@ -10,8 +10,16 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
+	signoff run signoff/gouvel_bridge.toml
+
+# the drawn bridge core; the GDS is built, never committed
+layout: build/gouvel_bridge.gds
+
+build/gouvel_bridge.gds: layout/gouvel_bridge.py
+	mkdir -p build
+	$(PYTHON) layout/gouvel_bridge.py $@
 
 packages:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy gdstk matplotlib pytest

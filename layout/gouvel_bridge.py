@@ -475,27 +475,10 @@ def draw_rf(x0, y0, sites):
 
 
 # ---------------------------------------------------------------- assembly
-def main(path):
+def draw_core(x_start):
+    """Rows, Rf, the loose MIMs and the array, right of the spines; returns channels, wire sites, extent."""
     sites = []
-    # first pass on a scratch cell finds the nets that need spines
-    global cell
-    final = cell
-    cell = gdstk.Cell("scratch")
-    channels, _ = draw_rows(0, 0)
-    counts = {}
-    for channel in channels:
-        for net in channel.nets:
-            counts[net] = counts.get(net, 0) + 1
-    outer = set(PORTS) | {"gp1", "gp2", "rfa", "dinj"} | {f"cb{b}" for b in range(6)} | {f"d{b}" for b in range(DAC_BITS)}
-    spine_nets = sorted(net for net in counts if counts[net] > 1 or net in outer) + \
-        sorted(outer - set(counts))
-    cell = final
-    spine_x = {net: 0.4 + k * STUB for k, net in enumerate(spine_nets)}
-    spine_right = 0.4 + (len(spine_nets) - 1) * STUB + STUB_W / 2
-
-    rows_x = spine_right + 0.6
-    channels, (rx0, ry0, rx1, ry1) = draw_rows(rows_x, 0)
-    # Rf and the loose MIMs right of the rows
+    channels, (rx0, ry0, rx1, ry1) = draw_rows(x_start + 0.6, 0)
     rf_box = draw_rf(rx1 + 2.5, 3.0, sites)
     mim_x = rf_box[2] + 2.0 + 0.49
     y = 0.2
@@ -505,10 +488,46 @@ def main(path):
         y = box[3] + 1.5
         mim_right = max(mim_right, box[2])
     lower_top = max(ry1, y, rf_box[3])
-    array_box = draw_array(spine_right + SPINE_GAP + 0.415, lower_top + 1.6, sites)
+    array_box = draw_array(x_start + SPINE_GAP + 0.415, lower_top + 1.6, sites)
+    return channels, sites, (max(rx1, mim_right, array_box[2]), array_box[3])
+
+
+def spine_columns(channels, sites):
+    """Vertical extent of each net's spine, packed into as few columns as do not overlap."""
+    counts, spans = {}, {}
+    for channel in channels:
+        for net in channel.nets:
+            counts[net] = counts.get(net, 0) + 1
+            spans.setdefault(net, []).append(channel.track(net))
+    for net, y, _, _ in sites:
+        counts[net] = counts.get(net, 0) + 1
+        spans.setdefault(net, []).append(y)
+    nets = [net for net in counts if counts[net] > 1 or net in PORTS]
+    intervals = sorted((min(spans[net]) - 0.45, max(spans[net]) + 0.45, net) for net in nets)
+    column_ends, column_of = [], {}
+    for low, high, net in intervals:
+        for k, end in enumerate(column_ends):
+            if end + 0.35 <= low:
+                column_ends[k] = high
+                column_of[net] = k
+                break
+        else:
+            column_of[net] = len(column_ends)
+            column_ends.append(high)
+    return column_of, len(column_ends), {net: (min(spans[net]), max(spans[net])) for net in nets}
+
+
+def main(path):
+    global cell
+    final = cell
+    cell = gdstk.Cell("scratch")
+    column_of, count, extent = spine_columns(*draw_core(0)[:2])
+    cell = final
+    spine_x = {net: 0.4 + k * STUB for net, k in column_of.items()}
+    spine_right = 0.4 + (count - 1) * STUB + STUB_W / 2
+    channels, sites, (right, top) = draw_core(spine_right)
 
     # channel tracks
-    spans = {}
     for channel in channels:
         for net in channel.nets:
             xs = [pin.x for pin in channel.pins if pin.net == net]
@@ -516,7 +535,6 @@ def main(path):
             left = spine_x[net] if net in spine_x else min(xs)
             if net in spine_x:
                 square(VIA2, spine_x[net], y, 0.2)
-                spans.setdefault(net, []).append(y)
             rect(MET2, left - 0.185, y - 0.15, max(xs) + 0.185, y + 0.15)
     # array, Rf and MIM wires
     for net, y, layer, reach in sites:
@@ -527,17 +545,13 @@ def main(path):
         else:
             square(VIA3, x, y, 0.2)
             rect(MET4, x - 0.2, y - 0.17, reach, y + 0.17)
-        spans.setdefault(net, []).append(y)
-    top_label = array_box[3] + 1.0
     for net, x in spine_x.items():
-        ys = spans.get(net, [])
-        low = min(ys) if ys else top_label - 1.0
-        high = top_label + 0.5 if net in PORTS else max(ys)
-        rect(MET3, x - STUB_W / 2, low - 0.2, x + STUB_W / 2, high + 0.2)
+        low, high = extent[net]
+        # a spine of one site still needs metal3's minimum area
+        rect(MET3, x - STUB_W / 2, low - 0.4, x + STUB_W / 2, high + 0.4)
         if net in PORTS:
             cell.add(gdstk.Label(net, (x, high), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
-    right = max(rx1, mim_right, array_box[2])
-    print(f"gouvel_bridge: {right:.1f} x {top_label + 0.7:.1f} um, {len(spine_nets)} spines")
+    print(f"gouvel_bridge: {right:.1f} x {top:.1f} um = {right * top:.0f} um2, {count} spine columns")
     library = gdstk.Library("gouvel_bridge", unit=1e-6, precision=1e-9)
     library.add(cell)
     library.write_gds(path)
