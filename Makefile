@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/gouvel.toml
 
-.PHONY: check test signoff layout burst packages gmid loop headroom dac-settling balance quantizer-check clean
+.PHONY: check test signoff layout layout-picture burst packages gmid loop headroom dac-settling balance quantizer-check clean
 
 # the README's test command, also run by CI
 check: test signoff
@@ -20,6 +20,10 @@ layout: build/gouvel_bridge.gds
 build/gouvel_bridge.gds: layout/gouvel_bridge.py
 	mkdir -p build
 	$(PYTHON) layout/gouvel_bridge.py $@
+
+# the picture in doc/notes/bridge.rst
+layout-picture: build/gouvel_bridge.gds
+	$(PYTHON_EXE) layout/plot_bridge.py $< doc/bridge_layout.png
 
 packages:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy gdstk matplotlib pytest

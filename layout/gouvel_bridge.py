@@ -290,7 +290,7 @@ def device_width(name):
 class Channel:
     def __init__(self, y0, pins):
         self.y0, self.pins = y0, pins
-        self.nets = sorted({pin.net for pin in pins})
+        self.nets = sorted({pin.net for pin in pins}, key=lambda net: (net == "N", net != "E", net))
         self.height = len(self.nets) * TRACK + 0.3
 
     def track(self, net):
@@ -402,7 +402,8 @@ def draw_array(x0, y0, sites):
             top, bottom = grid.get(inner, ("VSS", "VSS"))
             units.append((x0 + c * PITCH_X, top, bottom))
         tops = sorted({top for _, top, _ in units})
-        bottoms = sorted({bottom for _, _, bottom in units})
+        # E and N, the TIA's two inputs, take the outermost tracks so no long wire of one runs beside the other
+        bottoms = sorted({bottom for _, _, bottom in units}, key=lambda net: (net == "N", net != "E", net))
         assert len(tops) <= 7 and len(bottoms) <= 10
         top_y = {net: uy + 0.5 + k * 0.65 for k, net in enumerate(tops)}
         bottom_y = {net: uy + 0.35 + k * 0.45 for k, net in enumerate(bottoms)}
