@@ -20,7 +20,7 @@ frequency it adds its gm to the NMOS pair's. Both halves are cascoded. The stage
 tt from the 10 uA reference and gives 46 dB of loop gain at 100 kHz with the bridge at its input.
 
 Rf is 200 kohm of res_high_po in four 50 kohm strips behind a transmission gate that opens in trim
-mode. Cf is 45 fF of MIM plus about 5 fF of wiring. The Cc array is binary from one to 32 units of
+mode. Cf is 45 fF of MIM; the drawn wiring across Rf adds to it in the extraction. The Cc array is binary from one to 32 units of
 50 fF, each bit's bottom plates switched to VSS by an NMOS whose width scales with the bit. The DAC
 inverters are lvt with the PMOS n-well on VREFP and take the quantizer's complement outputs
 (DB0 to DB6), so a rising code raises the DAC level and the motional path is negative feedback. In
@@ -29,8 +29,9 @@ the same references steps 12 fF on N in phase with the DAC, which moves the dete
 from Cp - Cc = Cf to about 15 to 31 fF (see the balance run in the design notes).
 
 RST clamps E to VCM and shorts N to the TIA output. TRIM_RESET shorts N to the output alone, so
-that a trim search can empty Cf before each decision without touching E. A 10 ohm wire estimate
-between N and the OTA's inverting input is where tia_loop injects.
+that a trim search can empty Cf before each decision without touching E. The OTA's inverting input
+is a port of its own, NIN, which the level above joins to N; tia_loop injects between the two. The
+DAC NMOS bodies are on VSS: the core has no isolated p-well, so a body on VREFN cannot be drawn.
 
 Ports
 -----
@@ -50,6 +51,8 @@ CC0..CC5        input     Cc code, binary, 50 fF LSB
 VREFP, VREFN    reference DAC levels
 DB0..DB6        input     complement thermometer code from the quantizer
 IBIAS           input     10 uA sunk by the bias block
+N               analog    feedback node: Rf, Cf, Cc and the replica Cref arm
+NIN             analog    OTA inverting input, joined to N above the bridge
 =============== ========= =========================================================
 
 Results
@@ -71,3 +74,75 @@ Loop phase margin (deg)              86      85      88      45 or more
 The noise at 5 MHz splits into Rf (0.29 pA/rtHz at tt) and the OTA's voltage noise times the
 2.5 pF at N. All three are schematic figures; the rows ask for the extracted core, which comes
 with the layout.
+
+Layout
+------
+
+``layout/gouvel_bridge.py`` draws the core with gdstk (``make layout`` writes
+``build/gouvel_bridge.gds``; ``make layout-picture`` redraws the picture below). Its own device
+functions draw the MOSFETs with their fingers, contacts and taps, the MIM units and the
+res_high_po strips, on the kit's layers and rules.
+
+.. image:: ../bridge_layout.png
+
+Floorplan. Six device rows fill the lower left: the Cc switches, reset and trim switches and
+control inverters (NMOS, then PMOS), the DAC select gates and NMOS, the DAC PMOS in an n-well on
+VREFP, the TIA NMOS with the bias NMOS, and the TIA PMOS with the bias PMOS and the two
+pseudo-resistor wells. Each terminal rises on a metal3 stub to its net's metal2 track in the
+channel above its row. Nets that leave a channel run on metal3 spines at the left edge, packed
+into 31 shared columns. Rf's four strips stand right of the rows, and the decoupling, coupling,
+Cf and trim-charge MIMs stack at the right edge. The capacitor array sits on top.
+
+Matching. The NMOS and PMOS input pairs are each one diffusion with a shared source and fingers
+in ABBA order (four NMOS and eight PMOS fingers a side). The array is 13 x 7 units of 50 fF with
+a ring of dummies tied to VSS, 15 x 9 in all. The main Cref units of bit k sit in column 2 row k
+and column 10 row 6-k, the replica units in columns 3 and 9 beside them; the Cc bits fill the
+other 63 places in point-symmetric pairs, the smallest nearest the centre, and Cc0 is the centre
+unit. Every bit and every arm has its centroid on the centre unit (tests/test_layout.py). A unit's
+top plate meets its net's metal4 track through a row of via3 under that track, and its bottom
+plate its metal2 track through a via2 on a metal3 tab; E and N take the outermost tracks.
+
+=================================== =============================================
+Item                                Result
+=================================== =============================================
+Area (bounding box)                 124.8 x 161.5 um, 20,146 um^2 (limit 22,500)
+DRC, KLayout deck and Magic full    0 errors
+LVS, Magic and netgen               match
+Planted fault (replica unit open)   caught by LVS
+=================================== =============================================
+
+Results on the extracted core, tt, from ``signoff sim signoff/gouvel.toml BENCH --corner tt``
+and the bridge's own configuration (``signoff run signoff/gouvel_bridge.toml``):
+
+==================================== ============ =========== ======================
+Figure                               Schematic    Extracted   Bench, corner
+==================================== ============ =========== ======================
+Transimpedance bandwidth (MHz)       16.9         13.6        tia_ac, tt
+Input current noise (pA/rtHz)        0.49         0.58        tia_noise, tt
+Loop phase margin (deg)              85.9         not read    tia_loop, tt
+Bridge alone, bandwidth (MHz)        --           12.7        bridge_ac, tt
+Bridge alone, bandwidth (MHz)        --           10.2        bridge_ac, ss_cold
+Bridge alone, bandwidth (MHz)        --           15.0        bridge_ac, ff_hot
+==================================== ============ =========== ======================
+
+The schematic column is after the wire estimates were removed. On the extracted core, tia_loop
+finds the loop gain negative at 100 kHz: E and N, the TIA's two inputs, still couple by about
+25 fF, so E follows N at the break and the injection no longer sees the loop alone. That row is
+open.
+
+Design failures met
+-------------------
+
+- The DAC NMOS had its body on VREFN; without an isolated p-well the body is the substrate, so the
+  schematic now ties it to VSS.
+- A drain bar of a one-finger device ended at its strip, leaving the via1 of its stub 0.04 um of
+  metal1 (via.4a); the bar now reaches 0.16 um past the strip.
+- Metal4 tracks of 0.4 um at a 0.65 um pitch broke m4.2; they are now 0.34 um. The MIM top plates'
+  metal4 came within 0.4 um of the bottom plate's via3 pad (met4.5); the pad moved left.
+- Magic measures capm.8 from the via2 with its surround: the array's via2 moved to 0.15 um from
+  capm, and the column pitch grew to 6.65 um to keep capm.11 (1.34 um to unrelated metal3).
+- Packing the spines left one-site spines under metal3's minimum area; a spine is now 0.8 um at
+  least.
+- The first extraction coupled E to N by 108 fF: their metal2 tracks ran side by side in every array
+  row and in the switch channels. Giving them the outermost tracks cut it to 25 fF; the rest waits
+  for a shield.
