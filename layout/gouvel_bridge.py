@@ -150,12 +150,6 @@ def via2(x, y):
     square(MET2, x, y, 0.37)
 
 
-def via3(x, y):
-    square(VIA3, x, y, 0.2)
-    square(MET3, x, y, 0.5)
-    square(MET4, x, y, 0.5)
-
-
 def poly_contact(x, y):
     square(POLY, x, y, 0.33)
     square(LICON, x, y, 0.17)
