@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/gouvel.toml
 
-.PHONY: check test signoff layout layout-picture burst packages gmid loop headroom dac-settling balance quantizer-check clean
+.PHONY: check test signoff layout extract layout-picture burst packages gmid calibration loop headroom dac-settling balance quantizer-check clean
 
 # the README's test command, also run by CI
 check: test signoff
@@ -21,6 +21,10 @@ build/gouvel_bridge.gds: layout/gouvel_bridge.py
 	mkdir -p build
 	$(PYTHON) layout/gouvel_bridge.py $@
 
+# the extracted bridge for design runs outside signoff
+extract: layout
+	signoff extract signoff/gouvel_bridge.toml gouvel_bridge
+
 # the picture in doc/notes/bridge.rst
 layout-picture: build/gouvel_bridge.gds
 	$(PYTHON_EXE) layout/plot_bridge.py $< doc/bridge_layout.png
@@ -30,7 +34,7 @@ packages:
 
 # main job: the typical-corner burst, its figures and a plot of the code and spectrum
 # signoff sim exits non-zero while the agreement row waits for the model, so the burst's own row decides
-burst: packages
+burst: packages layout
 	mkdir -p build
 	signoff sim $(CONFIG) burst --corner tt | tee build/burst_tt.txt
 	grep -q "row burst_typical, met" build/burst_tt.txt
@@ -40,10 +44,12 @@ burst: packages
 gmid:
 	$(PYTHON) design/gmid.py
 
+calibration: extract
+	cd design && $(PYTHON) loop_calibration.py tt ss_cold ff_hot
+	cd design && $(PYTHON) loop_calibration.py tt ss_cold ff_hot --static --residual 0
+
 loop:
-	$(PYTHON) design/loop_scaling.py
-	$(PYTHON) design/loop_scaling.py --breakdown --s0 0.28
-	$(PYTHON) design/loop_scaling.py --settings --s0 0.28
+	cd design && $(PYTHON) loop_scaling.py tt ss_cold ff_hot --table --burst 0 6 12 18 --snr
 
 headroom:
 	cd design && $(PYTHON) headroom.py --corner ss_cold

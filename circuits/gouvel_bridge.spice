@@ -33,7 +33,7 @@ xcr d N sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 mult=2 m=2
 .ends gouvel_bridge_dacbit
 
 .subckt gouvel_bridge VDD VSS E OUT VCM RST TRIM PAT TRIM_RESET CC0 CC1 CC2 CC3 CC4 CC5 VREFP VREFN
-+ DB0 DB1 DB2 DB3 DB4 DB5 DB6 IBIAS N NIN
++ DB0 DB1 DB2 DB3 DB4 DB5 DB6 IBIAS N FB
 
 * control inverters
 xrstb_p rstb RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -58,7 +58,7 @@ xncn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 
 
 * TIA: NMOS pair DC-coupled, gm/ID 15 at L 0.35 (5.2 uA/um): 80 uA each in 16 um gives 1.2 mS
 xmn1 dn1 E nt VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.4 as=3.2 pd=19.2 ps=25.6
-xmn2 dn2 NIN nt VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.4 as=3.2 pd=19.2 ps=25.6
+xmn2 dn2 N nt VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.4 as=3.2 pd=19.2 ps=25.6
 * tail driven from the left branch: the local common-mode loop of the current-reuse stage
 xmnt nt x1 VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.4 as=3.2 pd=19.2 ps=25.6
 * NMOS cascodes, gm/ID about 12 at 80 uA
@@ -72,7 +72,7 @@ xmpc1 x1 vcp dp1 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.48
 xmpc2 OUT vcp dp2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.48 pd=23.16 ps=26.64
 * AC coupling of the PMOS gates: 0.4 pF against about 0.12 pF of gate keeps 77% of the signal
 xcp1 E gp1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1
-xcp2 NIN gp2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1
+xcp2 N gp2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 mult=1
 * pseudo-resistors to vbp: back-to-back diodes, far above 1 Gohm near zero bias, corner below 10 kHz
 xpr1a gp1 gp1 pr1 pr1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpr1b vbp vbp pr1 pr1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -83,24 +83,24 @@ xpr2b vbp vbp pr2 pr2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 xrf1 rfa rf1 VSS sky130_fd_pr__res_high_po w=0.5 l=73.8
 xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.5 l=73.8
 xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.5 l=73.8
-xrf4 rf3 OUT VSS sky130_fd_pr__res_high_po w=0.5 l=73.8
+xrf4 rf3 FB VSS sky130_fd_pr__res_high_po w=0.5 l=73.8
 * series switch, open in trim: about 1 kohm on, small against Rf
 xswf_n N trimb rfa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswf_p N TRIM rfa VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Cf: 45 fF of MIM; the drawn wiring across Rf adds a few fF
-xcf N OUT sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 mult=1
+xcf N FB sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 mult=1
 
 * reset: E to VCM, TIA to unity gain
 xswe_n E RST VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswe_p E rstb VCM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswn_n N RST OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswn_p N rstb OUT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswn_n N RST FB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswn_p N rstb FB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * trim reset: shorts Cf alone, so E keeps floating and the element's ringing is not restarted
 xtrb_p trim_resetb TRIM_RESET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrb_n trim_resetb TRIM_RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xswt_n N TRIM_RESET OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswt_p N trim_resetb OUT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswt_n N TRIM_RESET FB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswt_p N trim_resetb FB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cc array, binary, 50 fF to 3.15 pF
 xcc0 N cb0 CC0 VSS gouvel_bridge_ccbit units=1

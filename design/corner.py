@@ -20,10 +20,20 @@ CROSSINGS = {
 }
 ALL_CORNERS = {**CORNERS, **CROSSINGS}
 CELLS = ("gouvel_bias", "gouvel_bridge", "gouvel_vga", "gouvel_quantizer")
+EXTRACTED = ROOT / "build/extracted"
 
 
-def header(corner, cells=CELLS, top=True):
-    """Model, temperature and supply lines, then the project's cells."""
+def cell_file(cell, extracted):
+    if cell in extracted:
+        path = EXTRACTED / f"{cell}.spice"
+        if not path.is_file():
+            raise SystemExit(f"{path} is missing: run make extract first")
+        return path
+    return ROOT / "circuits" / f"{cell}.spice"
+
+
+def header(corner, cells=CELLS, top=True, extracted=()):
+    """Model, temperature and supply lines, then the project's cells, the drawn ones extracted if asked."""
     c = ALL_CORNERS[corner]
     rescap = RESCAP[c["res"]]
     lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
@@ -39,7 +49,7 @@ def header(corner, cells=CELLS, top=True):
               f".temp {c['temp']}",
               f".param vdd={c['vdd']}",
               f".include {ROOT}/benches/constants.spice"]
-    lines += [f".include {ROOT}/circuits/{cell}.spice" for cell in cells]
+    lines += [f".include {cell_file(cell, extracted)}" for cell in cells]
     if top:
         lines.append(f".include {ROOT}/circuits/gouvel.spice")
     return "\n".join(lines) + "\n"

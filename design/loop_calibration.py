@@ -19,6 +19,8 @@ PROBE_CODES = (22, 32)
 STEPS_DB = (0, 6, 12, 18)
 CP_SCALES = (0.7, 1.0, 1.3)
 RESIDUALS = (0e-15, 75e-15, 150e-15)
+# the bridge runs extracted, so the capacitance at E and N is the drawn core's
+DRAWN = ("gouvel_bridge",)
 
 
 def residual_line(corner, cp_scale):
@@ -27,7 +29,7 @@ def residual_line(corner, cp_scale):
     for code in PROBE_CODES:
         work = OUT / corner / f"residual_cp{cp_scale}_code{code}"
         work.mkdir(parents=True, exist_ok=True)
-        modulator.run_ngspice(work, "residual.sp", modulator.residual_deck(header(corner), cp_scale, code))
+        modulator.run_ngspice(work, "residual.sp", modulator.residual_deck(header(corner, extracted=DRAWN), cp_scale, code))
         v_element, v_output, transimpedance = modulator.read_residual(work)
         found.append(bridge_residual(v_element, v_output, transimpedance, 1e6))
     slope = (found[1] - found[0]) / (PROBE_CODES[1] - PROBE_CODES[0])
@@ -38,7 +40,7 @@ def transfer_deck(corner, cp_scale, step_db, code, extra, motional=True):
     """Three AC sweeps to the quantizer input: from the DAC, from the acoustic source and from a current at N."""
     holds = "\n".join(f"vhold{k} xdut.db{k} 0 0" for k in range(7))
     return f"""* loop transfer at {corner}, Cp x{cp_scale}, {step_db} dB, code {code}
-{header(corner)}
+{header(corner, extracted=DRAWN)}
 {modulator.references(modulator.constants.span(step_db), refp_ac="ac 1")}
 {modulator.element(cp_scale, motional=motional, source="src")}
 vsrc src 0 dc 0 ac 0
@@ -47,8 +49,8 @@ lhold elec xdut.vcm 1k
 {modulator.top("low", "low", step_db, code)}
 {holds}
 * the rest of the residual target, below one Cc step, on the N side
-cextra xdut.xbridge.n 0 {extra:.4e}
-iin 0 xdut.xbridge.n dc 0 ac 0
+cextra xdut.n 0 {extra:.4e}
+iin 0 xdut.n dc 0 ac 0
 .nodeset v(xdut.tia)=1.0
 .control
 set num_threads=1

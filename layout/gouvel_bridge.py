@@ -53,10 +53,10 @@ DEVICES = {
     "xswf_p": ("p", 4, 0.15, 1, "N", "TRIM", "rfa"),
     "xswe_n": ("n", 1, 0.15, 1, "E", "RST", "VCM"),
     "xswe_p": ("p", 1, 0.15, 1, "E", "rstb", "VCM"),
-    "xswn_n": ("n", 1, 0.15, 1, "N", "RST", "OUT"),
-    "xswn_p": ("p", 1, 0.15, 1, "N", "rstb", "OUT"),
-    "xswt_n": ("n", 1, 0.15, 1, "N", "TRIM_RESET", "OUT"),
-    "xswt_p": ("p", 1, 0.15, 1, "N", "trim_resetb", "OUT"),
+    "xswn_n": ("n", 1, 0.15, 1, "N", "RST", "FB"),
+    "xswn_p": ("p", 1, 0.15, 1, "N", "rstb", "FB"),
+    "xswt_n": ("n", 1, 0.15, 1, "N", "TRIM_RESET", "FB"),
+    "xswt_p": ("p", 1, 0.15, 1, "N", "trim_resetb", "FB"),
     "xpatg_p": ("p", 1, 0.15, 1, "patg_b", "PAT", "VDD"),
     "xpatg_p2": ("p", 1, 0.15, 1, "patg_b", "TRIM", "VDD"),
     "xpatg_n1": ("n", 1, 0.15, 1, "patg_b", "PAT", "patg_m"),
@@ -79,7 +79,7 @@ for bit in range(DAC_BITS):
 # matched pairs, drawn as one diffusion with a shared source: (type, l, finger width, order, source,
 # (drain, gate) of A, (drain, gate) of B); the order ABBA gives each device four fingers about one centre
 PAIRS = {
-    "xmn12": ("nlvt", 0.35, 4.0, "ABBA", "nt", ("dn1", "E"), ("dn2", "NIN")),
+    "xmn12": ("nlvt", 0.35, 4.0, "ABBA", "nt", ("dn1", "E"), ("dn2", "N")),
     "xmp12": ("plvt", 0.35, 5.0, "ABBAABBA", "VDD", ("dp1", "gp1"), ("dp2", "gp2")),
 }
 
@@ -102,13 +102,13 @@ MIMS = [
     ("xdecp", CDECOUPLE, "VREFP", "VSS"),
     ("xdecn", CDECOUPLE, "VREFN", "VSS"),
     ("xcp1", CCOUPLE, "E", "gp1"),
-    ("xcp2", CCOUPLE, "NIN", "gp2"),
-    ("xcf", CF, "N", "OUT"),
+    ("xcp2", CCOUPLE, "N", "gp2"),
+    ("xcf", CF, "N", "FB"),
     ("xcinj", CINJ, "dinj", "N"),
 ]
 
 PORTS = ["VDD", "VSS", "E", "OUT", "VCM", "RST", "TRIM", "PAT", "TRIM_RESET"] + [f"CC{b}" for b in range(6)] \
-    + ["VREFP", "VREFN"] + [f"DB{b}" for b in range(DAC_BITS)] + ["IBIAS", "N", "NIN"]
+    + ["VREFP", "VREFN"] + [f"DB{b}" for b in range(DAC_BITS)] + ["IBIAS", "N", "FB"]
 
 # kit layers (layer, datatype)
 NWELL, DIFF, TAP, POLY, LICON, LI, MCON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
@@ -438,7 +438,7 @@ def draw_mim(ux, uy, side, top, bottom, sites):
 
 def draw_rf(x0, y0, sites):
     """Four res_high_po strips in series, as the kit draws one: a 2.08 um head past the marker with
-    a 0.19 x 2.0 um contact slot; rfa and OUT at the bottom heads."""
+    a 0.19 x 2.0 um contact slot; rfa and FB at the bottom heads."""
     pitch = 1.5
     xs = [x0 + k * pitch for k in range(RF_STRIPS)]
     half = RF_W / 2
@@ -459,7 +459,7 @@ def draw_rf(x0, y0, sites):
     top_y, bottom_y = y0 + RF_L + 0.4, y0 - 0.4
     for a, b, y in ((0, 1, top_y), (1, 2, bottom_y), (2, 3, top_y)):
         rect(MET1, xs[a] - 0.2, y - 0.8 if y < y0 else y, xs[b] + 0.2, y if y < y0 else y + 0.8)
-    for x, net, y in ((xs[0], "rfa", y0 - 1.5), (xs[-1], "OUT", y0 - 0.6)):
+    for x, net, y in ((xs[0], "rfa", y0 - 1.5), (xs[-1], "FB", y0 - 0.6)):
         via1(x, y)
         via2(x, y)
         square(MET3, x, y, 0.5)
