@@ -24,14 +24,14 @@ def element(cp_scale=1.0, motional=True, source="0"):
     return "\n".join(lines) + "\n"
 
 
-def references(span=SPAN, resistance=10, refp_ac=""):
+def references(span=SPAN, resistance=10, refp_ac="", refn_ac=""):
     """DAC and ladder references and the supply, each through its source resistance."""
     return f"""* supply and references
 vdd vdd_s 0 {{vdd}}
 rdd vdd_s vdd 0.5
 vrefp refp_s 0 {REFERENCE_CENTRE + span / 2} {refp_ac}
 rrefp refp_s refp {resistance}
-vrefn refn_s 0 {REFERENCE_CENTRE - span / 2}
+vrefn refn_s 0 {REFERENCE_CENTRE - span / 2} {refn_ac}
 rrefn refn_s refn {resistance}
 vqp qp_s 0 {constants.VQP}
 rqp qp_s qp {resistance}
@@ -63,13 +63,18 @@ def top(clock_node, reset, gain_db, code, trim="low", pattern="low", trim_reset=
 """
 
 
+def static_trim_charge(span):
+    """Hold the trim-charge inverter's output, which sits on VREFP outside trim, so it does not follow an AC drive."""
+    return f"vtrim_charge xdut.xbridge.dinj 0 {REFERENCE_CENTRE + span / 2}"
+
+
 def residual_deck(models, cp_scale, code, gain_db=6, span=SPAN):
     """AC run of the bridge residual: E driven from VREFP with every DAC output held on it, Rf closed.
 
     The latch outputs DB are held low by sources, so the reset and trim state is not needed.
     The second sweep drives a current into N for the TIA's transimpedance.
     """
-    holds = "\n".join(f"vhold{k} xdut.db{k} 0 0" for k in range(7))
+    holds = "\n".join(f"vhold{k} xdut.db{k} 0 0" for k in range(7)) + "\n" + static_trim_charge(span)
     return f"""* bridge residual at Cp x{cp_scale}, code {code}
 {models}
 {references(span, refp_ac="ac 1")}

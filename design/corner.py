@@ -23,7 +23,13 @@ CELLS = ("gouvel_bias", "gouvel_bridge", "gouvel_vga", "gouvel_quantizer")
 EXTRACTED = ROOT / "build/extracted"
 
 
+# a cell's netlist put in place of its own, for trial variants of a design run
+REPLACED = {}
+
+
 def cell_file(cell, extracted):
+    if cell in REPLACED:
+        return Path(REPLACED[cell])
     if cell in extracted:
         path = EXTRACTED / f"{cell}.spice"
         if not path.is_file():

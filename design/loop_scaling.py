@@ -55,23 +55,23 @@ class Loop:
 
     def full_scale(self):
         """Source amplitude of 0 dBFS: half the DAC span through Cref against Cp, nominal values."""
-        return constants.span(self.step_db) / 2 * constants.CREF / (constants.CREF + constants.CP)
+        return self.span / 2 * constants.CREF / (constants.CREF + constants.CP)
 
     def dac_column(self):
         """Input column of one code step: the measured transfer is for all seven DAC outputs moving together."""
         return self.b[:, 0] * self.span / (LEVELS - 1), self.d[0] * self.span / (LEVELS - 1)
 
 
-def transfer_file(corner, cp_scale, residual_ff, step_db):
-    return CALIBRATION / corner / f"cp{cp_scale}_res{residual_ff:.0f}_{step_db}db.csv"
+def transfer_file(corner, cp_scale, residual_ff, step_db, variant=""):
+    return CALIBRATION / variant / corner / f"cp{cp_scale}_res{residual_ff:.0f}_{step_db}db.csv"
 
 
 def read_transfer(path):
     if not path.is_file():
         raise SystemExit(f"{path} is missing: run design/loop_calibration.py for that corner first")
     raw = np.loadtxt(path)
-    if raw.ndim != 2 or raw.shape[1] != 7:
-        raise SystemExit(f"{path}: expected seven columns")
+    if raw.ndim != 2 or raw.shape[1] != 9:
+        raise SystemExit(f"{path}: expected nine columns")
     return raw[:, 0], raw[:, 1::2] + 1j * raw[:, 2::2]
 
 
@@ -85,8 +85,9 @@ def parameters(corner):
     return table["delay_ns"][corner_row] * 1e-9, table["tia_noise_pa"][corner_row] * 1e-12
 
 
-def calibrated(corner, step_db=6, cp_scale=1.0, residual_ff=75.0, check=True):
-    frequency, responses = read_transfer(transfer_file(corner, cp_scale, residual_ff, step_db))
+def calibrated(corner, step_db=6, cp_scale=1.0, residual_ff=75.0, check=True, variant=""):
+    frequency, responses = read_transfer(transfer_file(corner, cp_scale, residual_ff, step_db, variant))
+    responses = responses[:, :3]
     keep = (frequency >= FIT_BAND_HZ[0]) & (frequency <= FIT_BAND_HZ[1])
     poles, residues, constants_ = vector_fit.fit(frequency[keep], responses[keep], FIT_ORDER, iterations=20)
     if check:
@@ -245,14 +246,14 @@ def snr(loop, clocks=16384, settle=2000, seed=1, level_dbfs=-6.0):
     return in_band_snr(codes[settle:], INCOMMENSURATE_TONE_HZ), 100 * np.mean((codes == 0) | (codes == LEVELS - 1))
 
 
-def stability_table(corners):
+def stability_table(corners, steps=(0, 6, 12, 18), cp_scales=(0.7, 1.0, 1.3), residuals=(0.0, 75.0, 150.0), variant=""):
     print(f"{'corner':>8} {'step':>4} {'Cp':>4} {'res fF':>6} {'|pole|':>7} {'|pole| x2':>9} {'GM dB':>6} "
           f"{'at MHz':>6} {'NTF pk dB':>9} {'at MHz':>6}")
     for corner in corners:
-        for step in (0, 6, 12, 18):
-            for cp in (0.7, 1.0, 1.3):
-                for residual in (0.0, 75.0, 150.0):
-                    s = stability(calibrated(corner, step, cp, residual))
+        for step in steps:
+            for cp in cp_scales:
+                for residual in residuals:
+                    s = stability(calibrated(corner, step, cp, residual, variant=variant))
                     print(f"{corner:>8} {step:4d} {cp:4.1f} {residual:6.0f} {s['radius']:7.3f} {s['radius_double']:9.3f} "
                           f"{s['margin_db']:6.1f} {s['margin_mhz']:6.1f} {s['ntf_peak_db']:9.1f} {s['peak_mhz']:6.1f}", flush=True)
 
@@ -264,18 +265,22 @@ def main():
     parser.add_argument("--burst", nargs="*", type=int, help="bursts at these steps, Cp 1.0, with --residual")
     parser.add_argument("--residual", type=float, default=75.0, help="fF")
     parser.add_argument("--snr", action="store_true", help="SNR at -6 dBFS, 4.993 MHz, 6 dB step, Cp 1.0")
+    parser.add_argument("--steps", type=int, nargs="*", default=[0, 6, 12, 18])
+    parser.add_argument("--cp", type=float, nargs="*", default=[0.7, 1.0, 1.3])
+    parser.add_argument("--residuals", type=float, nargs="*", default=[0.0, 75.0, 150.0], help="fF")
+    parser.add_argument("--variant", default="", help="a trial bridge of design/loop_calibration.py --variant")
     args = parser.parse_args()
     if args.table:
-        stability_table(args.corners)
+        stability_table(args.corners, args.steps, args.cp, args.residuals, args.variant)
     for corner in args.corners:
         for step in args.burst or []:
-            loop = calibrated(corner, step, 1.0, args.residual)
+            loop = calibrated(corner, step, 1.0, args.residual, variant=args.variant)
             figures = burst(loop)
             print(f"burst {corner} {step} dB, {args.residual:.0f} fF: tone {figures['tone_dbfs']:.2f} dBFS, "
                   f"largest other line {figures['line_dbfs']:.1f} dBFS at {figures['line_mhz']:.1f} MHz, "
                   f"rails {figures['rail_pct']:.1f}%")
         if args.snr:
-            value, rails = snr(calibrated(corner, 6, 1.0, args.residual))
+            value, rails = snr(calibrated(corner, 6, 1.0, args.residual, variant=args.variant))
             print(f"snr {corner}: {value:.1f} dB, rails {rails:.1f}%")
 
 
