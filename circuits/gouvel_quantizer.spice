@@ -3,67 +3,41 @@
 
 * reference ladder, eight equal segments
 * 500 ohm each (w 2.85 l 3.13): 100 uA at 0.4 V, and 1 kohm Thevenin resistance at VCM
-xr8 VQP ref6 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-xr7 ref6 ref5 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-xr6 ref5 ref4 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-xr5 ref4 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-xr4 VCM ref2 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-xr3 ref2 ref1 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-xr2 ref1 ref0 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
-xr1 ref0 VQN VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xr8 VQP tap6 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xr7 tap6 tap5 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xr6 tap5 tap4 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xr5 tap4 VCM VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xr4 VCM tap2 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xr3 tap2 tap1 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xr2 tap1 tap0 VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
+xr1 tap0 VQN VSS sky130_fd_pr__res_high_po w=2.85 l=3.13
 
 * VCM decoupling
 * two 27 x 27 um units, about 3 pF: 10 kohm at 5 MHz, so the ladder sets the in-band impedance
 xcvcm1 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcvcm2 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
-* kickback filters
-* Every evaluation pulls about 1 fC from each comparator input, seven times over on IN, and a kick
-* that differs between IN and a tap shifts that threshold. IN carries 0.5 pF and each tap 80 fF, so
-* both kicks stay near 10 mV and the thresholds within 5 mV. REF3 is isolated from the stiff VCM node
-* by a resistor near the other taps' Thevenin resistance, so comparator 3 matches its neighbours.
+* input kickback filter
+* IN collects the kick of all seven comparators on 0.5 pF behind the VGA's 1 kohm; each slice gives
+* its reference input the same share (one seventh of the capacitance, seven times the resistance)
 xcin IN VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
-xcref0 ref0 VSS sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcref1 ref1 VSS sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcref2 ref2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcref3 ref3 VSS sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcref4 ref4 VSS sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcref5 ref5 VSS sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xcref6 ref6 VSS sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
-xrref3 VCM ref3 VSS sky130_fd_pr__res_high_po w=1.41 l=2.7
 
 * clock gate and buffer
 xclock VDD VSS CLK RST clke gouvel_quantizer_clock
 
-* comparators against the taps
-xc0 VDD VSS clke IN ref0 outp0 outn0 gouvel_quantizer_comparator
-xc1 VDD VSS clke IN ref1 outp1 outn1 gouvel_quantizer_comparator
-xc2 VDD VSS clke IN ref2 outp2 outn2 gouvel_quantizer_comparator
-xc3 VDD VSS clke IN ref3 outp3 outn3 gouvel_quantizer_comparator
-xc4 VDD VSS clke IN ref4 outp4 outn4 gouvel_quantizer_comparator
-xc5 VDD VSS clke IN ref5 outp5 outn5 gouvel_quantizer_comparator
-xc6 VDD VSS clke IN ref6 outp6 outn6 gouvel_quantizer_comparator
-
-* latches, reset to code 4
-xl0 VDD VSS outn0 outp0 RST VSS D0 DB0 gouvel_quantizer_latch
-xl1 VDD VSS outn1 outp1 RST VSS D1 DB1 gouvel_quantizer_latch
-xl2 VDD VSS outn2 outp2 RST VSS D2 DB2 gouvel_quantizer_latch
-xl3 VDD VSS outn3 outp3 RST VSS D3 DB3 gouvel_quantizer_latch
-xl4 VDD VSS outn4 outp4 VSS RST D4 DB4 gouvel_quantizer_latch
-xl5 VDD VSS outn5 outp5 VSS RST D5 DB5 gouvel_quantizer_latch
-xl6 VDD VSS outn6 outp6 VSS RST D6 DB6 gouvel_quantizer_latch
+* slices: comparators against the taps, latches reset to code 4
+xs0 VDD VSS clke IN tap0 RST VSS D0 DB0 gouvel_quantizer_slice
+xs1 VDD VSS clke IN tap1 RST VSS D1 DB1 gouvel_quantizer_slice
+xs2 VDD VSS clke IN tap2 RST VSS D2 DB2 gouvel_quantizer_slice
+xs3 VDD VSS clke IN VCM RST VSS D3 DB3 gouvel_quantizer_slice
+xs4 VDD VSS clke IN tap4 VSS RST D4 DB4 gouvel_quantizer_slice
+xs5 VDD VSS clke IN tap5 VSS RST D5 DB5 gouvel_quantizer_slice
+xs6 VDD VSS clke IN tap6 VSS RST D6 DB6 gouvel_quantizer_slice
 
 * estimated wire loads
 * clock and input lines run along the seven comparators (about 80 um each)
 cwclke clke VSS 15f
 cwin IN VSS 10f
-cwref0 ref0 VSS 3f
-cwref1 ref1 VSS 3f
-cwref2 ref2 VSS 3f
-cwref3 ref3 VSS 3f
-cwref4 ref4 VSS 3f
-cwref5 ref5 VSS 3f
-cwref6 ref6 VSS 3f
 .ends gouvel_quantizer
 
 * clock gate: CLKE = CLK and not RST, so the comparators stay in reset while RST is high
@@ -86,6 +60,20 @@ xmdn CLKE clkn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xmdp CLKE clkn VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends gouvel_quantizer_clock
 
+* slice: reference kickback filter, comparator and latch; D high when IN is above TAP
+.subckt gouvel_quantizer_slice VDD VSS CLKE IN TAP PRESET CLEAR D DB
+
+* reference kickback filter
+* 6.2 kohm (w 0.69 l 12) and 74 fF (6 x 6 um) hold a kick as long and as deep as IN's share, so the
+* kicks on both inputs stay alike through the decision; the tap's own 0.4 to 1 kohm adds to the 6.2
+xr TAP ref VSS sky130_fd_pr__res_high_po w=0.69 l=12
+xc ref VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+cw ref VSS 3f
+
+xcomparator VDD VSS CLKE IN ref outp outn gouvel_quantizer_comparator
+xlatch VDD VSS outn outp PRESET CLEAR D DB gouvel_quantizer_latch
+.ends gouvel_quantizer_slice
+
 * StrongARM comparator: evaluates while CLKE is high; OUTN falls when INP is above INN
 .subckt gouvel_quantizer_comparator VDD VSS CLKE INP INN OUTP OUTN
 
@@ -94,21 +82,23 @@ xmdp CLKE clkn VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 xm0 tail CLKE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * input pair
-* lvt so the pair still conducts at 0.8 V and ss cold (vth 0.67 V there)
-* gm/ID 8.3 at VGS 0.8 and L 0.15 (43 uA/um): 36 uA per side gives 0.3 mS
-* narrow, because the charge each gate kicks back onto IN grows with its width
-xm1 p INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xm2 q INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* regular vt for its lower threshold mismatch (3.36 against 5.46 mV um): 2 um^2 gives 3.4 mV for the
+* pair, where lvt would need 5.2 um^2 and kick back 2.6 times the charge
+* L 0.5: 34 uA/um at VGS 1.0 at tt, and 10 uA/um at the 0.85 V tap at ss cold (vth 0.69 V)
+xm1 p INP tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 q INN tail VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled pair
-* gm/ID 5.3 at VGS 1.0 and L 0.15 (76 uA/um): 0.4 mS per nfet against about 5 fF per output
-xm3 OUTN OUTP p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4 OUTP OUTN q VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nfets 2 um wide: their threshold mismatch (6.1 mV for the pair) reaches the input divided by
+* about 10, 0.8 mV; the pfets switch after the decision and add 0.3 mV
+xm3 OUTN OUTP p VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4 OUTP OUTN q VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5 OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm6 OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset switches
-* minimum width: the reset phase lasts 2.5 ns, far longer than needed
+* minimum width: the reset phase lasts 2.5 ns, far longer than needed, and a 20 mV shift of any
+* one threshold moves the offset by less than 0.4 mV
 xm7 OUTN CLKE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm8 OUTP CLKE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xm9 p CLKE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -112,3 +112,45 @@ def average(time, signal, start, stop):
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     values = np.interp(grid, time, signal)
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def ramp_offset(time, clock, ramp, tap, output, complement, vdd, start, stop, margin):
+    """Threshold of one comparator on a slow ramp, minus its tap's average over the ramp.
+
+    output turns high and complement low when the ramp passes the threshold; both must agree.
+    The decisions read are those of the rising clock edges between start and stop. Returns
+    (threshold, tap level) in volts.
+    """
+    time, (clock, ramp, tap, output, complement) = _check(time, clock, ramp, tap, output, complement)
+    edges = clock_edges(time, clock, vdd / 2, start, stop)
+    trip = threshold(time, ramp, output, edges, vdd / 2, margin)
+    if threshold(time, ramp, vdd - complement, edges, vdd / 2, margin) != trip:
+        raise ValueError("the output and its complement disagree on the threshold")
+    return trip, average(time, tap, start, stop)
+
+
+def step_timing(time, signal, edge, before, after):
+    """Delay to half of a step that follows a clock edge, and its 10-90% transition time.
+
+    The level before the step is the signal's average over the window before (start, stop), which
+    must end by the edge; the level after is its average over the window after. Returns (delay from
+    the edge to the first crossing of the half level, 10-90% time, step size signed).
+    """
+    time, (signal,) = _check(time, signal)
+    if before[1] > edge or after[0] <= edge:
+        raise ValueError("the level before must be read by the edge and the level after past it")
+    start, stop = average(time, signal, *before), average(time, signal, *after)
+    step = stop - start
+    if abs(step) < 1e-9:
+        raise ValueError("the signal makes no step")
+    direction = 1 if step > 0 else -1
+    span = slice(max(int(np.searchsorted(time, edge)) - 1, 0), int(np.searchsorted(time, after[0])) + 1)
+
+    def first(fraction):
+        found = crossings(time[span], signal[span], start + fraction * step, direction)
+        found = found[found >= edge]
+        if not found.size:
+            raise ValueError(f"the signal does not pass {100 * fraction:.0f}% of its step before the window after")
+        return float(found[0])
+
+    return first(0.5) - edge, first(0.9) - first(0.1), step

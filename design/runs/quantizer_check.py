@@ -31,7 +31,7 @@ RAMP = (20e-9, 2515e-9)
 STEPS = (2525e-9, 2590e-9)
 MARGIN = 0.2e-9
 RESET_SAMPLE = 10e-9
-TAPS = [f"xq.ref{k}" for k in range(7)]
+TAPS = [f"xq.xs{k}.ref" for k in range(7)]
 
 
 def models(process, passives):

@@ -60,13 +60,13 @@ let vcm_resistance = (v(vcm)[1] - v(vcm)[0]) / 10u
 echo "vcm_resistance_ohm = $&vcm_resistance"
 destroy all
 
-save vdd clk in in_source vqp vqn vcm xq.ref0 xq.ref1 xq.ref2 xq.ref3 xq.ref4 xq.ref5 xq.ref6
+save vdd clk in in_source vqp vqn vcm xq.xs0.ref xq.xs1.ref xq.xs2.ref xq.xs3.ref xq.xs4.ref xq.xs5.ref xq.xs6.ref
 + d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 i(VDD) i(VQP) i(VQN)
 tran 50p 2590n
 let vdd_current = -i(VDD)
 let vqp_current = -i(VQP)
 let vqn_current = -i(VQN)
-wrdata quantizer_check.dat vdd clk in in_source vqp vqn vcm xq.ref0 xq.ref1 xq.ref2 xq.ref3 xq.ref4 xq.ref5 xq.ref6
+wrdata quantizer_check.dat vdd clk in in_source vqp vqn vcm xq.xs0.ref xq.xs1.ref xq.xs2.ref xq.xs3.ref xq.xs4.ref xq.xs5.ref xq.xs6.ref
 + d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 vdd_current vqp_current vqn_current
 .endc
 .end
