@@ -14,4 +14,4 @@
 .param level_vqp=1.2 level_vqn=0.8 level_vcm=1.0 reference_centre=0.8 span_zero_db=0.28
 
 * bridge capacitors per arm
-.param bridge_cref=0.7e-12 bridge_cf=50e-15 bridge_rf=200e3
+.param bridge_cref=0.7e-12 bridge_cf=50e-15 bridge_rf=100e3

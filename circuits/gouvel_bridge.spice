@@ -12,15 +12,17 @@ xs BOTTOM GATE VSS VSS sky130_fd_pr__nfet_01v8 w={units} l=0.15 ad={0.29*units} 
 * the NMOS body is the substrate: the core has no isolated p-well
 .subckt gouvel_bridge_dacunit IN OUT VREFP VREFN VSS
 xp OUT IN VREFP VREFP sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xn OUT IN VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the NMOS body sits on VSS, below its source on VREFN, and its threshold rises with it: three times wider
+xn OUT IN VREFN VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.32
 .ends gouvel_bridge_dacunit
 
 * PAT select: in trim every inverter follows PAT
 .subckt gouvel_bridge_dacselect DB PAT TRIM TRIMB SEL VDD VSS
-xtn1 DB TRIMB SEL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xtp1 DB TRIM SEL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtn2 PAT TRIM SEL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xtp2 PAT TRIMB SEL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 1.5 kohm on: the select line and the inverter's gates carry about 90 fF in the drawn core
+xtn1 DB TRIMB SEL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xtp1 DB TRIM SEL VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtn2 PAT TRIM SEL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xtp2 PAT TRIMB SEL VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends gouvel_bridge_dacselect
 
 * one DAC bit with its main and replica Cref units
@@ -79,11 +81,12 @@ xpr1b vbp vbp pr1 pr1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 xpr2a gp2 gp2 pr2 pr2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpr2b vbp vbp pr2 pr2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Rf: 200 kohm of res_high_po in four 50 kohm strips, behind its trim switch
-xrf1 rfa rf1 VSS sky130_fd_pr__res_high_po w=0.5 l=73.8
-xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.5 l=73.8
-xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.5 l=73.8
-xrf4 rf3 FB VSS sky130_fd_pr__res_high_po w=0.5 l=73.8
+* Rf: 100 kohm of res_high_po in four 25 kohm strips, behind its trim switch
+* 200 kohm gave more in-band loop gain, but the loop rang at ss_cold on the 18 dB step (design notes)
+xrf1 rfa rf1 VSS sky130_fd_pr__res_high_po w=0.5 l=36.9
+xrf2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.5 l=36.9
+xrf3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.5 l=36.9
+xrf4 rf3 FB VSS sky130_fd_pr__res_high_po w=0.5 l=36.9
 * series switch, open in trim: about 1 kohm on, small against Rf
 xswf_n N trimb rfa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswf_p N TRIM rfa VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -20,7 +20,7 @@ CF = 4.6
 CINJ = 2.3
 CCOUPLE = 14.0
 CDECOUPLE = 22.0
-RF_W, RF_L, RF_STRIPS = 0.5, 73.8, 4
+RF_W, RF_L, RF_STRIPS = 0.5, 36.9, 4
 
 # name: (type, w, l, nf, drain, gate, source)
 #   type n/p with lvt appended; bodies follow the row
@@ -64,17 +64,17 @@ DEVICES = {
     "xpatg_ip": ("p", 1, 0.15, 1, "patg", "patg_b", "VDD"),
     "xpatg_in": ("n", 0.5, 0.15, 1, "patg", "patg_b", "VSS"),
     "xpatg_i.xp": ("plvt", 8, 0.35, 2, "dinj", "patg", "VREFP"),
-    "xpatg_i.xn": ("nlvt", 2, 0.15, 1, "dinj", "patg", "VREFN"),
+    "xpatg_i.xn": ("nlvt", 6, 0.15, 2, "dinj", "patg", "VREFN"),
 }
 for bit, units in enumerate(CC_BITS):
     DEVICES[f"xcc{bit}.xs"] = ("n", units, 0.15, max(1, units // 4), f"cb{bit}", f"CC{bit}", "VSS")
 for bit in range(DAC_BITS):
-    DEVICES[f"xd{bit}.xtn1"] = ("n", 0.5, 0.15, 1, f"DB{bit}", "trimb", f"sel{bit}")
-    DEVICES[f"xd{bit}.xtp1"] = ("p", 1, 0.15, 1, f"DB{bit}", "TRIM", f"sel{bit}")
-    DEVICES[f"xd{bit}.xtn2"] = ("n", 0.5, 0.15, 1, "PAT", "TRIM", f"sel{bit}")
-    DEVICES[f"xd{bit}.xtp2"] = ("p", 1, 0.15, 1, "PAT", "trimb", f"sel{bit}")
+    DEVICES[f"xd{bit}.xtn1"] = ("n", 1.5, 0.15, 1, f"DB{bit}", "trimb", f"sel{bit}")
+    DEVICES[f"xd{bit}.xtp1"] = ("p", 3, 0.15, 1, f"DB{bit}", "TRIM", f"sel{bit}")
+    DEVICES[f"xd{bit}.xtn2"] = ("n", 1.5, 0.15, 1, "PAT", "TRIM", f"sel{bit}")
+    DEVICES[f"xd{bit}.xtp2"] = ("p", 3, 0.15, 1, "PAT", "trimb", f"sel{bit}")
     DEVICES[f"xd{bit}.xp"] = ("plvt", 8, 0.35, 2, f"d{bit}", f"sel{bit}", "VREFP")
-    DEVICES[f"xd{bit}.xn"] = ("nlvt", 2, 0.15, 1, f"d{bit}", f"sel{bit}", "VREFN")
+    DEVICES[f"xd{bit}.xn"] = ("nlvt", 6, 0.15, 2, f"d{bit}", f"sel{bit}", "VREFN")
 
 # matched pairs, drawn as one diffusion with a shared source: (type, l, finger width, order, source,
 # (drain, gate) of A, (drain, gate) of B); the order ABBA gives each device four fingers about one centre
