@@ -20,7 +20,9 @@ BOLTZMANN = 1.380649e-23
 CALIBRATION = ROOT / "build/calibration"
 PARAMETERS = ROOT / "design/loop_parameters.json"
 FIT_BAND_HZ = (3e5, 2e9)
-FIT_ORDER = 14
+# the fit must follow every transfer within 1% below 300 MHz; the order rises until it does
+FIT_ORDERS = (14, 16, 18)
+FIT_ERROR = 0.01
 SUBSTEPS = 20
 LEVELS = constants.LEVELS
 T = constants.CLOCK_PERIOD
@@ -76,26 +78,30 @@ def read_transfer(path):
 
 
 def parameters(corner):
-    """Block figures of the corner that the AC runs do not give: loop delay, TIA noise, comparator offsets."""
+    """Block figures of the corner that the AC runs do not give: loop delay and TIA noise."""
     table = json.loads(PARAMETERS.read_text())
-    if corner not in table["delay_ns"]:
-        corner_row = "ss_cold" if corner.startswith("ss") else "ff_hot" if corner.startswith("ff") else "tt"
-    else:
-        corner_row = corner
-    return table["delay_ns"][corner_row] * 1e-9, table["tia_noise_pa"][corner_row] * 1e-12
+    return table["delay_ns"][corner] * 1e-9, table["tia_noise_pa"][corner] * 1e-12
 
 
-def calibrated(corner, step_db=6, cp_scale=1.0, residual_ff=75.0, check=True, variant=""):
+def comparator_offsets(corner, seed=7):
+    """Seven thresholds' offsets in volts, drawn from the comparator bench's mean and sigma at the corner."""
+    row = json.loads(PARAMETERS.read_text())["comparator_offset_mv"][corner]
+    return 1e-3 * (row["mean"] + row["sigma"] * np.random.default_rng(seed).standard_normal(LEVELS - 1))
+
+
+def calibrated(corner, step_db=6, cp_scale=1.0, residual_ff=75.0, variant=""):
     frequency, responses = read_transfer(transfer_file(corner, cp_scale, residual_ff, step_db, variant))
     responses = responses[:, :3]
     keep = (frequency >= FIT_BAND_HZ[0]) & (frequency <= FIT_BAND_HZ[1])
-    poles, residues, constants_ = vector_fit.fit(frequency[keep], responses[keep], FIT_ORDER, iterations=20)
-    if check:
+    band = frequency[keep] < 300e6
+    for order in FIT_ORDERS:
+        poles, residues, constants_ = vector_fit.fit(frequency[keep], responses[keep], order, iterations=20)
         fitted = vector_fit.evaluate(frequency[keep], poles, residues, constants_)
-        band = frequency[keep] < 300e6
         error = np.max(np.abs(fitted[band] - responses[keep][band]) / np.abs(responses[keep][band]))
-        if error > 0.01:
-            raise SystemExit(f"{corner} {step_db} dB Cp x{cp_scale} {residual_ff} fF: fit error {error:.3f}")
+        if error <= FIT_ERROR:
+            break
+    else:
+        raise SystemExit(f"{corner} {step_db} dB Cp x{cp_scale} {residual_ff} fF: fit error {error:.3f}")
     a, b, c, d = vector_fit.state_space(poles, residues, constants_)
     delay, tia_noise = parameters(corner)
     return Loop(corner, step_db, cp_scale, residual_ff, a, b, c, d, delay, tia_noise)
@@ -240,7 +246,10 @@ def burst(loop, level_dbfs=-6.0):
                 line_mhz=line_hz / 1e6, rail_pct=100 * rail_share(codes[int(start / T):], LEVELS))
 
 
-def snr(loop, clocks=16384, settle=2000, seed=1, level_dbfs=-6.0):
+def snr(loop, clocks=16384, settle=2000, seed=1, level_dbfs=-6.0, offsets=True):
+    """In-band SNR of the 4.993 MHz tone over 16384 clocks, with the comparator offsets of the corner."""
+    if offsets:
+        loop = replace(loop, offsets=comparator_offsets(loop.corner))
     codes = simulate(loop, sine(loop.full_scale() * 10 ** (level_dbfs / 20), INCOMMENSURATE_TONE_HZ),
                      clocks + settle, seed)
     return in_band_snr(codes[settle:], INCOMMENSURATE_TONE_HZ), 100 * np.mean((codes == 0) | (codes == LEVELS - 1))
