@@ -8,6 +8,35 @@ op
 let high = v(vdd)
 set high = "$&high"
 
+* held correction: H set so that the 18 dB output sits at VCM, as a reset leaves it (secant, four steps)
+alter vg3 dc = $high
+set hold_a = 1.0
+alter vhold dc = $hold_a
+op
+let error = v(out) - v(vcm)
+set error_a = "$&error"
+set hold_b = 1.01
+alter vhold dc = $hold_b
+op
+let error = v(out) - v(vcm)
+set error_b = "$&error"
+repeat 4
+  if abs($error_b) > 1e-4
+    if abs($error_b - $error_a) > 1e-7
+      let next = $hold_b - $error_b*($hold_b - $hold_a)/($error_b - $error_a)
+      set hold_a = $hold_b
+      set error_a = $error_b
+      set hold_b = "$&next"
+      alter vhold dc = $hold_b
+      op
+      let error = v(out) - v(vcm)
+      set error_b = "$&error"
+    end
+  end
+end
+echo held correction $hold_b V, output $error_b V from VCM
+alter vg3 dc = 0
+
 * supply of the VGA and the bias block together, at the 0 dB setting
 alter vg0 dc = $high
 op

@@ -1,4 +1,6 @@
 * VGA fixture: bias, VGA, and the quantizer as its load, held in reset
+* Newton needs more iterations and the smaller gmin to find the pseudo-resistor and hold-node levels
+.options itl1=1000 klu
 vdd vdd 0 {vdd}
 .param vqp_level=1.2 vqn_level=0.8
 vqp vqp_s 0 {vqp_level}
@@ -25,6 +27,10 @@ xbias vdd 0 ib_bridge ib_vga gouvel_bias
 * the bridge's bias sink needs a load: a PMOS diode like the bridge's own
 xmbridge ib_bridge ib_bridge vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xvga vdd 0 in out vcm rst g0 g1 g2 g3 ib_vga gouvel_vga
+* The offset correction is held on the VGA's node H between resets, which no DC solution can find. The
+* decks set this source so that the output sits at VCM; through 1 Gohm it pins H at DC alone.
+vhold hold_s 0 1.0
+rhold hold_s xvga.h 1g
 xquantizer vdd 0 clk out vqp vqn vcm d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 qrst gouvel_quantizer
 * each latch output drives the DAC select gate and its wire
 cd0 d0 0 10f

@@ -5,24 +5,24 @@ Design
 ------
 
 The VGA is a non-inverting amplifier around a single-stage, current-reuse
-OTA. The input pair is an NMOS pair (XM1N, XM2N, lvt) under a PMOS pair
-(XM1P, XM2P), and both pairs carry the same 125 uA at tt. The NMOS gates take
-IN and the inverting input N directly. The PMOS gates take them through 1 pF
-MIM capacitors (XCA1, XCA2), and their DC level VGP comes from a replica of
-the PMOS input device (XMPR under the 50 kohm XRGP) through pseudo-resistors
-of back-to-back PMOS diodes. The AC coupling frees the PMOS gate level, so a
-stacked complementary pair works at ss cold.
+OTA. The input pair is an NMOS pair (XM1N, XM2N, lvt, 33 um) under a PMOS
+pair (XM1P, XM2P, 60 um). The NMOS tail carries 165 uA at tt. The NMOS gates take IN and the inverting input N directly. The
+PMOS gates take them through 1.35 pF MIM capacitors (XCA1, XCA2), and their DC
+level VGP comes from a replica of the PMOS input device (XMPR under the
+50 kohm XRGP) through pseudo-resistors of back-to-back PMOS diodes. The AC
+coupling frees the PMOS gate level, so a stacked complementary pair works at
+ss cold.
 
 The NMOS tail XMNT is mirrored from the 10 uA that the bias block sinks on
 IBIAS (diode XMPB). The PMOS tail XMPT has its gate on node A, the drain node
 of the pair halves driven by IN. A regulates the PMOS tail to the NMOS tail
 current, and the same loop converts the pair currents to the single-ended
-output, so the output OUT sees the sum of both pairs' transconductance
-(1.7 mS at tt). XMPT works near triode on purpose: it needs a large VSG so
-that A stays below the PMOS pair's source at ff hot. The output side of the
-NMOS pair has a cascode XMNC. Its gate VBC sits one diode (XMD, fed by
-5 uA from XMPC) above the pair's common source S, so the pair keeps about
-0.22 V of VDS while the input moves from 0.8 to 1.2 V at the 0 dB setting.
+output, so OUT sees the sum of both pairs' transconductance (about 2.4 mS at
+tt, with 90 % of the PMOS gm through the coupling). XMPT works near triode on purpose: it needs a large VSG so that A stays
+below the PMOS pair's source at ff hot. The output side of the NMOS pair has
+a cascode XMNC. Its gate VBC sits one diode (XMD, fed by 5 uA from XMPC)
+above the pair's common source S, so the pair keeps about 0.22 V of VDS
+while the input moves from 0.8 to 1.2 V at the 0 dB setting.
 
 The PMOS pair is pfet_01v8, not lvt. The threshold argument for lvt applies
 only to the DC-coupled NMOS half. At L 0.5 um the standard device has an
@@ -34,16 +34,69 @@ estimate RWIRE) to VCM, 96.5 kohm in all. A one-hot transmission gate picks
 the tap that drives N. The gates carry no current (Kelvin select), so their
 resistance does not enter the gain. The tap heights include the quantizer
 ladder's 1 kohm Thevenin resistance at VCM. They also sit 0.015 of the string
-below 1/2, 1/4 and 1/8, which cancels the finite loop gain: the OTA reaches
-only about 80 (38 dB) because the string loads its output. The 0 dB tap is
-the output itself and keeps its -0.25 dB error. A MIM capacitor string across
-the resistors (XCS1 to XCS4) is sized so that each tap keeps its resistive
-ratio with about 0.1 pF of OTA input capacitance on it. RST forces the 0 dB
-tap whatever G0 to G3 say. With no G input high and RST low, N is left
-floating, so the bench must always select one setting.
+below 1/2, 1/4 and 1/8, which cancels the finite loop gain. A MIM capacitor
+string across the resistors (XCS1 to XCS4) is sized so that each tap keeps
+its resistive ratio with about 0.1 pF of OTA input capacitance on it. With no
+G input high and RST low, N is left floating, so the bench must always select
+one setting.
 
-The VGA draws 150 uA at tt with 10 uA on IBIAS. With the real bias block the
-current follows the reference: about 105 uA at ss_cold and 210 uA at ff_hot.
+The output carries no fixed compensation capacitor. The quantizer's 0.5 pF
+input filter and the capacitor string set the crossover at 6, 12 and 18 dB.
+At 0 dB the loop crosses over four to eight times higher, so XSCC switches
+the 0.88 pF XCC onto the output at that setting alone. This is what bought
+the bandwidth at 18 dB: the first build's fixed 0.1 pF cost every setting the
+margin that only the 0 dB setting needed.
+
+Offset correction
+-----------------
+
+The modulator has no DC feedback, so the TIA and VGA offsets must be removed
+at the quantizer input. During RST the TIA is at unity gain with E on VCM,
+so IN sits at VCM plus the TIA's offset. RST also opens the VGA's loop: the
+tap select lets go of every tap and XSNR/XSPR put N on VCM, the foot of the
+string. The OTA then compares IN with VCM, and its output would rail with
+the offsets amplified open loop.
+
+An auxiliary NMOS pair (XMX1 on VCM, XMX2 on the hold node H, lvt, 40 um,
+L 0.5, 75 uA at tt from XMXT) shares the main pair's drains, XMX2 on the
+cascoded side. Two PMOS sources (XMXA, XMXB, 25 uA each) return most of its
+current, so the main PMOS pair keeps nearly its current (92 uA a side). During RST the hold
+switch connects OUT to H, and the OTA settles as a follower of its auxiliary
+input: the auxiliary pair steers exactly the current that nulls the output
+current, which is gm times the sum of the TIA and VGA offsets. When RST falls
+the switch opens, H keeps that current, and N returns to the selected tap.
+Since no output current is needed with OUT at VCM, the output then sits at
+VCM at every gain.
+
+What remains is the offset divided by the loop gain of the correction
+(0.76 mS of the auxiliary pair against about 47 kohm at the output with the
+string, so about 35 at tt), the charge of the hold switch, and the droop of
+H. The auxiliary pair has about a third of the OTA's transconductance, so
+3 mV on H moves the input by 1 mV, and every error on H is attenuated by 3.
+At tt, nominal, H holds 22 mV above VCM and steers 12 uA, which cancels
+7 mV at the input.
+
+The hold switch is a transmission gate on the output side (XSH1N, XSH1P) and
+a PMOS (XSH2) next to H, with their middle node tied to VCM by XSH3 while
+open. XSH2 sits in its own well on VCM. H sits within tens of mV of VCM, so
+the junctions and the channel of XSH2 see almost no voltage and leak a few fA
+at 85 C. A half-size dummy XSHD, driven by RSTD one gate after the switch
+opens, takes back the switch's channel charge, which otherwise left the 18 dB
+output 3 mV low. RSTD also delays XSH3, so the middle node reaches VCM only
+after H is cut off. The hold capacitor is 4 pF (XCH1 to XCH4) to VSS. On VCM
+it would follow the ladder, but a correction step at the start of RST then
+kicked the ladder's centre by 27 mV and set the element ringing.
+
+The correction loop is a single pole on H and the output with the switch
+resistance inside it. 4 pF keeps its crossover below the pole of that
+resistance and the output load. From an operating point with RST high it
+is settled before the line starts; from a disturbed H it settles in about
+75 ns at ss_cold (see the reset table below). RST of 150 ns, the present
+benches' value, is enough.
+
+With all of this, the VGA and bias draw 297 uA at tt (211 uA at ss_cold,
+418 uA at ff_hot) against 180 uA in the first build. About 75 uA goes to the
+correction pair and 40 uA to the 33 % wider main tail.
 
 Ports
 -----
@@ -55,8 +108,8 @@ VDD    supply 1.62 to 1.98 V
 VSS    supply ground
 IN     input  TIA output, VCM plus the signal
 OUT    output quantizer input, VCM +- 0.2 V
-VCM    analog string foot, the quantizer ladder's centre tap
-RST    input  high forces the 0 dB setting
+VCM    analog string foot, the quantizer ladder's centre tap, correction reference
+RST    input  high opens the loop and samples the offset correction
 G0..G3 input  one-hot setting: 0, 6, 12 and 18 dB
 IBIAS  input  10 uA sunk by the bias block; sits near VDD - 0.75 V
 ====== ====== ================================================================
@@ -64,12 +117,18 @@ IBIAS  input  10 uA sunk by the bias block; sits near VDD - 0.75 V
 Benches
 -------
 
-Both benches use benches/vga_setup.spice: the real bias block, the VGA, and
-the real quantizer as the load with its clock low and its RST high (the
-comparators stay in reset, so the AC load is their input and the quantizer's
-input filter capacitor). VQP and VQN come from 1.2 V and 0.8 V sources through
-50 ohm. IN is fed through 1 kohm from a source at (VQP + VQN)/2 = 1.0 V, the
+vga_ac and vga_loop use benches/vga_setup.spice: the real bias block, the
+VGA, and the real quantizer as the load with its clock low and its RST high
+(the comparators stay in reset, so the AC load is their input and the
+quantizer's input filter capacitor). VQP and VQN come from 1.2 V and 0.8 V
+sources through 50 ohm. IN is fed through 1 kohm from a source at 1.0 V, the
 DC level of VCM.
+
+The held correction is a charge, which no DC solution can find. The fixture
+therefore ties H to a source through 1 Gohm, and each deck first sets that
+source by a secant search (at most six operating points) so that the 18 dB
+output sits at VCM, which is what a reset leaves. The VGA's own RST stays
+low.
 
 vga_ac runs one AC sweep per setting and writes the gain v(out)/v(in).
 benches/vga_ac_post.py prints the worst absolute error against 0, 6, 12 and
@@ -80,71 +139,107 @@ No port lies inside the feedback loop, so vga_loop injects at the wire
 RWIRE between the OTA output and the string top. A 0 V source placed across
 the wire by hierarchical node names shorts it for DC and injects the AC
 voltage. A current source injects into OUT in a second sweep, and the deck
-combines both (Middlebrook's double injection) into the loop gain T, with the
-closed loop equal to forward / (1 + T). It writes loop_g0.dat to loop_g3.dat
-(frequency, Re T, Im T), and benches/loop_post.py prints one phase_margin_deg
-for each file. The combination was checked on a linear model with a known
-return ratio.
+combines both (Middlebrook's double injection) into the loop gain T. It
+writes loop_g0.dat to loop_g3.dat, and benches/loop_post.py prints one
+phase_margin_deg for each file.
+
+The offset bench (benches/offset.sp) holds the bias, the bridge with the
+element on E (Cp 1.53 pF, Rm 8.2 kohm, Lm 1.305 mH, Cm 0.776 pF) and Cc code
+29, the VGA at 18 dB, and the quantizer as the load with its clock stopped,
+with the references of the TIA benches. RST is high for 150 ns and falls in
+1 ns through 50 ohm; the operating point is taken with RST high. E then
+floats for the rest of a 205 us transient. benches/offset_post.py finds the
+falling edge of RST and averages the quantizer input minus VCM from 2 to 3 us
+after it (offset_rst_mv, after the element's release ringing) and from 199 to
+200 us after it (offset_hold_mv). offset_mv is the one of larger magnitude,
+with its sign. The maximum step is 1 us once nothing moves.
+
+design/runs/vga_reset.py reruns that line with H started away from its
+settled level, for the reset length.
 
 Results
 -------
 
-Schematic figures from the benches above, setting order 0, 6, 12, 18 dB.
+Schematic figures, ``signoff sim signoff/gouvel.toml BENCH --corner C``,
+setting order 0, 6, 12, 18 dB. The crossing is ss_cold with ``--at temp=85``
+(ss, 1.62 V, 85 C).
 
-======================== ============================= ============================= =============================
-Figure                   tt                            ss_cold                       ff_hot
-======================== ============================= ============================= =============================
-gain_error_db            0.27, 0.08, 0.10, 0.16        0.36, 0.19, 0.27, 0.41        0.28, 0.10, 0.08, 0.10
-bw18_mhz                 36.9                          27.8                          47.5
-phase_margin_deg         59.3, 78.6, 82.7, 89.1        56.4, 76.1, 81.6, 88.8        63.0, 81.0, 83.7, 89.7
-low-frequency T (dB)     38.3, 32.0, 25.6, 18.9        38.1, 31.8, 25.5, 18.8        38.0, 31.7, 25.3, 18.5
-unity-gain T (MHz)       238, 113, 60, 32              168, 84, 45, 25               317, 142, 71, 40
-======================== ============================= ============================= =============================
+======================== ====================== ====================== ====================== ======================
+Figure                   tt                     ss_cold                ff_hot                 ss, 1.62 V, 85 C
+======================== ====================== ====================== ====================== ======================
+bw18_mhz (vga_ac)        55.8                   43.0                   69.2                   41.9
+gain_error_db (vga_ac)   0.34, 0.10, 0.02, 0.28 0.48, 0.24, 0.18, 0.10 0.34, 0.10, 0.02, 0.27 0.42, 0.20, 0.18, 0.16
+phase_margin_deg         64.0, 72.8, 79.6, 85.3 60.6, 68.9, 77.1, 84.0 68.6, 76.8, 81.9, 86.9 63.9, 70.8, 79.3, 86.5
+supply_ua, VGA and bias  297                    211                    418                    267
+offset_mv, nominal       0.82                   -0.11                  1.97                   -0.48
+offset_mv, 10 samples    -1.11 to 3.45          -2.01 to 2.51          -0.25 to 4.72
+======================== ====================== ====================== ====================== ======================
 
-The mismatch row (20 samples at tt) gives gain_error_db from 0.045 to
-0.311 dB and bw18_mhz from 31.1 to 40.4 MHz.
+The mismatch rows at each corner (20 samples) give gain_error_db up to
+0.41 dB at tt, 0.71 dB at ss_cold and 0.37 dB at ff_hot. bw18_mhz, judged
+nominal, spreads from 47.4 to 60.5 MHz at tt, 34.1 to 47.7 MHz at ss_cold and
+62.0 to 73.4 MHz at ff_hot over those samples.
 
-The 0 dB setting misses the 60 degree design target at tt (59.3) and at
-ss_cold (56.4), but holds the 45 degree limit. The 0.1 pF output capacitor
-XCC trades this margin against bw18_mhz at ss_cold, which is 27.8 MHz. The
-loop calculation asks for 35 MHz at every corner (project row
-vga_bandwidth_18db), so ss_cold misses it and the row is pending: the OTA
-needs more gain-bandwidth there without giving up the 0 dB margin.
+Over the 200 us line the stored correction moves the quantizer input by
+0.22 mV or less (offset_hold_mv minus offset_rst_mv, every sample and the
+crossing, 85 C included). That is below 0.03 mV referred to the VGA input,
+against the 1.6 mV allowed.
+
+Reset length, from ``python3 design/runs/vga_reset.py`` (offset_rst_mv at
+the 18 dB output, H started 30 mV or 200 mV away):
+
+============ ============ ================== ==================
+Corner       RST (ns)     H 30 mV away       H 200 mV away
+============ ============ ================== ==================
+ss_cold      75           -3.4 to +3.6       -7.0 to +7.0
+ss_cold      150          -2.0 to +1.9       -1.0 to +2.5
+ss_cold      300          -0.8 to +0.7       -1.1 to +1.4
+tt           150          +1.6 to +2.2       +1.7 to +2.2
+ff_hot       150          +2.5 to +3.0       +2.1 to +3.4
+============ ============ ================== ==================
+
+The correction itself settles in about 75 ns at ss_cold. What remains after
+that moves slowly, because the output swing of the first nanoseconds also
+shifts the charge on the AC-coupled PMOS gates and on E. RST of 150 ns keeps
+every case within 3.5 mV, and 300 ns within 1.5 mV.
 
 Headroom at ss_cold
 -------------------
 
-VDS - VDSAT in volts from operating points at ss, 1.62 V, -20 C with the real
-bias and quantizer, IN chosen so that OUT lands near VCM - 0.2 and VCM + 0.2.
-At 0 dB the input common mode moves with the output, which is the worst case
-for the NMOS tail. At 18 dB the input stays near VCM and only the output moves.
+VDS - VDSAT in volts at ss, 1.62 V, -20 C (``python3 design/runs/vga_headroom.py
+ss_cold``, schematic), VGA fixture with the held correction, IN chosen so
+that OUT lands near VCM - 0.2 and VCM + 0.2 V. At 0 dB the input common mode
+moves with the output, which is the worst case for the NMOS tail and for the
+correction pair. At 18 dB the input stays near VCM and only the output moves.
 
 ======== ============= ============= ============= =============
-Device   0 dB, 0.81 V  0 dB, 1.19 V  18 dB, 0.82 V 18 dB, 1.21 V
+Device   0 dB, 0.82 V  0 dB, 1.19 V  18 dB, 0.80 V 18 dB, 1.20 V
 ======== ============= ============= ============= =============
-XMNT     0.069         0.401         0.215         0.254
-XM1N     0.523         0.118         0.349         0.286
-XM2N     0.152         0.150         0.149         0.159
-XMNC     0.363         0.414         0.231         0.568
-XM1P     0.628         0.693         0.654         0.676
-XM2P     0.565         0.183         0.551         0.171
-XMPT     -0.150        -0.205        -0.172        -0.191
-XMPC     0.425         0.047         0.255         0.210
-XMD      0.690         0.749         0.718         0.725
+XMNT     0.078         0.405         0.218         0.257
+XM1N     0.501         0.109         0.335         0.275
+XM2N     0.151         0.151         0.151         0.160
+XMNC     0.366         0.409         0.204         0.557
+XM1P     0.645         0.701         0.667         0.685
+XM2P     0.554         0.186         0.576         0.180
+XMPT     -0.165        -0.212        -0.183        -0.199
+XMPC     0.414         0.043         0.251         0.205
+XMD      0.692         0.749         0.718         0.725
+XMX1     0.310         0.246         0.283         0.263
+XMX2     -0.035        0.283         0.097         0.144
+XMXT     0.269         0.282         0.279         0.281
+XMXA     0.757         0.812         0.778         0.796
+XMXB     1.099         0.773         0.961         0.913
 ======== ============= ============= ============= =============
 
-XMPT is the only device out of saturation, by design (see above). The
-smallest margins are the NMOS tail at 0 dB with OUT at 0.81 V, and XMPC, the
-level-shift source, at 0 dB with OUT at 1.19 V. IBIAS sits at 0.85 V.
-
-Systematic offset
------------------
-
-Nodes A and OUT sit at different voltages, so the halves see different VDS.
-The input offset is 2 to 11 mV, which moves OUT by up to 0.1 V at the 18 dB
-setting (1.016 V at ss_cold, 1.06 V at tt and 1.10 V at ff_hot with IN at
-1.0 V). This eats into the output swing at ff_hot only, where VDD leaves
-room for it.
+XMPT is out of saturation by design (see above). XMX2 leaves saturation by
+35 mV at 0 dB with OUT at 0.82 V: its source sits a VGS below VCM whatever
+the input does, while its drain D2 follows the main pair's common source
+down. Its current then shifts a little at the bottom of the 0 dB swing at
+ss_cold, which the gain rows do not see. The smallest margins otherwise are
+the NMOS tail at 0 dB with OUT at 0.82 V and XMPC, the level-shift source,
+at 0 dB with OUT at 1.19 V. The design notes' whole-modulator headroom run
+(``make headroom``) no longer finds the blocks since they were renamed, so
+these figures come from the VGA fixture.
 
 Design failures met
 -------------------
@@ -163,6 +258,18 @@ bw18_mhz fell to 15.6 MHz at ss_cold             the quantizer gained a 0.5 pF i
                                                  capacitor after the VGA was sized                the tail raised from 100 to 125 uA
 XMPC out of saturation at 0 dB with IN at 1.2 V  the level shift put VBC too high                 XMD widened from 0.5 to 1 um
 loop gain not measurable from the ports          the loop closes inside the cell                  injection across the wire RWIRE by node names
+bw18_mhz 27.8 MHz at ss_cold (26.2 at 85 C)      the fixed 0.1 pF output capacitor and 125 uA     input pairs and tail 1.33 times wider, the
+                                                 held the crossover at all settings for the sake  output capacitor switched in at 0 dB alone
+                                                 of the 0 dB margin                               (0.88 pF)
+18 dB output 55 to 103 mV above VCM              systematic and random offsets of the TIA and     offset correction sampled during RST and held
+                                                 the VGA, with no DC feedback in the loop         on H
+pfet_01v8_lvt switch refused by the models       its minimum length is 0.35 um                    hold switches at L 0.35
+the 18 dB output 3 mV low after RST              channel charge of XSH2 when it opens             half-size dummy XSHD on H
+correction ringing the element at power-up       the hold capacitor on VCM kicked the ladder by   hold capacitor on VSS
+                                                 27 mV when H stepped
+operating point lost in tia_loop and vga_loop    Newton fails to place the pseudo-resistor        nodeset on those gates in the cell, and
+                                                 gates once the pairs grew, and the transient     Newton given 1000 iterations and KLU in the
+                                                 fallback is refused                              VGA fixture
 ================================================ ================================================ ================================================
 
 Open points
@@ -170,6 +277,8 @@ Open points
 
 The gain taps depend on the ladder's Thevenin resistance at VCM (1 kohm in
 the present quantizer): each 0.5 kohm of change moves the 18 dB gain by about
-0.3 dB. The 0 dB margin drops further if the quantizer's input capacitor is
-removed, because XCC was cut to suit it. Noise, settling after a gain step
-and the offset at ff_hot have not been simulated yet.
+0.3 dB. The 0 dB margin depends on XCC and the quantizer's input capacitor
+together. The correction pair adds its noise to the input pair's (a third of
+its transconductance), which the noise budget has not counted yet. XMX2
+leaves saturation at the bottom of the 0 dB swing at ss_cold (above).
+Settling after a gain step has not been simulated.
