@@ -41,7 +41,7 @@ def devices(cell):
 def deck(corner, listing):
     names = []
     for cell, (path, model) in listing:
-        inner = ".".join(["xdut", f"x{cell}"] + path)
+        inner = ".".join(["xdut", "x" + cell.removeprefix("gouvel_")] + path)
         names.append(f"@m.{inner}.m{model}")
     saves = " ".join(f"{n}[vds] {n}[vdsat]" for n in names)
     return names, f"""* headroom at {corner}
