@@ -2,7 +2,8 @@
 * Newton needs more iterations and the smaller gmin to find the pseudo-resistor and hold-node levels
 .options itl1=1000 klu
 vdd vdd 0 {vdd}
-.param vqp_level=1.2 vqn_level=0.8
+.include benches/constants.spice
+.param vqp_level={level_vqp} vqn_level={level_vqn}
 vqp vqp_s 0 {vqp_level}
 rqp vqp_s vqp 50
 vqn vqn_s 0 {vqn_level}
