@@ -51,8 +51,9 @@ xnb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 * PMOS input gate level: a 1/8 replica of each input device at 10 uA
 xpbp vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xnbp vbp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS cascode gate: a starved lvt diode at 5 uA sits about 0.9 V below VDD
-xpcp vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* PMOS cascode gate: a starved lvt diode at 5 uA sits about 0.8 V below VDD; at 1.5 um wide it sat
+* 0.9 V below and left the output cascode in triode at ff, 1.62 V, 85 C
+xpcp vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xncp vcp nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NMOS cascode gate: a starved diode at 5 uA, about 1.1 V
 xpcn vcn ibias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

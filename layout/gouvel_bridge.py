@@ -36,7 +36,7 @@ DEVICES = {
     "xnb": ("n", 2, 1, 1, "nb", "nb", "VSS"),
     "xpbp": ("plvt", 5, 0.35, 1, "vbp", "vbp", "VDD"),
     "xnbp": ("n", 2, 1, 1, "vbp", "nb", "VSS"),
-    "xpcp": ("plvt", 1.5, 2, 1, "vcp", "vcp", "VDD"),
+    "xpcp": ("plvt", 4.5, 2, 1, "vcp", "vcp", "VDD"),
     "xncp": ("n", 1, 1, 1, "vcp", "nb", "VSS"),
     "xpcn": ("plvt", 2, 1, 1, "vcn", "IBIAS", "VDD"),
     "xncn": ("n", 0.42, 5, 1, "vcn", "vcn", "VSS"),

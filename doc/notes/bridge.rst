@@ -19,8 +19,10 @@ back-to-back pseudo-resistors, so at DC each PMOS is a mirror of the replica and
 frequency it adds its gm to the NMOS pair's. Both halves are cascoded. The stage takes 160 uA at
 tt from the 10 uA reference and gives 46 dB of loop gain at 100 kHz with the bridge at its input.
 
-Rf is 200 kohm of res_high_po in four 50 kohm strips behind a transmission gate that opens in trim
-mode. Cf is 45 fF of MIM; the drawn wiring across Rf adds to it in the extraction. The Cc array is binary from one to 32 units of
+Rf is 100 kohm of res_high_po in four 25 kohm strips behind a transmission gate that opens in trim
+mode. The first build had 200 kohm; the calibrated loop calculation showed that the loop then has
+no gain margin at ss_cold, where the extracted transimpedance is 1.33 times its typical value, so Rf
+was halved (design notes, Loop at the corners). Cf is 45 fF of MIM; the drawn wiring across Rf adds to it in the extraction. The Cc array is binary from one to 32 units of
 50 fF, each bit's bottom plates switched to VSS by an NMOS whose width scales with the bit. The DAC
 inverters are lvt with the PMOS n-well on VREFP and take the quantizer's complement outputs
 (DB0 to DB6), so a rising code raises the DAC level and the motional path is negative feedback. In
@@ -28,10 +30,19 @@ trim mode a transmission-gate select drives every inverter from PAT, and an eigh
 the same references steps 12 fF on N in phase with the DAC, which moves the detector's crossing
 from Cp - Cc = Cf to about 15 to 31 fF (see the balance run in the design notes).
 
-RST clamps E to VCM and shorts N to the TIA output. TRIM_RESET shorts N to the output alone, so
-that a trim search can empty Cf before each decision without touching E. The OTA's inverting input
-is a port of its own, NIN, which the level above joins to N; tia_loop injects between the two. The
-DAC NMOS bodies are on VSS: the core has no isolated p-well, so a body on VREFN cannot be drawn.
+RST clamps E to VCM and shorts N to the feedback node FB. TRIM_RESET shorts N to FB alone, so
+that a trim search can empty Cf before each decision without touching E. FB is the top of the
+feedback network (Rf, Cf and both switches) and is a port of its own, which the level above joins
+to OUT; tia_loop injects between the two. A break at the OTA output cuts every path of the loop,
+while a break at the inverting input would leave the coupling from N to E in the drawn core
+outside it (the first attempt, which read a negative loop gain). N stays a port so that the
+benches can drive a test current into it.
+
+The DAC NMOS bodies are on VSS: the core has no isolated p-well, so a body on VREFN cannot be
+drawn. The NMOS threshold rises with its source on VREFN, so each DAC NMOS is 6 um wide, three
+times the first cut. The select gates are 1.5 and 3 um wide, because in the drawn core each select
+line carries about 55 fF of wiring besides the inverter's gates; with the first cut's gates the
+clock-to-E delay at ss_cold ran past the 5 ns period.
 
 Ports
 -----
@@ -41,7 +52,7 @@ Port            Kind      Use
 =============== ========= =========================================================
 VDD, VSS        supply    1.62 to 1.98 V
 E               analog    element electrode, TIA non-inverting input
-OUT             output    TIA output to the VGA
+OUT             output    TIA (OTA) output to the VGA
 VCM             analog    reset level of E, from the quantizer ladder
 RST             input     E to VCM and the TIA at unity gain
 TRIM            input     Rf opened, every DAC inverter driven by PAT
@@ -51,8 +62,8 @@ CC0..CC5        input     Cc code, binary, 50 fF LSB
 VREFP, VREFN    reference DAC levels
 DB0..DB6        input     complement thermometer code from the quantizer
 IBIAS           input     10 uA sunk by the bias block
-N               analog    feedback node: Rf, Cf, Cc and the replica Cref arm
-NIN             analog    OTA inverting input, joined to N above the bridge
+N               analog    OTA inverting input and feedback node: Cf, Cc and the replica Cref arm
+FB              analog    top of Rf, Cf and the reset switches, joined to OUT above the bridge
 =============== ========= =========================================================
 
 Results
