@@ -44,9 +44,9 @@ xtrimb_p trimb TRIM VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xtrimb_n trimb TRIM VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * bias from the 10 uA reference: diode at VDD, NMOS diode, cascode levels
-xpref ibias ibias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpref IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 10 uA into the NMOS diode that sets the cascode currents
-xpmir nb ibias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpmir nb IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnb nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * PMOS input gate level: a 1/8 replica of each input device at 10 uA
 xpbp vbp vbp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -56,7 +56,7 @@ xnbp vbp nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xpcp vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=2 ad=1.31 as=1.31 pd=9.58 ps=9.58
 xncp vcp nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NMOS cascode gate: a starved diode at 5 uA, about 1.1 V
-xpcn vcn ibias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcn vcn IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncn vcn vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TIA: NMOS pair DC-coupled, gm/ID 15 at L 0.35 (5.2 uA/um): 80 uA each in 16 um gives 1.2 mS
