@@ -15,6 +15,8 @@ from measure.waveform import MeasurementError, read_wrdata, sample
 
 TONE_HZ = 5e6
 LINE_SEARCH_HZ = 25e6
+# largest time step: the clock and DAC edges are breakpoints, so the step only bounds the quiet stretches
+MAX_STEP = "100p"
 RESET_END = 150e-9
 BURST_START = 0.2e-6
 BURST_LENGTH = 1.5e-6
@@ -53,7 +55,7 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 save {saves}
-tran 20p {stop} 0 50p
+tran 20p {stop} 0 {MAX_STEP}
 wrdata burst.dat {saves}
 .endc
 .end

@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had the
 specification, the locked limits and the plan, and nothing else. They worked each case by
 hand and with small behavioural models. A second reading of the plan added cases S1 to S4.
-This table keeps each finding with the run or test that covers it. Figures name their run
-and whether they come from the model, the schematic or an extracted layout.
+The first transistor build was then read as a designer would, and run outside CI in cases that
+no bench covered; that second round gave T1 to T6, and a reading of the revised plan gave P1 to
+P5. This table keeps each finding with the run or test that covers it. Figures name their run
+and whether they come from the model (the calibrated loop calculation), the schematic or an
+extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -92,9 +95,10 @@ and whether they come from the model, the schematic or an extracted layout.
      - The loop calculation at all four settings, three corners and Cp 0.7, 1.0, 1.3 sets a
        minimum VGA bandwidth of 35 MHz at 18 dB; the project adds the row
        vga_bandwidth_18db.
-     - vga_bandwidth_18db (schematic): 36.9 MHz at tt, 27.8 MHz at ss_cold, which misses and
-       is pending. The gating model run at all settings is pending with the model. The
-       burst at ss_cold also oscillates at the 6 dB setting (pending, see the design notes).
+     - vga_bandwidth_18db (schematic): 53.7 MHz at tt, 43.0 at ss_cold and 69.2 at ff_hot
+       after the wider VGA (T6 below). The calibrated loop calculation then showed that the
+       VGA's bandwidth is not what limits the loop at 18 dB (T1). The gating model run at all
+       settings is pending with the model.
    * - S3
      - The detector's dead zone and the Cp-dependent crossing can leave Cc above Cp after the
        one-LSB back-off.

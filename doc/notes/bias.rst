@@ -4,29 +4,29 @@ Bias
 Design
 ------
 
-The bias is a constant-gm (beta multiplier) reference. The diode device XM1
-and the four-unit device XM2 (K = 4) carry equal currents through the PMOS
-mirror XM3 and XM4, and the 8.3 kohm res_high_po resistor XR1 in the source of
-XM2 sets the gm of XM1 near 1/R. At tt each branch carries 10 uA. All core
+The bias is a constant-gm (beta multiplier) reference. The diode device xm1
+and the four-unit device xm2 (K = 4) carry equal currents through the PMOS
+mirror xm3 and xm4, and the 8.3 kohm res_high_po resistor xr1 in the source of
+xm2 sets the gm of xm1 near 1/R. At tt each branch carries 10 uA. All core
 devices are lvt so that the stack fits 1.62 V at -20 C.
 
-XM1 sits under its own cascode XM5, with its gate taken from the top of the
+xm1 sits under its own cascode xm5, with its gate taken from the top of the
 cascode (a wide-swing cascode mirror). Its drain voltage is then the same as
-that of the output devices XM8 and XM10, so the outputs copy the core current
-to within 0.2 %. The cascode gate vc comes from XM6 (one eighth of the PMOS
-mirror) into the long diode XM7. Each output is a cascoded NMOS sink of
+that of the output devices xm8 and xm10, so the outputs copy the core current
+to within 0.2 %. The cascode gate vc comes from xm6 (one eighth of the PMOS
+mirror) into the long diode xm7. Each output is a cascoded NMOS sink of
 10 uA at tt, meant to feed a diode-connected PMOS in the consumer block.
 
-The start-up is a weak pull-up XM12 on node kick, a pull-down XM13 driven by
-vn, and the start-up device XM14. While the core is off, kick follows VDD and
-XM14 pulls the PMOS gate line vp down, so current flows into vn. Once vn is
-up, XM13 pulls kick below 20 mV and XM14 is off. The start-up costs 0.35 to
+The start-up is a weak pull-up xm12 on node kick, a pull-down xm13 driven by
+vn, and the start-up device xm14. While the core is off, kick follows VDD and
+xm14 pulls the PMOS gate line vp down, so current flows into vn. Once vn is
+up, xm13 pulls kick below 20 mV and xm14 is off. The start-up costs 0.35 to
 1.0 uA.
 
 The gate line vp is decoupled to VDD and vn to VSS by 1 pF MIM capacitors.
 These hold the mirror gate voltages steady against supply and substrate noise.
 They also keep the core in its zero-current state during a supply ramp when
-XM14 is missing, because vp then follows VDD and no ramp current seeds the
+xm14 is missing, because vp then follows VDD and no ramp current seeds the
 core (see the design failures below).
 
 The whole block draws 41 uA at tt including both outputs (30 uA at ss_cold,
@@ -92,29 +92,29 @@ loads, from the operating point:
 ======== ======== ======= ========= ===========
 Device   ID       VDS     VDSAT     VDS - VDSAT
 ======== ======== ======= ========= ===========
-XM1      7.17 uA  0.218 V 0.083 V   0.135 V
-XM5      7.17 uA  0.386 V 0.068 V   0.318 V
+xm1      7.17 uA  0.218 V 0.083 V   0.135 V
+xm5      7.17 uA  0.386 V 0.068 V   0.318 V
 XM2a-d   1.71 uA  0.804 V 0.050 V   0.754 V
-XM3      6.85 uA  0.751 V 0.120 V   0.631 V
-XM4      7.17 uA  1.015 V 0.120 V   0.895 V
-XM6      1.22 uA  0.763 V 0.147 V   0.616 V
-XM7      1.22 uA  0.856 V 0.286 V   0.570 V
-XM8      7.18 uA  0.220 V 0.083 V   0.137 V
-XM9      7.18 uA  0.549 V 0.067 V   0.483 V
-XM10     7.18 uA  0.220 V 0.083 V   0.137 V
-XM11     7.18 uA  0.549 V 0.067 V   0.483 V
-XM12     0.35 uA  1.615 V 0.526 V   1.089 V
-XM13     0.35 uA  0.004 V 0.083 V   -0.079 V (a switch, in triode by design)
-XM14     0        0.869 V           (off)
+xm3      6.85 uA  0.751 V 0.120 V   0.631 V
+xm4      7.17 uA  1.015 V 0.120 V   0.895 V
+xm6      1.22 uA  0.763 V 0.147 V   0.616 V
+xm7      1.22 uA  0.856 V 0.286 V   0.570 V
+xm8      7.18 uA  0.220 V 0.083 V   0.137 V
+xm9      7.18 uA  0.549 V 0.067 V   0.483 V
+xm10     7.18 uA  0.220 V 0.083 V   0.137 V
+xm11     7.18 uA  0.549 V 0.067 V   0.483 V
+xm12     0.35 uA  1.615 V 0.526 V   1.089 V
+xm13     0.35 uA  0.004 V 0.083 V   -0.079 V (a switch, in triode by design)
+xm14     0        0.869 V           (off)
 ======== ======== ======= ========= ===========
 
-The tightest margin at any corner is XM5 at ff_hot (0.086 V), then XM1 and
-XM8 at ss_cold (0.135 V).
+The tightest margin at any corner is xm5 at ff_hot (0.086 V), then xm1 and
+xm8 at ss_cold (0.135 V).
 
 Planted fault
 -------------
 
-tests/faults/bias_no_startup.patch removes XM14. With it, bench startup prints
+tests/faults/bias_no_startup.patch removes xm14. With it, bench startup prints
 no settle_us at tt (output current 0.07 nA after 12 us) and at ss_cold
 (0.04 nA). At ff_hot the core leaks its way on and settles at 8.6 us, which
 also misses the 5 us limit.
@@ -122,14 +122,14 @@ also misses the 5 us limit.
 Design failures met
 -------------------
 
-- The pull-up XM12 at W 0.42 um, L 20 um stopped the ss run with a BSIM4
+- The pull-up xm12 at W 0.42 um, L 20 um stopped the ss run with a BSIM4
   parameter error in the kit's bin. W 0.5 um passes at every corner.
-- With a plain diode XM1 the outputs ran 8 % below the core current, because
-  XM1 had 0.57 V across it and the output devices 0.19 V. The cascode XM5 with
+- With a plain diode xm1 the outputs ran 8 % below the core current, because
+  xm1 had 0.57 V across it and the output devices 0.19 V. The cascode xm5 with
   the wide-swing connection equalises the drain voltages.
-- The first cascode bias (XM7 at W 1 um, L 4 um, 3 uA) left XM1 and XM8 with
-  0.05 V of headroom at ss_cold, and L 8 um left XM5 with 0.07 V at ff_hot.
-  L 6 um balanced the two. The final XM7 (W 0.5 um, L 6 um) keeps that
+- The first cascode bias (xm7 at W 1 um, L 4 um, 3 uA) left xm1 and xm8 with
+  0.05 V of headroom at ss_cold, and L 8 um left xm5 with 0.07 V at ff_hot.
+  L 6 um balanced the two. The final xm7 (W 0.5 um, L 6 um) keeps that
   density at half the current.
 - With uic, ngspice started the nodes named in .nodeset at their nodeset
   values, which put the core at its working point before the ramp and hid a
@@ -138,12 +138,12 @@ Design failures met
 - The operating point first read the PWL value at t = 0, so the forced current
   came out as zero. The supply source now has a dc value for the operating
   point and the ramp for the transient.
-- Without XM14 and without the decoupling, the core still started 0.4 us
+- Without xm14 and without the decoupling, the core still started 0.4 us
   after a 1 us ramp. vp lagged VDD while it charged its capacitance to ground
-  through XM3, and that current was mirrored into vn, where the K = 4 loop
+  through xm3, and that current was mirrored into vn, where the K = 4 loop
   grew it. This is a real effect, not a numerical one. The 1 pF capacitor from
   vp to VDD (and 1 pF from vn to VSS) removes the seed, and the start-up with
-  XM14 still settles in 1 us.
+  xm14 still settles in 1 us.
 
 Open points
 -----------

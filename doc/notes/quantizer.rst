@@ -16,7 +16,9 @@ device against 5.46 mV um for the lvt one, so 2 um^2 per device gives 3.4 mV for
 lvt would need 5.2 um^2. The cross-coupled nfets are 2 um wide for the same reason. The comparator
 evaluates while the clock is high and resets while it is low. An inverter on each comparator
 output feeds a ratioed SR latch (nfet set and reset devices against two cross-coupled inverters),
-which holds the code through the reset phase, and a buffer drives each D and DB pin. The clock
+which holds the code through the reset phase, and a buffer drives each D and DB pin. The DB
+buffers are 2 and 4 um wide, because in the drawn bridge each DB line, its select gate and the
+select line behind it carry about 100 fF. The clock
 gate (a NAND of CLK and the inverse of RST, then a driver) keeps every comparator in reset while
 RST is high, and RST presets latches 0 to 3 and clears latches 4 to 6, so the block starts a
 transient at code 4.
@@ -40,7 +42,7 @@ IN          input     VGA output, 0.8 to 1.2 V; presents about 0.6 pF and kicks 
 VQP, VQN    input     ladder ends, 1.2 V and 0.8 V nominal; the ladder draws 100 uA
 VCM         output    centre tap, 1.0 V nominal, 1 kohm Thevenin resistance, 3 pF to VSS
 D0 to D6    output    thermometer code, Dk high when IN is above tap k; 10 fF load each
-DB0 to DB6  output    complements of D0 to D6; 10 fF load each
+DB0 to DB6  output    complements of D0 to D6, to the DAC selects; about 100 fF each
 RST         input     high forces code 4 (D0 to D3 high) and holds the comparators in reset
 =========== ========= ===================================================================
 

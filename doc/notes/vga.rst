@@ -5,22 +5,22 @@ Design
 ------
 
 The VGA is a non-inverting amplifier around a single-stage, current-reuse
-OTA. The input pair is an NMOS pair (XM1N, XM2N, lvt, 33 um) under a PMOS
-pair (XM1P, XM2P, 60 um). The NMOS tail carries 165 uA at tt. The NMOS gates take IN and the inverting input N directly. The
-PMOS gates take them through 1.35 pF MIM capacitors (XCA1, XCA2), and their DC
-level VGP comes from a replica of the PMOS input device (XMPR under the
-50 kohm XRGP) through pseudo-resistors of back-to-back PMOS diodes. The AC
+OTA. The input pair is an NMOS pair (xm1n, xm2n, lvt, 33 um) under a PMOS
+pair (xm1p, xm2p, 60 um). The NMOS tail carries 165 uA at tt. The NMOS gates take IN and the inverting input N directly. The
+PMOS gates take them through 1.35 pF MIM capacitors (xca1, xca2), and their DC
+level VGP comes from a replica of the PMOS input device (xmpr under the
+50 kohm xrgp) through pseudo-resistors of back-to-back PMOS diodes. The AC
 coupling frees the PMOS gate level, so a stacked complementary pair works at
 ss cold.
 
-The NMOS tail XMNT is mirrored from the 10 uA that the bias block sinks on
-IBIAS (diode XMPB). The PMOS tail XMPT has its gate on node A, the drain node
+The NMOS tail xmnt is mirrored from the 10 uA that the bias block sinks on
+IBIAS (diode xmpb). The PMOS tail xmpt has its gate on node A, the drain node
 of the pair halves driven by IN. A regulates the PMOS tail to the NMOS tail
 current, and the same loop converts the pair currents to the single-ended
 output, so OUT sees the sum of both pairs' transconductance (about 2.4 mS at
-tt, with 90 % of the PMOS gm through the coupling). XMPT works near triode on purpose: it needs a large VSG so that A stays
+tt, with 90 % of the PMOS gm through the coupling). xmpt works near triode on purpose: it needs a large VSG so that A stays
 below the PMOS pair's source at ff hot. The output side of the NMOS pair has
-a cascode XMNC. Its gate VBC sits one diode (XMD, fed by 5 uA from XMPC)
+a cascode xmnc. Its gate VBC sits one diode (xmd, fed by 5 uA from xmpc)
 above the pair's common source S, so the pair keeps about 0.22 V of VDS
 while the input moves from 0.8 to 1.2 V at the 0 dB setting.
 
@@ -35,15 +35,15 @@ the tap that drives N. The gates carry no current (Kelvin select), so their
 resistance does not enter the gain. The tap heights include the quantizer
 ladder's 1 kohm Thevenin resistance at VCM. They also sit 0.015 of the string
 below 1/2, 1/4 and 1/8, which cancels the finite loop gain. A MIM capacitor
-string across the resistors (XCS1 to XCS4) is sized so that each tap keeps
+string across the resistors (xcs1 to xcs4) is sized so that each tap keeps
 its resistive ratio with about 0.1 pF of OTA input capacitance on it. With no
 G input high and RST low, N is left floating, so the bench must always select
 one setting.
 
 The output carries no fixed compensation capacitor. The quantizer's 0.5 pF
 input filter and the capacitor string set the crossover at 6, 12 and 18 dB.
-At 0 dB the loop crosses over four to eight times higher, so XSCC switches
-the 0.88 pF XCC onto the output at that setting alone. This is what bought
+At 0 dB the loop crosses over four to eight times higher, so xscc switches
+the 0.88 pF xcc onto the output at that setting alone. This is what bought
 the bandwidth at 18 dB: the first build's fixed 0.1 pF cost every setting the
 margin that only the 0 dB setting needed.
 
@@ -53,13 +53,13 @@ Offset correction
 The modulator has no DC feedback, so the TIA and VGA offsets must be removed
 at the quantizer input. During RST the TIA is at unity gain with E on VCM,
 so IN sits at VCM plus the TIA's offset. RST also opens the VGA's loop: the
-tap select lets go of every tap and XSNR/XSPR put N on VCM, the foot of the
+tap select lets go of every tap and xsnr/xspr put N on VCM, the foot of the
 string. The OTA then compares IN with VCM, and its output would rail with
 the offsets amplified open loop.
 
-An auxiliary NMOS pair (XMX1 on VCM, XMX2 on the hold node H, lvt, 40 um,
-L 0.5, 75 uA at tt from XMXT) shares the main pair's drains, XMX2 on the
-cascoded side. Two PMOS sources (XMXA, XMXB, 25 uA each) return most of its
+An auxiliary NMOS pair (xmx1 on VCM, xmx2 on the hold node H, lvt, 40 um,
+L 0.5, 75 uA at tt from xmxt) shares the main pair's drains, xmx2 on the
+cascoded side. Two PMOS sources (xmxa, xmxb, 25 uA each) return most of its
 current, so the main PMOS pair keeps nearly its current (92 uA a side). During RST the hold
 switch connects OUT to H, and the OTA settles as a follower of its auxiliary
 input: the auxiliary pair steers exactly the current that nulls the output
@@ -76,14 +76,14 @@ H. The auxiliary pair has about a third of the OTA's transconductance, so
 At tt, nominal, H holds 22 mV above VCM and steers 12 uA, which cancels
 7 mV at the input.
 
-The hold switch is a transmission gate on the output side (XSH1N, XSH1P) and
-a PMOS (XSH2) next to H, with their middle node tied to VCM by XSH3 while
-open. XSH2 sits in its own well on VCM. H sits within tens of mV of VCM, so
-the junctions and the channel of XSH2 see almost no voltage and leak a few fA
-at 85 C. A half-size dummy XSHD, driven by RSTD one gate after the switch
+The hold switch is a transmission gate on the output side (xsh1n, xsh1p) and
+a PMOS (xsh2) next to H, with their middle node tied to VCM by xsh3 while
+open. xsh2 sits in its own well on VCM. H sits within tens of mV of VCM, so
+the junctions and the channel of xsh2 see almost no voltage and leak a few fA
+at 85 C. A half-size dummy xshd, driven by RSTD one gate after the switch
 opens, takes back the switch's channel charge, which otherwise left the 18 dB
-output 3 mV low. RSTD also delays XSH3, so the middle node reaches VCM only
-after H is cut off. The hold capacitor is 4 pF (XCH1 to XCH4) to VSS. On VCM
+output 3 mV low. RSTD also delays xsh3, so the middle node reaches VCM only
+after H is cut off. The hold capacitor is 4 pF (xch1 to xch4) to VSS. On VCM
 it would follow the ladder, but a correction step at the start of RST then
 kicked the ladder's centre by 27 mV and set the element ringing.
 
@@ -215,28 +215,28 @@ correction pair. At 18 dB the input stays near VCM and only the output moves.
 ======== ============= ============= ============= =============
 Device   0 dB, 0.82 V  0 dB, 1.19 V  18 dB, 0.80 V 18 dB, 1.20 V
 ======== ============= ============= ============= =============
-XMNT     0.078         0.405         0.218         0.257
-XM1N     0.501         0.109         0.335         0.275
-XM2N     0.151         0.151         0.151         0.160
-XMNC     0.366         0.409         0.204         0.557
-XM1P     0.645         0.701         0.667         0.685
-XM2P     0.554         0.186         0.576         0.180
-XMPT     -0.165        -0.212        -0.183        -0.199
-XMPC     0.414         0.043         0.251         0.205
-XMD      0.692         0.749         0.718         0.725
-XMX1     0.310         0.246         0.283         0.263
-XMX2     -0.035        0.283         0.097         0.144
-XMXT     0.269         0.282         0.279         0.281
-XMXA     0.757         0.812         0.778         0.796
-XMXB     1.099         0.773         0.961         0.913
+xmnt     0.078         0.405         0.218         0.257
+xm1n     0.501         0.109         0.335         0.275
+xm2n     0.151         0.151         0.151         0.160
+xmnc     0.366         0.409         0.204         0.557
+xm1p     0.645         0.701         0.667         0.685
+xm2p     0.554         0.186         0.576         0.180
+xmpt     -0.165        -0.212        -0.183        -0.199
+xmpc     0.414         0.043         0.251         0.205
+xmd      0.692         0.749         0.718         0.725
+xmx1     0.310         0.246         0.283         0.263
+xmx2     -0.035        0.283         0.097         0.144
+xmxt     0.269         0.282         0.279         0.281
+xmxa     0.757         0.812         0.778         0.796
+xmxb     1.099         0.773         0.961         0.913
 ======== ============= ============= ============= =============
 
-XMPT is out of saturation by design (see above). XMX2 leaves saturation by
+xmpt is out of saturation by design (see above). xmx2 leaves saturation by
 35 mV at 0 dB with OUT at 0.82 V: its source sits a VGS below VCM whatever
 the input does, while its drain D2 follows the main pair's common source
 down. Its current then shifts a little at the bottom of the 0 dB swing at
 ss_cold, which the gain rows do not see. The smallest margins otherwise are
-the NMOS tail at 0 dB with OUT at 0.82 V and XMPC, the level-shift source,
+the NMOS tail at 0 dB with OUT at 0.82 V and xmpc, the level-shift source,
 at 0 dB with OUT at 1.19 V. The design notes' whole-modulator headroom run
 (``make headroom``) no longer finds the blocks since they were renamed, so
 these figures come from the VGA fixture.
@@ -250,13 +250,13 @@ Failure                                          Cause                          
 18 dB setting 0.9 dB low at every corner         the string loads the output, so the OTA reaches  taps lowered by 1/A = 0.015 of the string
                                                  an open-loop gain of only about 80
 OUT at 1.32 V at ff_hot (0.3 V offset)           with a wide lvt PMOS tail, node A rose to        narrow PMOS tail in strong inversion, which
-                                                 1.64 V and pushed XM1P into triode               holds A near 1.3 V at ff_hot
+                                                 1.64 V and pushed xm1p into triode               holds A near 1.3 V at ff_hot
 7.7 dB peak at 6 dB and 6 dB peak at 12 dB       the tap resistance (about 24 kohm at 6 dB) and   capacitor string across the resistors, sized
                                                  the OTA input capacitance make a pole near the   with 0.1 pF of input capacitance at the tap
                                                  loop's unity-gain frequency
 bw18_mhz fell to 15.6 MHz at ss_cold             the quantizer gained a 0.5 pF input filter       output capacitor cut from 0.5 to 0.1 pF and
                                                  capacitor after the VGA was sized                the tail raised from 100 to 125 uA
-XMPC out of saturation at 0 dB with IN at 1.2 V  the level shift put VBC too high                 XMD widened from 0.5 to 1 um
+xmpc out of saturation at 0 dB with IN at 1.2 V  the level shift put VBC too high                 xmd widened from 0.5 to 1 um
 loop gain not measurable from the ports          the loop closes inside the cell                  injection across the wire RWIRE by node names
 bw18_mhz 27.8 MHz at ss_cold (26.2 at 85 C)      the fixed 0.1 pF output capacitor and 125 uA     input pairs and tail 1.33 times wider, the
                                                  held the crossover at all settings for the sake  output capacitor switched in at 0 dB alone
@@ -264,7 +264,7 @@ bw18_mhz 27.8 MHz at ss_cold (26.2 at 85 C)      the fixed 0.1 pF output capacit
 18 dB output 55 to 103 mV above VCM              systematic and random offsets of the TIA and     offset correction sampled during RST and held
                                                  the VGA, with no DC feedback in the loop         on H
 pfet_01v8_lvt switch refused by the models       its minimum length is 0.35 um                    hold switches at L 0.35
-the 18 dB output 3 mV low after RST              channel charge of XSH2 when it opens             half-size dummy XSHD on H
+the 18 dB output 3 mV low after RST              channel charge of xsh2 when it opens             half-size dummy xshd on H
 correction ringing the element at power-up       the hold capacitor on VCM kicked the ladder by   hold capacitor on VSS
                                                  27 mV when H stepped
 operating point lost in tia_loop and vga_loop    Newton fails to place the pseudo-resistor        nodeset on those gates in the cell, and
@@ -277,8 +277,8 @@ Open points
 
 The gain taps depend on the ladder's Thevenin resistance at VCM (1 kohm in
 the present quantizer): each 0.5 kohm of change moves the 18 dB gain by about
-0.3 dB. The 0 dB margin depends on XCC and the quantizer's input capacitor
+0.3 dB. The 0 dB margin depends on xcc and the quantizer's input capacitor
 together. The correction pair adds its noise to the input pair's (a third of
-its transconductance), which the noise budget has not counted yet. XMX2
+its transconductance), which the noise budget has not counted yet. xmx2
 leaves saturation at the bottom of the 0 dB swing at ss_cold (above).
 Settling after a gain step has not been simulated.
