@@ -281,14 +281,22 @@ def device_width(name):
 
 
 # ---------------------------------------------------------------- rows
+# FB takes the TIA output back to Cf and Rf, and E is the TIA's other input; a select or DB line beside
+# either kicks the TIA output at every code change, so their tracks and spines keep a free place beside them
+SHIELDED = ("E", "FB")
+
+
 class Channel:
     def __init__(self, y0, pins):
         self.y0, self.pins = y0, pins
-        self.nets = sorted({pin.net for pin in pins}, key=lambda net: (net == "N", net != "E", net))
-        self.height = len(self.nets) * TRACK + 0.3
+        self.nets = sorted({pin.net for pin in pins}, key=lambda net: (net not in SHIELDED, net == "N", net))
+        self.slots = []
+        for net in self.nets:
+            self.slots += [net, None] if net in SHIELDED else [net]
+        self.height = len(self.slots) * TRACK + 0.3
 
     def track(self, net):
-        return self.y0 + 0.3 + self.nets.index(net) * TRACK
+        return self.y0 + 0.3 + self.slots.index(net) * TRACK
 
 
 def tap_strip(kind, x0, x1, y0, net):
@@ -498,7 +506,7 @@ def spine_columns(channels, sites):
         counts[net] = counts.get(net, 0) + 1
         spans.setdefault(net, []).append(y)
     nets = [net for net in counts if counts[net] > 1 or net in PORTS]
-    intervals = sorted((min(spans[net]) - 0.45, max(spans[net]) + 0.45, net) for net in nets)
+    intervals = sorted((min(spans[net]) - 0.45, max(spans[net]) + 0.45, net) for net in nets if net not in SHIELDED)
     column_ends, column_of = [], {}
     for low, high, net in intervals:
         for k, end in enumerate(column_ends):
@@ -509,7 +517,12 @@ def spine_columns(channels, sites):
         else:
             column_of[net] = len(column_ends)
             column_ends.append(high)
-    return column_of, len(column_ends), {net: (min(spans[net]), max(spans[net])) for net in nets}
+    count = len(column_ends)
+    for net in SHIELDED:
+        if net in nets:
+            column_of[net] = count + 1
+            count += 2
+    return column_of, count, {net: (min(spans[net]), max(spans[net])) for net in nets}
 
 
 def main(path):
