@@ -45,12 +45,12 @@ rrst rst_s rst 100
 xclock vdd 0 clk rst clke gouvel_quantizer_clock
 cclke clke 0 39f
 
-* input: one seventh of the block's IN node (0.5 pF behind the VGA's 1 kohm), so one comparator's
+* input: one seventh of the block's IN node (1 pF behind the VGA's 1 kohm), so one comparator's
 * kick moves it as far and as long as seven kicks move the block's node
 * ramp across the tap at {STEP * 1e3:g} mV per clock
 vin in_s 0 pwl(0 {TAP - SPAN} {START} {TAP - SPAN} {stop()} {TAP + SPAN})
 rin in_s in 7k
-xcin in 0 sky130_fd_pr__cap_mim_m3_1 w=5.86 l=5.86
+xcin in 0 sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3
 cwin in 0 1.4f
 
 * VCM, which the ladder holds through 1 kohm and 3 pF, as slice 3 sees it

@@ -18,9 +18,9 @@ xcvcm1 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcvcm2 VCM VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 
 * input kickback filter
-* IN collects the kick of all seven comparators on 0.5 pF behind the VGA's 1 kohm; each slice gives
+* IN collects the kick of all seven comparators on 1 pF behind the VGA's 1 kohm; each slice gives
 * its reference input the same share (one seventh of the capacitance, seven times the resistance)
-xcin IN VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xcin IN VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * clock gate and buffer
 xclock VDD VSS CLK RST clke gouvel_quantizer_clock
@@ -64,10 +64,10 @@ xmdp CLKE clkn VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 .subckt gouvel_quantizer_slice VDD VSS CLKE IN TAP PRESET CLEAR D DB
 
 * reference kickback filter
-* 6.2 kohm (w 0.69 l 12) and 74 fF (6 x 6 um) hold a kick as long and as deep as IN's share, so the
+* 6.2 kohm (w 0.69 l 12) and 148 fF (8.5 x 8.5 um) hold a kick as long and as deep as IN's share, so the
 * kicks on both inputs stay alike through the decision; the tap's own 0.4 to 1 kohm adds to the 6.2
 xr TAP ref VSS sky130_fd_pr__res_high_po w=0.69 l=12
-xc ref VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xc ref VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 cw ref VSS 3f
 
 xcomparator VDD VSS CLKE IN ref outp outn gouvel_quantizer_comparator

@@ -1,65 +1,162 @@
 Design notes
 ============
 
-These notes keep the reasoning behind the first transistor build of Gouvel, the design runs that
-back it, and every design failure met on the way with its cause and fix. Each figure names the
-run that made it and says whether it comes from the model (``design/loop_scaling.py``) or the
-schematic. Nothing has been drawn or extracted yet. The blocks have notes of their own in
-``doc/notes/``.
+These notes keep the reasoning behind Gouvel's circuits, the design runs that back it, and every
+design failure met on the way with its cause and fix. Each figure names the run that made it and
+says whether it comes from the model (the calibrated loop calculation in
+``design/loop_scaling.py``), the schematic or the extracted bridge. The bridge core is drawn and
+every bench simulates it extracted (capacitance only); the bias, VGA and quantizer are simulated
+as schematics with estimated wire loads. The blocks have notes of their own in ``doc/notes/``.
 
-Loop scaling
-------------
+The loop at the corners
+-----------------------
 
-Before sizing, the loop was written as its equations in ``design/loop_scaling.py``: the
-Butterworth-Van Dyke element, node E between DAC steps, Rf and Cf carrying the motional current
-and the bridge residual, a pole for the OTA, a one-pole VGA, the 3-bit quantizer and a DAC that
-steps after a fixed loop delay. Rm's thermal noise and the TIA's input noise current
-(0.5 pA/rtHz) are included; the corners scale Rf, the MIM capacitors, the TIA and VGA speed, the
-delay and the temperature. The SNR is taken over 16384 clocks with a Blackman window, once with an
-exact 5 MHz tone and once with 200 MHz x 409/16384 = 4.993 MHz, which is no simple fraction of the
-clock (a 5 MHz tone repeats every 40 clocks and hides its quantization error under the tone).
+Calibration
+~~~~~~~~~~~
 
-The chosen scaling is:
+The first loop calculation wrote the blocks as ideal equations and moved them to the corners with
+guessed factors. It called ss_cold its best corner, while the transistors rang there. The
+calculation now takes the loop from the transistors themselves. ``make calibration`` runs
+``design/loop_calibration.py``, which sets up the whole modulator with the extracted bridge at a
+corner, a TGC step, a Cp scale and a residual, and makes three AC sweeps to the quantizer input:
 
-========================= ============ ==================================================
-Quantity                  Value        Reason
-========================= ============ ==================================================
-Cref                      0.7 pF       1.4 pF puts the positive feedthrough at 0.41 to 0.46
-                                       per LSB at 0.7 Cp, above the 0.4 bound
-S0 (DAC span at 0 dB)     0.28 V       loop gain against the feedthrough bound; 0.32 V and
-                                       up lose stability at 18 dB and ss_cold (below)
-Rf                        200 kohm     100 kohm costs 9 to 11 dB of SNR at tt in the model
-Cf                        50 fF        Rf Cf pole near 16 MHz, filtering the TIA noise
-VCM                       1.0 V        centre of the ladder, stack budget at ss_cold
-VGA gain-bandwidth        400 MHz      18 dB setting stays stable at ss_cold (below)
-========================= ============ ==================================================
+- from the seven DAC outputs, driven together by AC currents and taken against their mean, so the
+  references stay quiet and nothing that merely couples to a reference wire counts;
+- from the acoustic source in series with the motional arm (Rm's noise enters here too);
+- from a current into N (the TIA's noise).
 
-Model results at the 6 dB setting, -6 dBFS (``make loop``):
+The residual is set by the Cc code at or below the target and a small bench capacitor on N for
+the rest. E's DC is held by a 1 kH choke, far below the band; the trim-charge inverter's output
+is held, since it sits still outside trim. ``design/loop_scaling.py`` fits the three responses
+with shared poles (vector fitting, order 14 to 18, within 1% below 300 MHz) and writes them as one
+state-space model. The DAC is a zero-order hold that steps at the delay measured by the delay bench
+(clock edge to half of the step at E, extracted bridge: 1.31, 1.91 and 1.07 ns at tt, ss_cold and
+ff_hot). The quantizer's seven thresholds carry offsets drawn from the comparator bench's mean and
+sigma, and Rm's and the TIA's noise enter as seeded sequences sized from .noise (so every SNR here is
+an estimate from .noise). ``design/loop_parameters.json`` holds these block figures.
 
-============ ============ ==================== ======================= =======================
-Corner       Feedthrough  Burst tone (dBFS)    SNR, 5 MHz tone (dB)    SNR, 4.993 MHz (dB)
-             at 0.7 Cp
-============ ============ ==================== ======================= =======================
-tt           0.30         -7.67                39.0                    39.9
-ss_cold      0.33         -7.46                39.9                    42.0
-ff_hot       0.27         -8.12                38.7                    38.9
-============ ============ ==================== ======================= =======================
+From the model the calculation reads the discretized loop: the loop gain L from the code back to
+the code (positive feedback where L crosses +1), the closed-loop poles at the loop's own gain and
+at twice it (all inside the unit circle at twice the gain is 6 dB of gain margin), the gain margin
+where the phase of L crosses zero above the band, and the largest noise transfer out of band.
 
-With every noise source removed but
-quantization the SNR at tt is 41.0 dB, against 39.9 dB with all of them, so the loop's shaping,
-not thermal noise, sets the SNR. The in-band loop gain is
-capped by the positive feedthrough bound, and the margin on the 40 dB row is thin, as the review
-expected: the model gives 38.8 to 40.6 dB over the three corners and Cp 0.7, 1.0, 1.3 at the
-6 dB setting with the 4.993 MHz tone. The snr row itself belongs to the SystemVerilog model, which is not built yet.
+Reproducing the first build
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At all four settings, three corners and Cp 0.7, 1.0 and 1.3 the loop stays out of the rails with
-S0 = 0.28 V and a 400 MHz VGA. With a 200 MHz VGA (25 MHz at 18 dB) and S0 = 0.32 V the code sits
-at the rails in 27 to 55% of the clocks at 18 dB and ss_cold, and in 33% at 12 dB and 0.7 Cp. A
-300 MHz VGA still overloads at 18 dB, ss_cold and 0.7 Cp (24% of the clocks at S0 = 0.28 V). The
-project therefore adds the row vga_bandwidth_18db, 35 MHz or more at every corner.
+The first calibration was made on the first build's circuits (schematic bridge, Rf 200 kohm, the
+first VGA and comparators). At tt the model's burst read -7.78 dBFS against -7.73 dBFS on the
+transistors. At ss_cold it showed both failures that the review had found on the transistors
+(burst bench, residual near 90 fF):
 
-Design runs
------------
+===================================== ================================ ================================
+ss_cold, -6 dBFS burst, Cp 1.0       Model (75 fF)                    Transistors (91 fF)
+===================================== ================================ ================================
+6 dB: largest line beside the tone    -15.9 dBFS at 10.1 MHz           -8.8 dBFS at 10.0 MHz
+18 dB: rail share, largest line       29% of clocks, -0.1 dBFS at      35.7% of clocks, +0.2 dBFS at
+                                      8.8 MHz                          8.75 MHz
+===================================== ================================ ================================
+
+Its linear loop put the cause in plain view: at 6 dB the pole nearest the circle sat at 0.998 with
+0.2 dB of gain margin at 9.7 MHz, and at 18 dB a pole sat outside it (1.011, margin -1.9 dB at
+8.7 MHz). Above the resonance the motional current turns inductive. With Rf Cf's lag, the loop gain
+between 8 and 12 MHz is the DAC's feedthrough at E multiplied by about three (1 - Zf/Zm at 10 MHz,
+with Zm the motional arm), and the DAC delay, the VGA and the hold bring its phase to zero there.
+At ss_cold the extracted transimpedance is 1.33 times its typical value (res_high_po at its high
+corner and -20 C, tia_ac), Cref is 16% high and Cf's pole sits lower, so the loop gain is 2 to
+3 dB higher there and the crossing moves down in frequency, where the gain is larger still.
+
+Attempts
+~~~~~~~~
+
+Each attempt was judged on the calibrated table before it was built.
+
+1. A canceller cell between the TIA and the VGA: an inverted copy of the DAC on 60 fF units and the
+   TIA output on 1.4 pF into an AC-coupled summing node, sized to take the feedthrough a V(E) out
+   (a single direct path, a gain). It did not work. The TIA's closed-loop output impedance is
+   several kohm at 5 to 20 MHz, so the injected charge drove the TIA output as much as the summing
+   node (an AC probe at tt: 0.08 V at 5 MHz and 0.72 V at 20 MHz on the TIA output per volt of
+   canceller step, with E still), and the divider cost 3 dB of loop gain. Removed.
+2. Cf 50 to 25 fF (schematic bridge, model): 0.1 to 0.9 dB more margin at tt, 3 dB less SNR.
+   Dropped.
+3. Rf 200 to 140 and 100 kohm (schematic bridge, model): the worst margin at ss_cold rose from
+   -4.4 dB to -2.0 and +0.1 dB, and the SNR at tt fell from 40.8 to 39.3 and 36.9 dB. Taken at
+   100 kohm: it is the only one of these that puts every pole inside the circle at the trim's
+   residuals at every corner.
+4. More replica charge than main (40 to 80 fF across the seven replica units; extracted bridge,
+   model): 1 to 2 dB more margin at both corners, SNR unchanged within its scatter. Not built: it
+   moves the trim's crossing by about 2.3 times its size, so it must come with a new trim charge
+   and the trim search.
+5. A faster VGA and a shorter delay (model): even an ideal VGA with 1.2 ns of delay leaves the
+   ss_cold, 18 dB, Cp 0.7, 0 fF case at -1.6 dB (Rf 200 kohm). The VGA's bandwidth is not the
+   lever; the row vga_bandwidth_18db stays as a floor.
+
+The residual is the other lever inside the rules: the non-motional output is
+V(E)(1 - jw Rf Cres/(1 + jw Rf Cf)), whose second term takes part of the motional term's phase
+lead away. The table's margin rises by about 2 dB per 75 fF. The burst bench's stand-in for the
+trim therefore takes the code nearest 100 fF, in the upper half of the trim's 25 to 125 fF, and the
+trim search must leave its residual there.
+
+Stability table
+~~~~~~~~~~~~~~~
+
+``make loop`` prints the whole table (four steps, Cp 0.7, 1.0 and 1.3, residuals 0, 75 and
+150 fF, three corners; 108 cases). Its worst cases on the current circuits, model:
+
+@@TABLE@@
+
+The rule (every pole inside the unit circle at twice the loop gain, a gain margin of 6 dB and an
+out-of-band NTF peak of 6 dB or less) holds in @@PASSING@@ of the 108 cases. It fails at residuals of
+0 fF at every corner, and at ss_cold at every residual. That is the project's stability row, open
+with these figures: within the architecture's levers the loop has no 6 dB of margin at ss_cold
+(attempts above), and every pole at the trim's residuals lies inside the circle.
+
+SNR
+~~~
+
+The SNR at Cp 1.0, -6 dBFS at 200 MHz x 409/16384, over 16384 clocks with Rm's and the TIA's
+noise and the comparator offsets, on the calibrated calculation (model):
+
+============================================ ====== ======= ======
+Case                                         tt     ss_cold ff_hot
+============================================ ====== ======= ======
+@@SNR@@
+============================================ ====== ======= ======
+
+The first build's 200 kohm gave 40.8 dB at tt but is unstable at ss_cold; the replica charge and
+a larger DAC span (S0 0.36 V) move the figure by less than its scatter between seeds (about
+0.7 dB). Three recorded attempts leave the SNR below the specification's 40 dB at every corner with
+a loop that is stable at every corner; the best stable figure is @@BESTSNR@@. The snr row belongs
+to the SystemVerilog model, which is not built yet; its pending row carries this figure.
+
+Offsets and comparators
+-----------------------
+
+The loop has no DC feedback, so any offset at the quantizer input shifts the code. The VGA now
+cancels the TIA's and its own offset while RST is high and holds the correction on 4 pF through the
+line (``doc/notes/vga.rst``). The offset bench measures the quantizer input against VCM at 18 dB
+just after RST and after a 200 us line, with the bridge and the element in place; the project row
+offset_quantizer_input asks every sample within 12 mV.
+
+The comparators were 18 to 22 mV sigma. Their input pairs are now regular-threshold devices of
+2 um^2 each, with matched reference filters against the larger kickback
+(``doc/notes/quantizer.rst``); the comparator bench (one slice behind the clock gate, 20 samples)
+gives the project row comparator_offset.
+
+Crossings
+---------
+
+``design/crossings.py`` runs every short bench once at the crossings of the specification's ranges
+(extracted bridge, schematic elsewhere, nominal devices): ss at 1.98 V and -20 C, ss at 1.62 V and
+85 C, ff at 1.62 V and 85 C, ff at 1.98 V and -20 C, and passives against transistors (ss with
+res and cap low at 1.62 V and -20 C, ff with res and cap high at 1.98 V and 85 C).
+
+@@CROSSINGS@@
+
+Design runs of the first build
+------------------------------
+
+These runs were made on the first build and have not been repeated since the bridge was drawn,
+Rf halved and the VGA and comparators resized.
 
 Headroom at ss_cold (``make headroom``, schematic, whole modulator at its operating point):
 every analog device of the bias, the TIA and the VGA keeps 0.12 V or more of VDS - VDSAT, the
@@ -125,19 +222,46 @@ Cp 0.7, which is the unsafe reading, and was dropped.
 Transistor results
 ------------------
 
-One ``signoff run signoff/gouvel.toml`` gives the schematic figures in the README's table. The
-burst runs from reset with a 5 MHz tone at -6 dBFS on the 6 dB setting and reads -7.73 dBFS at
-tt, using codes 2 to 5, against -7.67 dBFS from the loop calculation. Power while converting is
-0.79 mW at tt from the supply and all four references (0.49 mW at ss_cold, 1.29 mW at ff_hot).
-The burst takes about 3 CPU-minutes at tt. ``doc/burst_tt.png`` shows the code and its spectrum
-(``make burst``).
-
-The burst bench sets Cc from the bridge residual measured at its own corner, nearest 75 fF:
-codes 27, 23 and 33 at tt, ss_cold and ff_hot, with residuals of 89, 91 and 67 fF. This stands
-in for the trim search, which is not built yet.
+One ``signoff run signoff/gouvel.toml`` gives the figures in the README's table, with the bridge
+extracted. @@BURSTS@@
 
 Design failures
 ---------------
+
+Feedthrough canceller loaded by the TIA
+   A canceller cell between the TIA and the VGA was to take the DAC's feedthrough out of the VGA
+   input. The TIA's closed-loop output impedance at 5 to 20 MHz let the injected charge drive the
+   TIA output too, so the cancellation failed and the divider cost 3 dB of loop gain. The cell was
+   removed (attempt 1 above).
+
+Reference wires counted as DAC
+   The first calibration drove VREFP and VREFN with AC. In the drawn bridge the reference wires
+   couple to N (about 30 fF from VREFN), and the trim-charge inverter sits on VREFP, so the sweep
+   counted paths that a code step never drives. The calibration now drives the DAC outputs by AC
+   currents and holds the trim-charge output.
+
+TIA loop not measurable on the drawn core
+   Injecting between N and the OTA's inverting input read a negative loop gain on the extracted
+   bridge: E couples to N by about 25 fF, so the injected voltage reached the OTA's other input
+   around the break. The break now sits at the OTA output (ports OUT and FB), which every path of
+   the loop crosses; tia_loop reads 64 deg at tt.
+
+DAC too slow in the drawn core
+   The delay bench on the extracted bridge gave 1.83 ns at tt and no settled step within 4.5 ns at
+   ss_cold. Each select line carries about 55 fF of wiring, the DB buffers were sized for 10 fF,
+   and the DAC NMOS, whose body moved to VSS, lost overdrive. The select gates, DB buffers and DAC
+   NMOS are now three to four times wider: 1.31, 1.91 and 1.07 ns.
+
+Select lines beside the TIA's feedback wire
+   On the extracted bridge the 18 dB burst at ff_hot oscillated near a third of the clock (10% of
+   clocks at the rails). A select line and a DB line ran beside FB (3.9 and 1.6 fF), so every code
+   change kicked the TIA output. The layout script now keeps a free track and spine column beside
+   E and FB; the largest single digital coupling into E, N or FB is below 0.8 fF.
+
+TIA output cascode in triode at ff, 1.62 V, 85 C
+   The PMOS cascode gate sat 0.9 V below VDD, which left the output cascode in triode at that
+   crossing (loop gain 35.5 dB at 100 kHz against 45 elsewhere). Its diode is now three times wider
+   and the gate sits about 0.8 V below VDD: 38.1 dB at that crossing, 45.3 dB at tt.
 
 PMOS gates pulled to VDD
    The TIA's AC-coupled PMOS gates sat at VDD in the first operating point, with the stage
@@ -165,7 +289,7 @@ Burst unstable at ss_cold with a fixed Cc code
    grew into a full-scale oscillation near 11 MHz (tone -12.5 dBFS). Faster TIA feedback (Cf 35 fF)
    and a smaller span (0.12 V) did not help, which pointed at the residual. At ff_hot the same code
    leaves 228 fF, above the 150 fF limit. The bench now measures the residual at its own corner
-   and takes the code nearest 75 fF, as the trim search will.
+   and takes the code nearest its target (now 100 fF, see the loop at the corners), as the trim search will.
 
 Bias start-up hidden by the bench, VGA and quantizer faults
    The failures met inside the bias, VGA and quantizer are kept in their notes: the start-up

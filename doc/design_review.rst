@@ -115,3 +115,74 @@ extracted layout.
        bits; it is released at a fixed PAT phase.
      - Balance run: a pre-roll of 14 PAT periods with Cf shorted, then one decision after
        TRIM_RESET is released. The search's use of it is pending.
+   * - T1
+     - The loop rings at ss_cold (6 dB: a 10 MHz line at -8.2 dBFS beside the tone; 18 dB: rail
+       to rail at 8.3 to 9.2 MHz), and the burst rows pass it because they read the 5 MHz
+       amplitude alone.
+     - fatal
+     - The loop calculation is calibrated from AC runs of the whole modulator with the extracted
+       bridge at each corner, step, Cp and residual. It reproduces both lines, then Rf is halved
+       to 100 kohm and the burst's stand-in for the trim takes 100 fF. Bursts at every step gate
+       on rail share and on the largest line beside the tone.
+     - Design notes, the loop at the corners (model): @@T1@@
+   * - T2
+     - The VGA's offset parks the code at 18 dB (103 mV at ff_hot), and the loop has no DC
+       feedback to remove it.
+     - serious
+     - The VGA cancels the TIA's and its own offset while RST is high, through an auxiliary pair
+       whose gate is held on 4 pF behind a low-leakage switch through the line.
+     - Row offset_quantizer_input (offset bench, 10 samples a corner, 18 dB, after RST and after
+       200 us): @@T2@@
+   * - T3
+     - Comparator offsets of 18 to 22 mV sigma, about 0.4 LSB; crowded thresholds at ss_cold.
+     - serious
+     - Regular-threshold input pairs of 2 um^2 each (the kit's lvt mismatch would need 5 um^2),
+       wider cross-coupled devices, reference filters matched to IN's kickback.
+     - Row comparator_offset (comparator bench, 20 samples a corner): @@T3@@ The systematic part
+       (up to 7.7 mV in quantizer_check) is listed.
+   * - T4
+     - The loop freezes at idle and a -30 dBFS burst reads 1.9 dB low.
+     - serious
+     - T2 and T3 bring the offset at the quantizer input under a quarter LSB.
+     - Row burst_small (-30 dBFS at 6 dB, every corner): @@T4@@
+   * - T5
+     - The SNR is capped near 41 dB by the loop itself, and thermal noise alone is near 47 dB.
+     - serious
+     - No loop filter is added; three attempts inside the architecture are recorded on the
+       calibrated calculation.
+     - Design notes, SNR (model): @@T5@@ The snr row on the SystemVerilog model is pending.
+   * - T6
+     - At ff, 1.62 V, 85 C the TIA's output cascode is in triode (loop gain 35.7 dB at 100 kHz);
+       the VGA at 18 dB is slowest at ss, 1.62 V, 85 C (26.2 MHz).
+     - serious
+     - The PMOS cascode gate of the TIA sits nearer VDD; the VGA's OTA is wider and faster.
+     - ``design/crossings.py`` at six crossings (extracted bridge): @@T6@@
+   * - P1
+     - A peak rule on the NTF passes a loop with a pole outside the circle.
+     - serious
+     - The table gives the largest pole radius at the loop's gain and at twice it, the gain
+       margin where the phase crosses zero, and the NTF peak, each a limit.
+     - Design notes, stability table (model, 108 cases).
+   * - P2
+     - The calibration leaves out the residual, which turns the feedthrough's phase by more than
+       the tt loop's margin.
+     - serious
+     - The table runs at 0, 75 and 150 fF with the extracted capacitance at E and N.
+     - Design notes (model): the margin rises by about 2 dB per 75 fF of residual, and the cases
+       at 0 fF are the worst at every corner.
+   * - P3
+     - Comparator offsets are missing from the SNR budget.
+     - serious
+     - 5 mV sigma, and the model's thresholds carry the comparator bench's mean and sigma.
+     - SNR on the calibrated calculation with and without the offsets: @@P3@@
+   * - P4
+     - A capacitor at the foot of the VGA's string needs 6.3 to 18 pF.
+     - serious
+     - Offset cancelled during RST and held (T2); the hold droop over 200 us is 0.22 mV at the
+       18 dB output at 85 C (VGA note).
+     - Row offset_quantizer_input, as T2.
+   * - P5
+     - The CPU table counted too few bursts.
+     - minor
+     - Bursts at every step and corner are counted; the burst's time step is bounded at 100 ps.
+     - Wall time of ``.ci/run`` on a clean clone: @@P5@@

@@ -281,16 +281,16 @@ def device_width(name):
 
 
 # ---------------------------------------------------------------- rows
-# FB takes the TIA output back to Cf and Rf, and E is the TIA's other input; a select or DB line beside
+# FB takes the TIA output back to Cf and Rf, E is its other input and gp1, gp2 the AC-coupled PMOS gates; a select or DB line beside
 # either kicks the TIA output at every code change, so their tracks and spines keep a free place beside them
-SHIELDED = ("E", "FB")
+SHIELDED = ("E", "FB", "gp1", "gp2")
 
 
 class Channel:
     def __init__(self, y0, pins):
         self.y0, self.pins = y0, pins
         self.nets = sorted({pin.net for pin in pins}, key=lambda net: (net not in SHIELDED, net == "N", net))
-        self.slots = []
+        self.slots = [None] if self.nets and self.nets[0] in SHIELDED else []
         for net in self.nets:
             self.slots += [net, None] if net in SHIELDED else [net]
         self.height = len(self.slots) * TRACK + 0.3
