@@ -66,6 +66,8 @@ def fit(frequencies, responses, order, iterations=10, weights=None):
     if responses.ndim == 1:
         responses = responses[:, None]
     points, outputs = responses.shape
+    if points != len(frequencies) or points < 2 * order or not np.all(np.isfinite(responses)):
+        raise ValueError("the fit needs one finite response row per frequency, at least two per pole")
     if weights is None:
         # relative weighting, floored so that the far tail of a response does not rule the fit
         weights = 1 / np.maximum(np.abs(responses), 1e-3 * np.abs(responses).max(axis=0))

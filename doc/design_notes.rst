@@ -102,13 +102,35 @@ Stability table
 ``make loop`` prints the whole table (four steps, Cp 0.7, 1.0 and 1.3, residuals 0, 75 and
 150 fF, three corners; 108 cases). Its worst cases on the current circuits, model:
 
-@@TABLE@@
+======= ===== =================== ================= ====================== ============ ===================== =============
+Corner  Step  Largest pole radius At twice the gain Least gain margin (dB) Case         Largest NTF peak (dB) Case         
+======= ===== =================== ================= ====================== ============ ===================== =============
+tt      0 dB  0.984               1.026             4.9                    Cp 0.7, 0 fF 7.8                   Cp 0.7, 0 fF 
+tt      6 dB  0.984               1.037             4.3                    Cp 1.0, 0 fF 8.6                   Cp 0.7, 0 fF 
+tt      12 dB 0.984               1.036             4.1                    Cp 0.7, 0 fF 9.3                   Cp 0.7, 0 fF 
+tt      18 dB 0.984               1.035             3.4                    Cp 0.7, 0 fF 10.8                  Cp 0.7, 0 fF 
+ss_cold 0 dB  1.000               1.088             0.0                    Cp 1.0, 0 fF 53.2                  Cp 1.0, 0 fF 
+ss_cold 6 dB  1.007               1.093             -0.5                   Cp 1.0, 0 fF 41.9                  Cp 0.7, 0 fF 
+ss_cold 12 dB 1.010               1.089             -0.9                   Cp 1.0, 0 fF 25.1                  Cp 0.7, 0 fF 
+ss_cold 18 dB 1.015               1.082             -1.5                   Cp 0.7, 0 fF 39.7                  Cp 0.7, 75 fF
+ff_hot  0 dB  0.984               1.035             5.0                    Cp 0.7, 0 fF 7.2                   Cp 0.7, 0 fF 
+ff_hot  6 dB  0.984               1.049             4.5                    Cp 0.7, 0 fF 7.9                   Cp 0.7, 0 fF 
+ff_hot  12 dB 0.984               1.044             4.5                    Cp 0.7, 0 fF 8.0                   Cp 0.7, 0 fF 
+ff_hot  18 dB 0.984               1.039             4.3                    Cp 0.7, 0 fF 8.6                   Cp 0.7, 0 fF 
+======= ===== =================== ================= ====================== ============ ===================== =============
+
+The table is from ``make calibration`` and ``make loop`` on this revision (extracted bridge).
 
 The rule (every pole inside the unit circle at twice the loop gain, a gain margin of 6 dB and an
-out-of-band NTF peak of 6 dB or less) holds in @@PASSING@@ of the 108 cases. It fails at residuals of
-0 fF at every corner, and at ss_cold at every residual. That is the project's stability row, open
-with these figures: within the architecture's levers the loop has no 6 dB of margin at ss_cold
-(attempts above), and every pole at the trim's residuals lies inside the circle.
+out-of-band NTF peak of 6 dB or less) holds in 42 of the 108 cases: in none at 0 fF, in 14 of 36 at
+75 fF and in 21 of 36 at 150 fF. Every pole lies inside the circle at 150 fF, at 75 fF in all
+cases but ss_cold, 18 dB, Cp 0.7, and at 0 fF in 29 of 36. At tt and ff_hot the least margin is
+3.4 to 5.0 dB, always at 0 fF; ss_cold has none. Within the architecture's levers (attempts above)
+the 6 dB rule is out of reach at ss_cold, and it stays open on the pending list (loop_stability)
+with these figures. The linear table also misses one transistor failure: at ff_hot the 18 dB burst
+sits on the rails in 29% of the clocks, where the table finds 4.3 dB of margin. The comparators'
+kickback on the quantizer input, which the linear model does not carry, is the likely cause
+(design failures below).
 
 SNR
 ~~~
@@ -119,14 +141,21 @@ noise and the comparator offsets, on the calibrated calculation (model):
 ============================================ ====== ======= ======
 Case                                         tt     ss_cold ff_hot
 ============================================ ====== ======= ======
-@@SNR@@
+Rf 100 kohm, 75 fF, comparator offsets      37.1   33.8    37.6
+Rf 100 kohm, 75 fF, no comparator offsets   37.5   33.5    37.9
+Rf 100 kohm, 150 fF, comparator offsets     37.3   33.7    36.1
 ============================================ ====== ======= ======
 
-The first build's 200 kohm gave 40.8 dB at tt but is unstable at ss_cold; the replica charge and
-a larger DAC span (S0 0.36 V) move the figure by less than its scatter between seeds (about
-0.7 dB). Three recorded attempts leave the SNR below the specification's 40 dB at every corner with
-a loop that is stable at every corner; the best stable figure is @@BESTSNR@@. The snr row belongs
-to the SystemVerilog model, which is not built yet; its pending row carries this figure.
+The attempts, each on the calibration of its day: Rf 200 kohm (the first cut, schematic bridge)
+gave 40.8 dB at tt and 36.9 dB at ss_cold with a loop that is unstable there at 18 dB; Rf 140 kohm
+gave 39.3 and 37.2 dB and is still unstable at ss_cold; 80 fF of extra replica charge (extracted
+bridge, Rf 100 kohm) gave 36.1 and 36.8 dB; a DAC span of S0 = 0.36 V gave 37.4, 35.4 and 38.3 dB
+at tt, ss_cold and ff_hot. Each moves the figure by about its scatter between seeds (0.7 dB) or
+costs the loop's stability. After three recorded attempts the SNR of a loop that is stable at the
+trim's residuals stays below the specification's 40 dB: 37.6 dB at best (ff_hot) and 33.8 dB at
+ss_cold, the worst corner. At ss_cold the loop sits near its stability edge, whose NTF peak lifts
+the noise at the band's upper edge. The snr row belongs to the SystemVerilog model, which is not
+built yet; its pending row carries these figures.
 
 Offsets and comparators
 -----------------------
@@ -150,7 +179,28 @@ Crossings
 85 C, ff at 1.62 V and 85 C, ff at 1.98 V and -20 C, and passives against transistors (ss with
 res and cap low at 1.62 V and -20 C, ff with res and cap high at 1.98 V and 85 C).
 
-@@CROSSINGS@@
+The figures below are from one run of ``design/crossings.py`` (schematic bias, VGA and quantizer,
+extracted bridge, nominal devices), made before the quantizer's input filter went to 1 pF and before
+the last shielding of the bridge's PMOS gates. The offset is the offset bench's figure, the
+comparator bench's nominal offset at these crossings was 1.8 to 4.2 mV.
+
+================= ================= ========== ========== ======================= ================ ================ =========== ======== =========
+Crossing          TIA noise pA/rtHz TIA bw MHz TIA PM deg VGA worst gain error dB VGA bw 18 dB MHz VGA worst PM deg start-up us delay ns offset mV
+================= ================= ========== ========== ======================= ================ ================ =========== ======== =========
+ss 1.98 V -20 C   0.68              20.5       65.0       0.41                    46.6             68.2             1.00        1.60     2.51     
+ss 1.62 V 85 C    0.88              17.0       70.2       0.42                    40.4             64.0             0.95        1.84     -0.43    
+ff 1.62 V 85 C    0.71              24.7       74.8       0.42                    62.3             62.5             0.97        1.25     -0.94    
+ff 1.98 V -20 C   0.56              33.7       64.5       0.37                    71.0             67.8             1.00        1.02     2.87     
+ss, passives low  0.57              26.1       56.5       0.62                    62.6             55.0             0.96        1.92     -1.38    
+ff, passives high 0.79              18.7       74.0       0.33                    43.9             74.2             0.98        1.15     4.28     
+================= ================= ========== ========== ======================= ================ ================ =========== ======== =========
+
+Every figure meets its locked limit at every crossing. Three cases are kept as findings rather
+than rows. At ff, 1.62 V, 85 C the TIA's loop gain at 100 kHz is 38.1 dB against 45.3 dB at tt,
+after its PMOS cascode gate was moved (35.5 dB before); the transimpedance is still 92 kohm and the
+row figures hold. At ss with low passives the VGA's phase margin at 0 dB is 55 deg and the TIA's
+56.5 deg, under the 60 deg budget and above the 45 deg limit. The TIA's noise is highest at ss,
+1.62 V, 85 C, 0.88 pA/rtHz against 1.0.
 
 Design runs of the first build
 ------------------------------
@@ -223,7 +273,14 @@ Transistor results
 ------------------
 
 One ``signoff run signoff/gouvel.toml`` gives the figures in the README's table, with the bridge
-extracted. @@BURSTS@@
+extracted. The bursts take the Cc code nearest 100 fF at their own corner (100.8, 121.3 and
+114.6 fF at tt, ss_cold and ff_hot). At tt and ss_cold every burst at 0, 6, 12 and 18 dB stays off
+the rails with its largest other line at -27 dBFS or below; the ss_cold lines near 10 MHz of the
+first build are gone. At ff_hot the 12 and 18 dB bursts carry a line near 10 MHz (-15.0 and
+-13.3 dBFS) and the 18 dB burst sits on the rails in 29% of clocks. The -30 dBFS burst reads
+2.0 dB high at tt, 0.7 dB low at ss_cold and 3.9 dB low at ff_hot, and at ss_cold carries a line at
+-16.6 dBFS near 8.5 MHz, an idle pattern of the codes 3 and 4. Power while converting is 1.04 mW at
+tt. Each burst runs 8 to 10 minutes on one core of this machine with eight runs side by side.
 
 Design failures
 ---------------
@@ -246,6 +303,14 @@ TIA loop not measurable on the drawn core
    around the break. The break now sits at the OTA output (ports OUT and FB), which every path of
    the loop crosses; tia_loop reads 64 deg at tt.
 
+Comparator kickback rang the 18 dB loop
+   The comparators' larger input pairs (for 4 mV sigma) kick the quantizer input by 87 to 110 mV
+   at every decision, ten times the first cut. With the bridge drawn, the 18 dB burst then sat on
+   the rails in a third of the clocks at tt, near a quarter of the clock frequency. The input filter
+   went from 0.5 to 1 pF, with each slice's reference filter matched to it: the 18 dB burst at tt is
+   clean again, and ff_hot still is not. The heavier load took vga_bandwidth_18db at ss_cold from
+   41.5 to 24.6 MHz, so that row is open again.
+
 DAC too slow in the drawn core
    The delay bench on the extracted bridge gave 1.83 ns at tt and no settled step within 4.5 ns at
    ss_cold. Each select line carries about 55 fF of wiring, the DB buffers were sized for 10 fF,
@@ -256,7 +321,10 @@ Select lines beside the TIA's feedback wire
    On the extracted bridge the 18 dB burst at ff_hot oscillated near a third of the clock (10% of
    clocks at the rails). A select line and a DB line ran beside FB (3.9 and 1.6 fF), so every code
    change kicked the TIA output. The layout script now keeps a free track and spine column beside
-   E and FB; the largest single digital coupling into E, N or FB is below 0.8 fF.
+   E, FB and the two coupled PMOS gates. The largest coupling from a select or DB line is now
+   2.7 fF into E (about 1.1 mV at E for a full swing), 0.9 fF into FB and 0.5 fF into N. The first
+   version of this shielding moved a select line next to a PMOS gate (3.2 fF), which is why the
+   gates are shielded too. The shielding alone did not cure the ff_hot burst.
 
 TIA output cascode in triode at ff, 1.62 V, 85 C
    The PMOS cascode gate sat 0.9 V below VDD, which left the output cascode in triode at that

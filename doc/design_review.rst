@@ -124,7 +124,12 @@ extracted layout.
        bridge at each corner, step, Cp and residual. It reproduces both lines, then Rf is halved
        to 100 kohm and the burst's stand-in for the trim takes 100 fF. Bursts at every step gate
        on rail share and on the largest line beside the tone.
-     - Design notes, the loop at the corners (model): @@T1@@
+     - Design notes, the loop at the corners (model): the rule holds in 42 of 108 cases and in none at ss_cold; every
+       pole lies inside the circle at the trim's residuals but at ss_cold, 18 dB, Cp 0.7,
+       75 fF. Bursts on transistors, extracted bridge: at tt and ss_cold every step is off the
+       rails with its largest other line at -27 dBFS or below; at ff_hot the 12 and 18 dB bursts
+       carry a line near 10 MHz (-15.0 and -13.3 dBFS) and the 18 dB burst sits on the rails in
+       29% of clocks. Those rows and the stability rule are pending.
    * - T2
      - The VGA's offset parks the code at 18 dB (103 mV at ff_hot), and the loop has no DC
        feedback to remove it.
@@ -132,31 +137,38 @@ extracted layout.
      - The VGA cancels the TIA's and its own offset while RST is high, through an auxiliary pair
        whose gate is held on 4 pF behind a low-leakage switch through the line.
      - Row offset_quantizer_input (offset bench, 10 samples a corner, 18 dB, after RST and after
-       200 us): @@T2@@
+       200 us): every one of 30 samples within 5.4 mV (worst 5.40 mV at ff_hot).
+       Met.
    * - T3
      - Comparator offsets of 18 to 22 mV sigma, about 0.4 LSB; crowded thresholds at ss_cold.
      - serious
      - Regular-threshold input pairs of 2 um^2 each (the kit's lvt mismatch would need 5 um^2),
        wider cross-coupled devices, reference filters matched to IN's kickback.
-     - Row comparator_offset (comparator bench, 20 samples a corner): @@T3@@ The systematic part
+     - Row comparator_offset (comparator bench, 20 samples a corner): sigma 3.95, 3.91 and 3.86 mV at tt, ss_cold and ff_hot. Met. The systematic part
        (up to 7.7 mV in quantizer_check) is listed.
    * - T4
      - The loop freezes at idle and a -30 dBFS burst reads 1.9 dB low.
      - serious
      - T2 and T3 bring the offset at the quantizer input under a quarter LSB.
-     - Row burst_small (-30 dBFS at 6 dB, every corner): @@T4@@
+     - Row burst_small (-30 dBFS at 6 dB, every corner): the tone reads 2.0 dB high at tt, 0.7 dB low at ss_cold and
+       3.9 dB low at ff_hot, so the row misses at tt and ff_hot and is pending; no burst freezes
+       on one code.
    * - T5
      - The SNR is capped near 41 dB by the loop itself, and thermal noise alone is near 47 dB.
      - serious
      - No loop filter is added; three attempts inside the architecture are recorded on the
        calibrated calculation.
-     - Design notes, SNR (model): @@T5@@ The snr row on the SystemVerilog model is pending.
+     - Design notes, SNR (model): 37.6 dB at best and 33.8 dB at ss_cold after three
+       attempts, below 40 dB. The snr row on the SystemVerilog model is pending.
    * - T6
      - At ff, 1.62 V, 85 C the TIA's output cascode is in triode (loop gain 35.7 dB at 100 kHz);
        the VGA at 18 dB is slowest at ss, 1.62 V, 85 C (26.2 MHz).
      - serious
      - The PMOS cascode gate of the TIA sits nearer VDD; the VGA's OTA is wider and faster.
-     - ``design/crossings.py`` at six crossings (extracted bridge): @@T6@@
+     - ``design/crossings.py`` at six crossings (extracted bridge): every locked limit holds at every crossing. The TIA's loop gain at
+       ff, 1.62 V, 85 C is 38.1 dB at 100 kHz (35.5 before) against the 46 dB planned; the VGA's
+       18 dB bandwidth at ss, 1.62 V, 85 C was 40.4 MHz before the quantizer's input filter was
+       doubled.
    * - P1
      - A peak rule on the NTF passes a loop with a pole outside the circle.
      - serious
@@ -174,7 +186,8 @@ extracted layout.
      - Comparator offsets are missing from the SNR budget.
      - serious
      - 5 mV sigma, and the model's thresholds carry the comparator bench's mean and sigma.
-     - SNR on the calibrated calculation with and without the offsets: @@P3@@
+     - SNR on the calibrated calculation with and without the offsets: 37.1 against 37.5 dB at tt and 33.8 against 33.5 dB at ss_cold,
+       within the scatter between seeds at 4 mV sigma.
    * - P4
      - A capacitor at the foot of the VGA's string needs 6.3 to 18 pF.
      - serious
@@ -185,4 +198,5 @@ extracted layout.
      - The CPU table counted too few bursts.
      - minor
      - Bursts at every step and corner are counted; the burst's time step is bounded at 100 ps.
-     - Wall time of ``.ci/run`` on a clean clone: @@P5@@
+     - Wall time of ``.ci/run`` on a clean clone: the spec group of the last full run took 21 minutes on 8 cores; each
+       landing records its clean-clone time.

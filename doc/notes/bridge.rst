@@ -17,7 +17,7 @@ stage's common-mode loop and turns the pair currents into a single-ended output.
 (lvt, 40 um, L 0.35) has its gates AC-coupled through 0.4 pF and biased from a 1/8 replica through
 back-to-back pseudo-resistors, so at DC each PMOS is a mirror of the replica and at the signal
 frequency it adds its gm to the NMOS pair's. Both halves are cascoded. The stage takes 160 uA at
-tt from the 10 uA reference and gives 46 dB of loop gain at 100 kHz with the bridge at its input.
+tt from the 10 uA reference and gives 45.3 dB of loop gain at 100 kHz with the bridge at its input (crossings run, extracted).
 
 Rf is 100 kohm of res_high_po in four 25 kohm strips behind a transmission gate that opens in trim
 mode. The first build had 200 kohm; the calibrated loop calculation showed that the loop then has
@@ -69,22 +69,23 @@ FB              analog    top of Rf, Cf and the reset switches, joined to OUT ab
 Results
 -------
 
-Schematic figures from ``signoff run``, benches tia_ac, tia_noise and tia_loop (bias, bridge with
-the element and Cc code 29, VGA at 6 dB as load, E's DC held at VCM by a choke, Rm noiseless in
-the noise run).
+Figures from one ``signoff run signoff/gouvel.toml`` on the extracted bridge (capacitance only),
+benches tia_ac, tia_noise and tia_loop: bias, bridge with the element and Cc code 29, VGA at 6 dB
+as load, E's DC held at VCM by a choke, Rm noiseless in the noise run.
 
 ==================================== ======= ======= ======= ==========
 Figure                               tt      ss_cold ff_hot  Limit
 ==================================== ======= ======= ======= ==========
-Transimpedance bandwidth (MHz)       15.3    11.2    18.6    7 or more
-Input current noise at 5 MHz         0.50    0.53    0.49    1.0 or less
+Transimpedance at 100 kHz (kohm)     106     141     92
+Transimpedance bandwidth (MHz)       25.3    17.6    31.0    7 or more
+Input current noise at 5 MHz         0.68    0.70    0.69    1.0 or less
 (pA/rtHz, .noise estimate)
-Loop phase margin (deg)              86      85      88      45 or more
+Loop phase margin (deg)              62.6    58.9    66.6    45 or more
 ==================================== ======= ======= ======= ==========
 
-The noise at 5 MHz splits into Rf (0.29 pA/rtHz at tt) and the OTA's voltage noise times the
-2.5 pF at N. All three are schematic figures; the rows ask for the extracted core, which comes
-with the layout.
+The transimpedance at ss_cold is 1.33 times its typical value: res_high_po is at its high corner
+there and rises further at -20 C. The noise at 5 MHz is mostly Rf's (0.41 pA/rtHz at 100 kohm and
+tt) and the OTA's voltage noise times the capacitance at N.
 
 Layout
 ------
@@ -116,30 +117,20 @@ plate its metal2 track through a via2 on a metal3 tab; E and N take the outermos
 =================================== =============================================
 Item                                Result
 =================================== =============================================
-Area (bounding box)                 124.8 x 161.5 um, 20,146 um^2 (limit 22,500)
+Area (bounding box)                 128.7 x 167.5 um, 21,541 um^2 (limit 22,500)
 DRC, KLayout deck and Magic full    0 errors
 LVS, Magic and netgen               match
 Planted fault (replica unit open)   caught by LVS
 =================================== =============================================
 
-Results on the extracted core, tt, from ``signoff sim signoff/gouvel.toml BENCH --corner tt``
-and the bridge's own configuration (``signoff run signoff/gouvel_bridge.toml``):
+The bridge's own configuration (``signoff run signoff/gouvel_bridge.toml``) simulates the extracted
+core alone with an ideal 10 uA reference and 0.5 pF of load (bench bridge_ac): transimpedance
+bandwidth 18.2, 14.0 and 21.7 MHz at tt, ss_cold and ff_hot, against 7 MHz. The three TIA rows of
+the main configuration are in the results above, all on the extracted core.
 
-==================================== ============ =========== ======================
-Figure                               Schematic    Extracted   Bench, corner
-==================================== ============ =========== ======================
-Transimpedance bandwidth (MHz)       16.9         13.6        tia_ac, tt
-Input current noise (pA/rtHz)        0.49         0.58        tia_noise, tt
-Loop phase margin (deg)              85.9         not read    tia_loop, tt
-Bridge alone, bandwidth (MHz)        --           12.7        bridge_ac, tt
-Bridge alone, bandwidth (MHz)        --           10.2        bridge_ac, ss_cold
-Bridge alone, bandwidth (MHz)        --           15.0        bridge_ac, ff_hot
-==================================== ============ =========== ======================
-
-The schematic column is after the wire estimates were removed. On the extracted core, tia_loop
-finds the loop gain negative at 100 kHz: E and N, the TIA's two inputs, still couple by about
-25 fF, so E follows N at the break and the injection no longer sees the loop alone. That row is
-open.
+The script keeps a free track and spine column beside E, FB and the coupled PMOS gates gp1 and gp2,
+so that no select or DB line runs beside them: the largest coupling from such a line is 2.7 fF into
+E, 0.9 fF into FB and 0.5 fF into N.
 
 Design failures met
 -------------------
@@ -155,5 +146,12 @@ Design failures met
 - Packing the spines left one-site spines under metal3's minimum area; a spine is now 0.8 um at
   least.
 - The first extraction coupled E to N by 108 fF: their metal2 tracks ran side by side in every array
-  row and in the switch channels. Giving them the outermost tracks cut it to 25 fF; the rest waits
-  for a shield.
+  row and in the switch channels. Giving them the outermost tracks cut it to 25 fF. With 25 fF
+  left, a loop break between N and the OTA's input read a negative loop gain, so the break moved
+  to the OTA output (ports OUT and FB), which every path of the loop crosses.
+- A select line and a DB line ran beside FB (3.9 and 1.6 fF) and kicked the TIA output at every
+  code change; the first fix moved a select line beside gp1 (3.2 fF). E, FB, gp1 and gp2 now keep
+  a free track and spine column beside them.
+- On the extracted core the DAC's clock-to-E delay was 1.83 ns at tt and did not settle within
+  4.5 ns at ss_cold: each select line carries about 55 fF and the NMOS lost overdrive with its body
+  on VSS. The select gates and the DAC NMOS are three times wider (1.31, 1.91 and 1.07 ns now).

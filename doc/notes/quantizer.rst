@@ -73,6 +73,16 @@ On the ramp the deciding comparator sees less than 1 mV of overdrive, so that de
 near-metastable decision. The VDD power is given while the code is quiet (ramp) and while all 14
 outputs toggle every cycle (steps). The ladder power is what VQP and VQN deliver into the block.
 
+Input filter
+------------
+
+The input filter on IN is 1 pF, and each slice's reference filter 148 fF behind 6.2 kohm, twice
+the first values. With 0.5 pF the comparators' kick (87 to 110 mV at every decision) rang the
+whole modulator's loop at 18 dB on the extracted bridge (a third of the clocks at the rails at tt);
+with 1 pF the 18 dB burst at tt is clean. The comparator bench's nominal offset is 0.6 to 1.0 mV
+with the new filter. The design run below was made with the 0.5 pF filter and the 0.64 um DB
+buffers and has not been repeated.
+
 Results
 -------
 

@@ -162,7 +162,11 @@ Results
 
 Schematic figures, ``signoff sim signoff/gouvel.toml BENCH --corner C``,
 setting order 0, 6, 12, 18 dB. The crossing is ss_cold with ``--at temp=85``
-(ss, 1.62 V, 85 C).
+(ss, 1.62 V, 85 C). These figures were taken with the quantizer's first input filter of 0.5 pF.
+Its filter is now 1 pF against the comparators' kickback, and the last ``signoff run`` gives
+bw18_mhz of 32.5, 24.6 and 41.1 MHz at tt, ss_cold and ff_hot, under the project's 35 MHz at tt and
+ss_cold (pending), with phase margins of 67.0, 63.7 and 71.2 deg at 0 dB and 86 deg or more at
+18 dB. The OTA needs more gain-bandwidth for that load.
 
 ======================== ====================== ====================== ====================== ======================
 Figure                   tt                     ss_cold                ff_hot                 ss, 1.62 V, 85 C

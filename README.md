@@ -24,37 +24,67 @@ VGA gain in equal 6 dB steps, so the input full scale falls while the loop gain 
      bias: constant-gm with start-up, 10 uA to the bridge and to the VGA
 ```
 
-The blocks are hand-written SPICE, one cell a file in `circuits/`: `bias`, `bridge` (TIA, Rf, Cf,
-switches, both Cref arms, the Cc array and the DAC), `vga` and `quantizer`. `circuits/gouvel.spice`
-is the top netlist that the benches include. Devices were sized from gm/ID tables that
-`design/gmid.py` makes from ngspice sweeps of the kit's devices (`design/gmid/`, generated).
+The blocks are hand-written SPICE, one cell a file in `circuits/`: `gouvel_bias`, `gouvel_bridge`
+(TIA, Rf, Cf, switches, both Cref arms, the Cc array and the DAC), `gouvel_vga` and
+`gouvel_quantizer`. `circuits/gouvel.spice` is the top cell `gouvel` that the benches include.
+Devices were sized from gm/ID tables that `design/gmid.py` makes from ngspice sweeps of the kit's
+devices (`design/gmid/`, generated). The bridge core is drawn by `layout/gouvel_bridge.py` (gdstk,
+built by `make layout`, never committed) and every bench simulates it extracted.
+
+## Ports of gouvel
+
+| Port | Kind | Use |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| ELEC | analog | element electrode (node E) |
+| CLK | input | 200 MHz clock from the bench |
+| RST | input | E to VCM, TIA at unity gain, VGA offset correction, quantizer reset to code 4 |
+| G0 to G3 | input | one-hot VGA setting, 0, 6, 12, 18 dB |
+| CC0 to CC5 | input | Cc code, binary, 50 fF LSB |
+| TRIM, PAT | input | trim mode: Rf opened, every DAC inverter driven by PAT |
+| TRIM_RESET | input | Cf shorted alone, E left floating |
+| VREFP, VREFN | reference | DAC levels, S0/2^k apart about 0.8 V on TGC step k (S0 = 0.28 V) |
+| VQP, VQN | reference | ladder ends, 1.2 and 0.8 V |
+| D0 to D6 | output | thermometer code, Dk high when the quantizer input is above tap k |
 
 ## Results
 
-Schematic figures from one `signoff run signoff/gouvel.toml` (each row's bench at the corner
-named), the model figure from `design/loop_scaling.py`. None is from an extracted layout yet; the
-TIA rows ask for the extracted core and are judged on the schematic until it is drawn.
+All transistor figures are from one `signoff run signoff/gouvel.toml` on this revision
+(each row at its corners, mismatch rows with their samples). The bridge is extracted (capacitance only); the bias, VGA and quantizer are
+schematics with estimated wire loads. Model figures are from the calibrated loop calculation
+(`make calibration`, then `make loop`).
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| burst_typical, burst: 5 MHz tone of the code, -6 dBFS in, 6 dB setting | -12 to -3 dBFS | -7.73 | -8.24 | -7.33 |
-| power while converting, supply and references | 5.0 mW or less, at tt | 0.79 | 0.49 (not judged) | 1.29 (not judged) |
-| tia_noise: input current noise at 5 MHz (.noise estimate) | 1.0 pA/rtHz or less | 0.50 | 0.53 | 0.49 |
-| tia_bandwidth: transimpedance -3 dB | 7 MHz or more | 15.3 | 11.2 | 18.6 |
-| tia_stability: TIA loop phase margin | 45 deg or more | 86.0 | 85.0 | 88.4 |
-| vga_gain: worst error of the four settings in band | 1.5 dB or less | 0.27 | 0.41 | 0.28 |
-| vga_gain_mismatch: 20 samples at tt | 1.5 dB or less | 0.31 | | |
-| vga_stability: worst phase margin of the four settings | 45 deg or more | 59.3 | 56.4 | 63.0 |
-| bias_startup: settling after a supply ramp | 5 us or less | 1.00 | 1.01 | 0.97 |
-| vga_bandwidth_18db (project row, from the loop calculation) | 35 MHz or more | 36.9 | 27.8 (missed, pending) | 47.5 |
-| loop calculation: SNR at -6 dBFS, 4.993 MHz, 6 dB setting (model) | 40 dB or more (row snr is on the SystemVerilog model, not built) | 39.9 | 42.0 | 38.9 |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| burst_typical, burst | 5 MHz tone of the code, -6 dBFS, 6 dB (dBFS) | -12 to -3 | -8.26 | -8.39 | -7.90 | transistors |
+| power | supply and references while converting (mW) | 5.0 or less at tt | 1.04 | 0.66 (not judged) | 1.63 (not judged) | transistors |
+| tia_noise | input current noise at 5 MHz, .noise estimate (pA/rtHz) | 1.0 or less | 0.68 | 0.70 | 0.69 | extracted bridge |
+| tia_bandwidth | transimpedance -3 dB (MHz) | 7 or more | 25.3 | 17.6 | 31.0 | extracted bridge |
+| tia_stability | TIA loop phase margin (deg) | 45 or more | 62.6 | 58.9 | 66.6 | extracted bridge |
+| vga_gain | worst error of the four settings in band (dB) | 1.5 or less | 0.35 | 0.48 | 0.34 | schematic |
+| vga_gain_mismatch | the same, worst of 20 samples at tt (dB) | 1.5 or less | 0.41 | | | schematic |
+| vga_stability | worst phase margin of the four settings (deg) | 45 or more | 67.0 | 63.7 | 71.2 | schematic |
+| bias_startup | settling after a supply ramp (us) | 5 or less | 1.00 | 1.01 | 0.97 | schematic |
+| cc_residual, cc_residual_mismatch | Cp - Cc after the trim search | 0 to 150 fF | not built | | | |
+| snr, snr_mismatch | in-band SNR, -6 dBFS, 6 dB (dB) | 40 or more | not built; loop calculation 37.1 | 33.8 | 37.6 | model |
+| agreement, logic and flow rows | | | not built | | | |
+| vga_bandwidth_18db (project) | VGA -3 dB at 18 dB (MHz) | 35 or more | 32.5 (missed) | 24.6 (missed) | 41.1 | schematic |
+| comparator_offset (project) | offset sigma of one slice, 20 samples (mV) | 5 or less | 3.95 | 3.91 | 3.86 | schematic |
+| offset_quantizer_input (project) | quantizer input minus VCM at 18 dB after RST and after 200 us, worst of 10 samples (mV) | -12 to 12 | 4.05 | -5.08 | 5.40 | bridge extracted |
+| burst_0db, burst_12db, burst_18db (project) | tone at 0, 12 and 18 dB (dBFS) | -12 to -3 | -8.70, -8.39, -8.76 | -8.77, -8.59, -8.92 | -8.21, -7.78, -9.04 | transistors |
+| burst rails (project, five bursts) | clocks at code 0 or 7 (%) | 2 or less | 0 at every step | 0 at every step | 0 to 1; 28.7 at 18 dB (missed) | transistors |
+| burst lines (project, five bursts) | largest line beside the tone, 1.7 to 25 MHz (dBFS) | -20 or less | -25.6 to -35.9 | -27.5 to -34.5; -16.6 at -30 dBFS (missed) | -20.1 to -33.4; -15.0 at 12 dB, -13.3 at 18 dB (missed) | transistors |
+| burst_small (project) | -30 dBFS tone against its input (dB) | -2 to 2 | +2.03 (missed) | -0.71 | -3.89 (missed) | transistors |
+| gouvel_bridge.area_um2 (bridge configuration) | drawn area (um^2) | 22,500 or less | 21,541; DRC clean, LVS match | | | layout |
 
-The burst bench takes the Cc code that leaves the bridge residual nearest 75 fF at its own
-corner, from an AC run of the bridge (codes 27, 23 and 33, residuals 89, 91 and 67 fF), standing in
-for the trim search until it exists.
+The burst benches take the Cc code whose bridge residual lies nearest 100 fF at their own corner,
+from two AC runs of the bridge, standing in for the trim search until it exists. A burst takes
+8 to 10 minutes on one core of this machine with eight runs side by side, so `make burst` takes about
+10 minutes.
 
 Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`,
-which CI prints.
+which CI prints. The loop has no 6 dB of gain margin at ss_cold in this architecture (design notes,
+the loop at the corners), which is why the ss_cold bursts carry a line near 10 MHz.
 
 ## Use
 
@@ -65,19 +95,23 @@ make burst                 # the typical-corner burst: prints tone_dbfs and powe
 bash .ci/run               # installs the Python packages, runs the tests and signs off (calls make check)
 ```
 
-`make burst` runs the burst bench at tt (about 3 CPU-minutes) and plots the output code and its
-spectrum. `make check` runs the pytest suite of the measurement code and then
-`signoff run signoff/gouvel.toml`.
+`make burst` draws the bridge, runs the burst bench at tt and plots the output code and its
+spectrum. `make check` runs the pytest suite of the measurement code, draws the bridge and then
+runs `signoff run` on `signoff/gouvel.toml` and on `signoff/gouvel_bridge.toml` (the drawn core
+alone: DRC, LVS, extraction, its area and a planted layout fault).
 
-Design runs, whose results are kept in `doc/design_notes.rst`: `make loop` (loop scaling),
-`make headroom` (operating point at ss_cold), `make dac-settling`, `make balance` (trim detection
-on the whole modulator), `make quantizer-check` and `make gmid`.
+Design runs, whose results are kept in `doc/design_notes.rst`: `make calibration` (AC runs of the
+whole modulator at every corner, step, Cp and residual, about 25 CPU-minutes) and `make loop` (the
+calibrated stability table, bursts and SNR), `python3 design/crossings.py` (the short benches at the
+crossings of the ranges), `make headroom`, `make dac-settling`, `make balance`,
+`make quantizer-check`, `make layout-picture` and `make gmid`.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation |
+| Magic, Netgen, KLayout | DRC, LVS and extraction of the bridge, run by `signoff` |
 | sky130A under `PDK_ROOT` | device models |
 | `signoff` | the project's sign-off; required |
 | Python 3 with numpy, scipy, matplotlib, gdstk, pytest | measurement, design scripts and tests (installed by `.ci/run`) |
@@ -88,6 +122,7 @@ three corners and with mismatch samples. Only a last line of `SIGNOFF PASS` is s
 
 ## Documents
 
-- `doc/design_notes.rst`: loop scaling, design runs, results and the design failures met.
+- `doc/design_notes.rst`: the calibrated loop, its attempts and table, SNR, crossings, design runs
+  and the design failures met.
 - `doc/design_review.rst`: the review findings and what covers each.
-- `doc/notes/`: one note per block.
+- `doc/notes/`: one note per block; the bridge's includes the layout (`doc/bridge_layout.png`).
