@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Comparator bench: offset of one comparator with its latch and clock gate, one mismatch sample.
-
-One slice of the quantizer (reference filter, comparator and latch) sits where slice 3 sits. IN
-ramps slowly across its tap, and the offset is the ramp's value halfway between the last low and
-the first high decision, minus the average of the comparator's reference input. A comparator
-that does not trip inside the ramp gives no value.
-"""
+"""Comparator bench: offset of one quantizer slice behind the clock gate, one mismatch sample."""
 import os
 import sys
 from pathlib import Path

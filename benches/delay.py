@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Delay bench: clock edge to the DAC step at E, for the loop model.
-
-The quantizer input steps far past the end taps at falling clock edges, so the code goes from 0 to
-7 at one rising edge and back to 0 two clocks later. The DAC runs on the 6 dB references and drives
-E against the element, with Rf closed and RST low. The delay runs from CLK at half supply to E at
-half of its step; the levels before and after are E's averages just before the edge and late in
-the following clock.
-"""
+"""Delay bench: clock edge to half of the DAC step at E, for the loop calculation."""
 import os
 import sys
 from pathlib import Path

@@ -30,7 +30,9 @@ the rest. E's DC is held by a 1 kH choke, far below the band; the trim-charge in
 is held, since it sits still outside trim. ``design/loop_scaling.py`` fits the three responses
 with shared poles (vector fitting, order 14 to 18, within 1% below 300 MHz) and writes them as one
 state-space model. The DAC is a zero-order hold that steps at the delay measured by the delay bench
-(clock edge to half of the step at E, extracted bridge: 1.31, 1.91 and 1.07 ns at tt, ss_cold and
+(``benches/delay.py``: the quantizer input steps past the end taps at falling clock edges, so the
+code goes from 0 to 7 and back, with the DAC on the 6 dB references driving E against the element;
+the delay runs from CLK at half supply to E at half of its step, extracted bridge: 1.31, 1.91 and 1.07 ns at tt, ss_cold and
 ff_hot). The quantizer's seven thresholds carry offsets drawn from the comparator bench's mean and
 sigma, and Rm's and the TIA's noise enter as seeded sequences sized from .noise (so every SNR here is
 an estimate from .noise). ``design/loop_parameters.json`` holds these block figures.

@@ -1,12 +1,4 @@
-"""Draw gouvel_bridge: the TIA, Rf and Cf, the switches, the DAC and the Cref/Cc capacitor array.
-
-Usage: python3 layout/gouvel_bridge.py build/gouvel_bridge.gds
-
-Devices sit in rows. Each terminal rises on a metal3 stub to its net's metal2 track in the channel above
-its row; nets that leave a channel run on metal3 spines at the left edge. The capacitor array, the loose
-MIMs and Rf reach the same spines on metal2 and metal4. Layer numbers and rules are the kit's
-(sky130A.tech, sky130A_mr.drc).
-"""
+"""Draw gouvel_bridge with gdstk: python3 layout/gouvel_bridge.py build/gouvel_bridge.gds."""
 import sys
 
 import gdstk

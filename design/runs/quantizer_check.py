@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Run quantizer_check.sp at the chosen corners and print thresholds, delays, kickback and power.
-
-    python3 quantizer_check.py tt ss_cold ff_hot      # writes quantizer_check_<corner>.sp and runs them
-    python3 quantizer_check.py tt --shift -0.1        # ladder and input moved down by 0.1 V
-    python3 quantizer_check.py tt --report            # reads the data of an earlier run only
-"""
+"""Run quantizer_check.sp at the chosen corners and print thresholds, delays, kickback and power."""
 import argparse
 import os
 import re
@@ -17,14 +12,11 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1] / "benches"))
+from constants import CORNERS as LOCKED  # noqa: E402
 from measure import quantizer  # noqa: E402
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-CORNERS = {
-    "tt": ("tt", 1.8, 27, "nom"),
-    "ss_cold": ("ss", 1.62, -20, "high"),
-    "ff_hot": ("ff", 1.98, 85, "low"),
-}
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/combined"
+CORNERS = {name: (c["process"], c["vdd"], c["temp"], c["res"]) for name, c in LOCKED.items()}
 
 # deck timeline
 RAMP = (20e-9, 2515e-9)

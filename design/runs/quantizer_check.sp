@@ -1,5 +1,6 @@
 * quantizer check: slow input ramp, then full-scale steps, 200 MHz clock
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* quantizer_check.py puts the kit's model section for each corner in place of this line
+.lib sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
 .param shift=0

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""VDS - VDSAT of the VGA's analog devices with the output at VCM - 0.2 and VCM + 0.2 V.
-
-    python3 vga_headroom.py ss_cold
-
-The fixture of the VGA benches, with the held correction set as in vga_ac; IN is moved so that
-OUT lands near each end of the swing at the 0 and 18 dB settings.
-"""
+"""VDS - VDSAT of the VGA's analog devices with the output near each end of its swing (design run)."""
 import argparse
 import re
 import subprocess

@@ -1,13 +1,5 @@
 #!/usr/bin/env python3
-"""Offset at the quantizer input after a reset that starts with the VGA's hold node disturbed.
-
-    python3 vga_reset.py ss_cold tt ff_hot              # RST of 150 ns, as in the offset bench
-    python3 vga_reset.py ss_cold --reset 100            # a shorter reset, in ns
-
-The offset bench starts from an operating point found with RST high, so the correction is
-settled before the line. Here H starts 30 mV (charge shared with the output at the end of a line)
-and 200 mV (power-up) away from VCM instead, and the line is measured as in the bench.
-"""
+"""Offset at the quantizer input after a reset that starts with the VGA's hold node disturbed (design run)."""
 import argparse
 import subprocess
 import sys

@@ -80,7 +80,13 @@ The input filter on IN is 1 pF, and each slice's reference filter 148 fF behind 
 the first values. With 0.5 pF the comparators' kick (87 to 110 mV at every decision) rang the
 whole modulator's loop at 18 dB on the extracted bridge (a third of the clocks at the rails at tt);
 with 1 pF the 18 dB burst at tt is clean. The comparator bench's nominal offset is 0.6 to 1.0 mV
-with the new filter. The design run below was made with the 0.5 pF filter and the 0.64 um DB
+with the new filter.
+
+The comparator bench (``benches/comparator.py``) puts one slice (reference filter, comparator and
+latch) where slice 3 sits, behind the real clock gate, with IN fed as one seventh of the block's IN
+node (143 fF behind 7 kohm) and VCM through 1 kohm and 3 pF. IN ramps slowly across the tap; the
+offset is the ramp's value halfway between the last low and the first high decision, minus the
+average of the reference input, and a slice that does not trip inside the ramp gives no value. The design run below was made with the 0.5 pF filter and the 0.64 um DB
 buffers and has not been repeated.
 
 Results
