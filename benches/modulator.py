@@ -26,14 +26,14 @@ def element(cp_scale=1.0, motional=True, source="0"):
     return "\n".join(lines) + "\n"
 
 
-def references(span=SPAN, resistance=10, refp_ac="", refn_ac=""):
+def references(span=SPAN, resistance=10, refp_ac=""):
     """DAC and ladder references and the supply, each through its source resistance."""
     return f"""* supply and references
 vdd vdd_s 0 {{vdd}}
 rdd vdd_s vdd 0.5
 vrefp refp_s 0 {REFERENCE_CENTRE + span / 2} {refp_ac}
 rrefp refp_s refp {resistance}
-vrefn refn_s 0 {REFERENCE_CENTRE - span / 2} {refn_ac}
+vrefn refn_s 0 {REFERENCE_CENTRE - span / 2}
 rrefn refn_s refn {resistance}
 vqp qp_s 0 {constants.VQP}
 rqp qp_s qp {resistance}

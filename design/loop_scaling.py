@@ -15,6 +15,7 @@ from corner import ALL_CORNERS, ROOT
 
 sys.path.insert(0, str(ROOT / "benches"))
 import constants  # noqa: E402
+from measure.tone import largest_line, rail_share, tone_amplitude  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CALIBRATION = ROOT / "build/calibration"
@@ -43,9 +44,7 @@ class Loop:
     delay: float
     tia_noise: float
     offsets: np.ndarray = field(default_factory=lambda: np.zeros(LEVELS - 1))
-    input_offset: float = 0.0
     dac_scale: float = 1.0
-    feedthrough_cancel: float = 0.0
 
     @property
     def span(self):
@@ -198,7 +197,7 @@ def simulate(loop, source, clocks, seed=1, rm_noise=True, tia_noise=True):
     codes = np.empty(clocks, dtype=int)
     for k in range(steps):
         if k % SUBSTEPS == 0:
-            y = loop.c @ state + direct * (applied - centre) + loop.input_offset
+            y = loop.c @ state + direct * (applied - centre)
             code = int(np.searchsorted(np.sort(thresholds), y))
             codes[k // SUBSTEPS] = code
         if k % SUBSTEPS == delay_steps:
@@ -234,8 +233,6 @@ def sine(amplitude, frequency, start=0.0):
 
 def burst(loop, level_dbfs=-6.0):
     """The transistor burst: 1.5 us at 5 MHz from reset; tone, largest other line and rail share."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    from measure.tone import largest_line, rail_share, tone_amplitude
     start = 0.2e-6
     clocks = int((start + 1.5e-6) / T)
     codes = simulate(loop, sine(loop.full_scale() * 10 ** (level_dbfs / 20), 5e6, start), clocks)
