@@ -279,7 +279,8 @@ extracted. The bursts take the Cc code nearest 100 fF at their own corner (100.8
 114.6 fF at tt, ss_cold and ff_hot). At tt and ss_cold every burst at 0, 6, 12 and 18 dB stays off
 the rails with its largest other line at -27 dBFS or below; the ss_cold lines near 10 MHz of the
 first build are gone. At ff_hot the 12 and 18 dB bursts carry a line near 10 MHz (-15.0 and
--13.3 dBFS) and the 18 dB burst sits on the rails in 29% of clocks. The -30 dBFS burst reads
+-13.3 dBFS) and the 18 dB burst sits on the rails in 29% of clocks; the 6 dB burst there passes its
+line row by 0.1 dB (-20.1 dBFS near 10 MHz), and its code dips to 1 below each negative peak. The -30 dBFS burst reads
 2.0 dB high at tt, 0.7 dB low at ss_cold and 3.9 dB low at ff_hot, and at ss_cold carries a line at
 -16.6 dBFS near 8.5 MHz, an idle pattern of the codes 3 and 4. Power while converting is 1.04 mW at
 tt. Each burst runs 8 to 10 minutes on one core of this machine with eight runs side by side.
