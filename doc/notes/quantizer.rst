@@ -86,30 +86,30 @@ The comparator bench (``benches/comparator.py``) puts one slice (reference filte
 latch) where slice 3 sits, behind the real clock gate, with IN fed as one seventh of the block's IN
 node (143 fF behind 7 kohm) and VCM through 1 kohm and 3 pF. IN ramps slowly across the tap; the
 offset is the ramp's value halfway between the last low and the first high decision, minus the
-average of the reference input, and a slice that does not trip inside the ramp gives no value. The design run below was made with the 0.5 pF filter and the 0.64 um DB
-buffers and has not been repeated.
+average of the reference input, and a slice that does not trip inside the ramp gives no value.
 
 Results
 -------
 
-All figures are from the schematic, with no mismatch, from ``make quantizer-check``.
+All figures are from the schematic, with no mismatch, from ``make quantizer-check`` on the
+current block (1 pF input filter, matched reference filters, 2/4 um DB buffers).
 
 ======================================== ======== ======== ======== ==========
 Figure (design run quantizer_check)      tt       ss_cold  ff_hot   Target
 ======================================== ======== ======== ======== ==========
-Worst threshold offset from tap (mV)     7.7      7.3      7.4      5 at tt
-Offsets, taps 0 to 6 (mV)                0.3 to   0.7 to   1.9 to
-                                         7.7      7.3      7.4
-Delay, full-scale steps (ns)             1.06     1.58     0.83     1.2 at tt
-Delay, ramp, under 1 mV overdrive (ns)   1.28     2.03     0.99
-Kickback on IN, peak (mV)                87       65       110
-Kickback on reference inputs, peak (mV)  77       57       98
-Kickback on VCM, peak (mV)               4.5      3.5      6.0
+Worst threshold offset from tap (mV)     4.7      4.3      3.8      5
+Offsets, taps 0 to 6 (mV)                0.3 to   -0.3 to  -0.1 to
+                                         4.7      4.3      3.8
+Delay, full-scale steps (ns)             1.15     1.87     0.90     1.2 at tt
+Delay, ramp, under 1 mV overdrive (ns)   1.21     2.34     1.08
+Kickback on IN, peak (mV)                46       35       59
+Kickback on reference inputs, peak (mV)  40       30       53
+Kickback on VCM, peak (mV)               3.7      3.0      4.7
 VCM Thevenin resistance (ohm)            1024     1137     907      1500
-VDD power, quiet (uW)                    164      133      209
-VDD power, all outputs toggling (uW)     271      215      341
+VDD power, quiet (uW)                    164      133      208
+VDD power, all outputs toggling (uW)     274      217      380
 Ladder power (uW)                        38       34       43
-Total, toggling plus ladder (uW)         309      250      384      300
+Total, toggling plus ladder (uW)         313      251      422      300
 Code under RST                           4        4        4        4
 ======================================== ======== ======== ======== ==========
 
@@ -186,15 +186,16 @@ tap in the comparator bench                   for 0.5 ns (1 kohm, 0.5 pF) while 
 Open items
 ----------
 
-- The systematic offsets rise with the tap, from 0.3 to 7.7 mV at tt, over the 5 mV held at tt
-  (quantizer_check). They come from the other comparators' decisions, which change IN's kick.
+- The systematic offsets still rise with the tap, to 4.7 mV at tt, within the 5 mV held
+  (quantizer_check). They come from the other comparators' decisions, which change IN's kick; the
+  1 pF input filter halved that kick.
 - The kickback match assumes the VGA's output resistance is near 1 kohm up to a few GHz, and the
   tap filters' res_high_po moves with the resistor corner while the VGA does not: the mean offset
   of the comparator bench is 1.5 mV at ss_cold and 4.1 mV at ff_hot.
-- IN now dips by 87 mV at tt and 110 mV at ff_hot at every evaluation, and recovers within about
-  1.5 ns. The VGA's stability bench must carry this load.
-- With every output toggling every cycle the block takes 309 uW at tt and 384 uW at ff_hot, over
-  the 300 uW share. A converting loop toggles far fewer outputs; the quiet figures are 202 and
-  252 uW.
-- At ss_cold the full-scale steps settle in 1.58 ns, and E reaches half of its falling step 1.86 ns
+- IN dips by 46 mV at tt and 59 mV at ff_hot at every evaluation. The VGA's stability bench must
+  carry this load.
+- With every output toggling every cycle the block takes 313 uW at tt and 422 uW at ff_hot, over
+  the 300 uW share. A converting loop toggles far fewer outputs; the quiet figures with the ladder
+  are 202 and 251 uW.
+- At ss_cold the full-scale steps settle in 1.87 ns, and E reaches half of its falling step 1.86 ns
   after the clock edge (bench delay), which leaves 0.64 ns of the half period.
