@@ -145,7 +145,7 @@ extracted layout.
      - Regular-threshold input pairs of 2 um^2 each (the kit's lvt mismatch would need 5 um^2),
        wider cross-coupled devices, reference filters matched to IN's kickback.
      - Row comparator_offset (comparator bench, 20 samples a corner): sigma 3.95, 3.91 and 3.86 mV at tt, ss_cold and ff_hot. Met. The systematic part
-       (up to 7.7 mV in quantizer_check) is listed.
+       is 4.7 mV at most (quantizer_check on the current block), within 5 mV.
    * - T4
      - The loop freezes at idle and a -30 dBFS burst reads 1.9 dB low.
      - serious
