@@ -1,0 +1,33 @@
+// DAC: seven inverters on VREFP and VREFN, one per thermometer bit, and the trim-charge inverter
+`timescale 1ns / 1ps
+
+module gouvel_dac_model ();
+
+    localparam int UNITS = 7;
+
+    // VREFP - VREFN at each TGC step, and the clock edge to half of the step at E
+    real span [4];
+    real delay;
+
+    task automatic configure(input real span0, input real span1, input real span2, input real span3,
+                             input real edge_delay);
+        span[0] = span0;
+        span[1] = span1;
+        span[2] = span2;
+        span[3] = span3;
+        delay = edge_delay;
+    endtask
+
+    // mean level of the seven outputs about their centre: a unit follows its latch, or PAT inverted in trim
+    function automatic real level(input int code, input bit trim, input bit pattern, input int step);
+        if (trim)
+            return pattern ? -span[step] / 2.0 : span[step] / 2.0;
+        return span[step] / 2.0 * (2.0 * code - UNITS) / UNITS;
+    endfunction
+
+    // trim-charge inverter: PAT inverted in trim, held on VREFP otherwise
+    function automatic real injection(input bit trim, input bit pattern, input int step);
+        return (trim && pattern) ? -span[step] / 2.0 : span[step] / 2.0;
+    endfunction
+
+endmodule
