@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/gouvel.toml
 
-.PHONY: check test signoff layout extract layout-picture burst packages gmid calibration loop headroom dac-settling balance quantizer-check clean
+.PHONY: check test signoff layout extract layout-picture burst packages gmid calibration loop headroom dac-settling balance quantizer-check logic flow clean
 
 # the README's test command, also run by CI
 check: test signoff
@@ -62,6 +62,13 @@ balance:
 
 quantizer-check:
 	cd design/runs && $(PYTHON) quantizer_check.py tt ss_cold ff_hot
+
+# control logic: its Icarus benches; its OpenROAD flow with the slack at the slow and fast corners
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build

@@ -30,7 +30,10 @@ module gouvel_trim_sequencer #(
     localparam int PERIOD = 2 * HALF_PERIOD;
     localparam int PHASE_BITS = $clog2(PERIOD);
     localparam int HIGH_READ = (HALF_PERIOD + LATENCY - 1) % PERIOD;
-    localparam int LOW_READ = (LATENCY - 1) % PERIOD;
+    localparam int LOW_READ = (LATENCY - 1 + PERIOD) % PERIOD;
+    // a read is added to the sum one clock later, from the level register
+    localparam int HIGH_ADD = (HIGH_READ + 1) % PERIOD;
+    localparam int LOW_ADD = (LOW_READ + 1) % PERIOD;
     localparam int COUNT_BITS = $clog2(PREROLL_PERIODS + PERIODS_PER_BIT + 1) + 1;
     localparam int SUM_BITS = $clog2(7 * PERIODS_PER_BIT + 1) + 2;
 
@@ -43,12 +46,22 @@ module gouvel_trim_sequencer #(
     logic [$clog2(BITS)-1:0]      bit_index;
     logic [BITS-1:0]              kept;
     logic [3:0]                   level;
-    logic [3:0]                   high_level;
+    logic [3:0]                   level_last;
     logic                         high_seen;
+    logic                         low_pending;
     logic signed [SUM_BITS-1:0]   sum;
-    logic signed [SUM_BITS-1:0]   total;
     logic                         first_bit;
-    logic [BITS-1:0]              decided;
+    logic [7:0]                   allowed;
+    logic                         positive;
+    logic [BITS-1:0]              trial_next;
+    logic [BITS-1:0]              kept_next;
+    logic [BITS-1:0]              dropped_next;
+    logic [BITS-1:0]              kept_final;
+    logic [BITS-1:0]              dropped_final;
+    logic                         starting;
+    logic                         deciding;
+    logic [BITS-1:0]              code_if_kept;
+    logic [BITS-1:0]              code_if_dropped;
 
     // quantizer level: ones in the thermometer code
     always_comb begin
@@ -60,10 +73,38 @@ module gouvel_trim_sequencer #(
     assign pattern = (state != IDLE) && (phase < PHASE_BITS'(HALF_PERIOD));
     assign trim = (state != IDLE);
     assign trim_reset = (state == EMPTY);
-    assign total = sum + $signed({1'b0, high_level}) - $signed({1'b0, level});
     assign first_bit = (bit_index == $clog2(BITS)'(BITS - 1));
-    // a zero difference keeps the bit
-    assign decided = (total >= 0) ? code : kept;
+
+    // The sum holds the earlier periods and this period's high read, so the decision at the low read
+    // is one comparison with the level, and the next codes come from registers alone. The path from
+    // the thermometer through the decision sets the clock rate at the slow corner. A zero difference
+    // keeps the bit.
+    always_comb
+        for (int k = 0; k < 8; k++)
+            allowed[k] = (sum >= $signed(SUM_BITS'(k)));
+    assign positive = allowed[level[2:0]];
+    assign trial_next = BITS'(1) << (bit_index - 1'b1);
+    assign kept_next = code | trial_next;
+    assign dropped_next = kept | trial_next;
+    // back off one LSB, saturating at zero, so that Cc stays below Cp
+    assign kept_final = (code == '0) ? '0 : code - 1'b1;
+    assign dropped_final = (kept == '0) ? '0 : kept - 1'b1;
+
+    // next code for either decision
+    assign starting = (state == IDLE) && start && !start_last;
+    assign deciding = (state == MEASURE) && (phase == PHASE_BITS'(LOW_READ)) && high_seen
+                      && (periods == COUNT_BITS'(PERIODS_PER_BIT - 1));
+    always_comb begin
+        code_if_kept = code;
+        code_if_dropped = code;
+        if (starting) begin
+            code_if_kept = BITS'(1) << (BITS - 1);
+            code_if_dropped = BITS'(1) << (BITS - 1);
+        end else if (deciding) begin
+            code_if_kept = (bit_index == '0) ? kept_final : kept_next;
+            code_if_dropped = (bit_index == '0) ? dropped_final : dropped_next;
+        end
+    end
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -74,12 +115,19 @@ module gouvel_trim_sequencer #(
             bit_index <= '0;
             kept <= '0;
             code <= '0;
-            high_level <= '0;
+            level_last <= '0;
             high_seen <= 1'b0;
+            low_pending <= 1'b0;
             sum <= '0;
             done <= 1'b0;
         end else begin
             start_last <= start;
+            level_last <= level;
+            code <= positive ? code_if_kept : code_if_dropped;
+            if (starting)
+                kept <= '0;
+            else if (deciding && positive)
+                kept <= code;
             phase <= (state == IDLE || phase == PHASE_BITS'(PERIOD - 1)) ? '0 : phase + 1'b1;
 
             case (state)
@@ -88,8 +136,6 @@ module gouvel_trim_sequencer #(
                         state <= EMPTY;
                         periods <= '0;
                         bit_index <= $clog2(BITS)'(BITS - 1);
-                        kept <= '0;
-                        code <= BITS'(1) << (BITS - 1);
                         done <= 1'b0;
                     end
                 end
@@ -103,32 +149,34 @@ module gouvel_trim_sequencer #(
                         periods <= '0;
                         sum <= '0;
                         high_seen <= 1'b0;
+                        low_pending <= 1'b0;
                     end
                 end
 
                 // end of a high half, then end of the low half after it
                 MEASURE: begin
-                    if (phase == PHASE_BITS'(HIGH_READ)) begin
-                        high_level <= level;
+                    if (phase == PHASE_BITS'(HIGH_READ))
                         high_seen <= 1'b1;
-                    end else if (phase == PHASE_BITS'(LOW_READ) && high_seen) begin
-                        sum <= total;
+                    if (phase == PHASE_BITS'(HIGH_ADD) && high_seen)
+                        sum <= sum + $signed(SUM_BITS'(level_last));
+                    if (phase == PHASE_BITS'(LOW_ADD) && low_pending) begin
+                        sum <= sum - $signed(SUM_BITS'(level_last));
+                        low_pending <= 1'b0;
+                    end
+                    if (phase == PHASE_BITS'(LOW_READ) && high_seen) begin
                         high_seen <= 1'b0;
                         if (periods == COUNT_BITS'(PERIODS_PER_BIT - 1)) begin
-                            kept <= decided;
                             if (bit_index == '0) begin
-                                // back off one LSB so that Cc stays below Cp
                                 state <= IDLE;
                                 done <= 1'b1;
-                                code <= (decided == '0) ? '0 : decided - 1'b1;
                             end else begin
                                 state <= EMPTY;
                                 periods <= '0;
                                 bit_index <= bit_index - 1'b1;
-                                code <= decided | (BITS'(1) << (bit_index - 1'b1));
                             end
                         end else begin
                             periods <= periods + 1'b1;
+                            low_pending <= 1'b1;
                         end
                     end
                 end
