@@ -1,4 +1,5 @@
-// Closed-loop run of the loop model: RST, then free-running conversion; one code a clock to +codes=FILE.
+// Closed-loop run of the loop model: RST, then free-running conversion. Each clock edge after RST writes
+// its time (ns) and the code the model decided at the edge before to +codes=FILE.
 // +clocks= and +reset_clocks= count clocks, +step= is the TGC step 0..3 and +cc_code= the Cc code.
 `timescale 1ns / 1ps
 
@@ -44,8 +45,7 @@ module gouvel_loop_bench #(
         @(negedge clock) reset = 0;
         repeat (clocks) begin
             @(posedge clock);
-            // the code decided at the previous edge
-            $fwrite(file, "%0d\n", $countones(thermometer));
+            $fwrite(file, "%.3f %0d\n", $realtime, $countones(thermometer));
         end
         $fclose(file);
         $finish;

@@ -140,6 +140,7 @@ module gouvel_loop_model #(
     initial begin
         started = 0;
         prepared_period = 0.0;
+        step = 0;
         code_old = RESET_CODE;
         code_new = RESET_CODE;
         pattern_old = 0;
@@ -190,11 +191,14 @@ module gouvel_loop_model #(
     always @(posedge clock) begin
         real now;
         now = $realtime * 1e-9;
-        if ($countones(gain) != 1)
+        // under RST the selects may still be unknown; the setting then stays as it was
+        if ($countones(gain) == 1 && !$isunknown(gain)) begin
+            for (int k = 0; k < 4; k++)
+                if (gain[k])
+                    step = k;
+        end else if (!reset) begin
             $fatal(1, "gouvel_loop_model: gain select %b is not one-hot", gain);
-        for (int k = 0; k < 4; k++)
-            if (gain[k])
-                step = k;
+        end
         if (started)
             integrate(now - last_edge);
         started = 1;

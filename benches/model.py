@@ -1,0 +1,377 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at this corner and sample, the trim search on the loop model, then its SNR,
+dynamic range and closed-loop rail share; also the model's run of the burst for the burst bench."""
+import math
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import constants
+import delay
+import modulator
+from measure import quantizer
+from measure.bridge import residual
+from measure.response import bandwidth, value_at
+from measure.spectrum import dynamic_range, in_band_snr, worst
+from measure.tone import code_to_signal, dbfs, rail_share, tone_amplitude
+from measure.transimpedance import fit
+from measure.waveform import MeasurementError, read_wrdata, require_operating_point
+
+ROOT = modulator.ROOT
+MODEL = ROOT / "model"
+LEVELS = constants.LEVELS
+STEPS_DB = (0, 6, 12, 18)
+PROBE_CODES = (22, 32)
+# the bench's Cc unit; the design's Cf and trim charge (2.3 um MIM) scale with it at the MIM corner
+CC_UNIT = 50e-15
+TRIM_CHARGE = 12e-15
+# clock edge to valid outputs of the quantizer's latches
+QUANTIZER_DELAY = 1e-9
+# clocks: the loop model's RST ends at the 30th edge (150 ns), as on the transistor burst
+RESET_CLOCKS = 30
+SETTLE_CLOCKS = 1024
+SNR_CLOCKS = 16384
+DR_CLOCKS = 8192
+GATING_CLOCKS = 2048
+TONE_HZ = constants.CLOCK_HZ * 409 / 16384
+SNR_LEVEL_DBFS = -6.0
+# low enough that noise, not distortion, sets the floor on the 18 dB step
+DR_LEVEL_DBFS = -30.0
+CP_SCALES = (0.7, 1.0, 1.3)
+SEED = 1
+JOBS = 2
+
+
+def models():
+    return "\n".join([f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"])
+
+
+# block decks
+
+def bridge_deck(code):
+    """V(E) and the TIA output at 1 MHz with E driven from VREFP, then the transimpedance from N."""
+    span = constants.span(6)
+    holds = "\n".join(f"vhold{k} xdut.db{k} 0 0" for k in range(7)) + "\n" + modulator.static_trim_charge(span)
+    return f"""bridge residual and transimpedance, code {code}
+{models()}
+.include {ROOT / 'circuits/gouvel.spice'}
+{modulator.references(span, refp_ac="ac 1")}
+{modulator.element(1.0, motional=False)}
+* a choke holds E's DC at VCM and is open at the test frequencies
+lhold elec xdut.vcm 1k
+{modulator.top("low", "low", 6, code)}
+{holds}
+iin 0 xdut.n dc 0 ac 0
+.nodeset v(xdut.tia)=1.0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+ac lin 1 1meg 1meg
+let e_re = real(v(elec))
+let e_im = imag(v(elec))
+let out_re = real(v(xdut.tia))
+let out_im = imag(v(xdut.tia))
+wrdata residual.dat e_re e_im out_re out_im
+alter vrefp acmag=0
+alter iin acmag=1
+ac dec 20 100k 1g
+let z_re = -real(v(xdut.tia))
+let z_im = -imag(v(xdut.tia))
+wrdata transimpedance.dat z_re z_im
+.endc
+.end
+"""
+
+
+def setup_text(name):
+    """A fixture of the TIA or VGA benches with its include made absolute."""
+    text = (ROOT / "benches" / name).read_text()
+    return text.replace(".include benches/constants.spice", f".include {ROOT / 'benches/constants.spice'}")
+
+
+def vga_deck():
+    control = (ROOT / "benches/vga_ac.sp").read_text().split(".control", 1)[1]
+    return f"""VGA gain and bandwidth at each setting
+{models()}
+{setup_text("vga_setup.spice")}
+.control{control}"""
+
+
+def noise_deck():
+    control = (ROOT / "benches/tia_noise.sp").read_text().split("iin 0 n dc 0 ac 1", 1)[1]
+    return f"""TIA input current noise
+{models()}
+* more Newton iterations for the mismatch samples' operating points; KLU stays off for .noise
+.options itl1=1000
+{setup_text("tia_setup.spice")}
+iin 0 n dc 0 ac 1{control}"""
+
+
+# quantizer ramp: 2 mV a clock across the seven thresholds after RST
+RAMP_LOW, RAMP_HIGH = 0.78, 1.22
+RAMP_START = 15e-9
+RAMP_CLOCKS = 220
+RAMP_STOP = RAMP_START + RAMP_CLOCKS * constants.CLOCK_PERIOD
+RAMP_MARGIN = 0.2e-9
+
+
+def quantizer_deck():
+    outputs = " ".join(f"d{k}" for k in range(7))
+    complements = " ".join(f"db{k}" for k in range(7))
+    loads = "\n".join(f"cd{k} d{k} 0 10f\ncb{k} db{k} 0 10f" for k in range(7))
+    saves = f"vdd clk in_source vcm {outputs}"
+    return f"""quantizer thresholds, one ramp
+{models()}
+vdd vdd 0 {{vdd}}
+vqp vqp_s 0 {constants.VQP}
+rqp vqp_s vqp 50
+vqn vqn_s 0 {constants.VQN}
+rqn vqn_s vqn 50
+vclk clk_s 0 pulse(0 {{vdd}} 2.5n 100p 100p 2.4n 5n)
+rclk clk_s clk 100
+vrst rst_s 0 pwl(0 {{vdd}} 11.2n {{vdd}} 11.3n 0)
+rrst rst_s rst 100
+* ramp through the VGA's output resistance
+vin in_source 0 pwl(0 {RAMP_LOW} {RAMP_START} {RAMP_LOW} {RAMP_STOP} {RAMP_HIGH})
+rin in_source in 1k
+xq vdd 0 clk in vqp vqn vcm {outputs} {complements} rst gouvel_quantizer
+{loads}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saves}
+tran 50p {RAMP_STOP}
+wrdata quantizer.dat {saves}
+.endc
+.end
+"""
+
+
+# block figures
+
+def bridge_figures(folder, code):
+    """V(E)/V(VREFP) and the TIA output at 1 MHz, and the transimpedance sweep, for one Cc code."""
+    e = read_wrdata(folder / "residual.dat", ["e_re", "e_im", "out_re", "out_im"])
+    z = read_wrdata(folder / "transimpedance.dat", ["frequency", "z_re", "z_im"])
+    ve = complex(e["e_re"][0], e["e_im"][0])
+    vout = complex(e["out_re"][0], e["out_im"][0])
+    frequency, zt = z["frequency"], z["z_re"] + 1j * z["z_im"]
+    z_1mhz = complex(value_at(frequency, zt.real, 1e6), value_at(frequency, zt.imag, 1e6))
+    return ve, residual(ve, vout, z_1mhz, 1e6), frequency, zt
+
+
+def vga_figures(folder):
+    require_operating_point(folder)
+    figures = {}
+    for k, label in enumerate(("g0", "g1", "g2", "g3")):
+        table = read_wrdata(folder / f"vga_ac_{label}.dat", ["frequency", "gain"])
+        figures[f"vga_gain{k}"] = value_at(table["frequency"], table["gain"], 1e6)
+        figures[f"vga_bandwidth{k}"] = bandwidth(table["frequency"], table["gain"], 1e6)
+    return figures
+
+
+def noise_figure(folder):
+    require_operating_point(folder)
+    table = read_wrdata(folder / "tia_noise.dat", ["frequency", "inoise_spectrum"])
+    noise = value_at(table["frequency"], table["inoise_spectrum"], 5e6)
+    if noise <= 0:
+        raise MeasurementError("the noise analysis gave no noise")
+    return noise
+
+
+def quantizer_figures(folder):
+    """Seven thresholds about VCM, with this sample's comparator offsets."""
+    wave = read_wrdata(folder / "quantizer.dat", ["time", "vdd", "clk", "in_source", "vcm"] + [f"d{k}" for k in range(7)])
+    time = wave["time"]
+    vdd = float(np.median(wave["vdd"]))
+    edges = quantizer.clock_edges(time, wave["clk"], vdd / 2, start=RAMP_START)
+    vcm = quantizer.average(time, wave["vcm"], RAMP_START, RAMP_STOP - constants.CLOCK_PERIOD)
+    levels = [quantizer.threshold(time, wave["in_source"], wave[f"d{k}"], edges, vdd / 2, RAMP_MARGIN) - vcm
+              for k in range(7)]
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError(f"thresholds out of order: {levels}")
+    return {f"threshold{k}": level for k, level in enumerate(levels)}
+
+
+def block_runs(folder):
+    """Every block simulation of the model at this corner and sample; returns the parameter table."""
+    folder = Path(folder)
+    work = {name: folder / name for name in ("bridge_a", "bridge_b", "vga", "noise", "quantizer", "delay")}
+    for path in work.values():
+        path.mkdir(parents=True, exist_ok=True)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    decks = [(work["bridge_a"], "bridge.sp", bridge_deck(PROBE_CODES[0])),
+             (work["bridge_b"], "bridge.sp", bridge_deck(PROBE_CODES[1])),
+             (work["quantizer"], "quantizer.sp", quantizer_deck()),
+             (work["delay"], "delay.sp", delay.deck(header, netlist)),
+             (work["vga"], "run.sp", vga_deck()),
+             (work["noise"], "run.sp", noise_deck())]
+    with ThreadPoolExecutor(JOBS) as pool:
+        for job in [pool.submit(modulator.run_ngspice, *deck) for deck in decks]:
+            job.result()
+
+    ve_a, residual_a, frequency, zt = bridge_figures(work["bridge_a"], PROBE_CODES[0])
+    _, residual_b, _, _ = bridge_figures(work["bridge_b"], PROBE_CODES[1])
+    cc_step = (residual_a - residual_b) / (PROBE_CODES[1] - PROBE_CODES[0])
+    if not 0.5 * CC_UNIT < cc_step < 1.5 * CC_UNIT:
+        raise MeasurementError(f"Cc step {cc_step * 1e15:.1f} fF is far from the {CC_UNIT * 1e15:.0f} fF unit")
+    # the MIM corner scales Cref and Cf as it scales the Cc unit
+    mim = cc_step / CC_UNIT
+    cref, cf = constants.CREF * mim, constants.CF * mim
+    resistance, poles, fit_error = fit(frequency, zt, cf)
+    delays = delay.measure(work["delay"])
+    corner = constants.CORNERS.get(os.environ.get("SIGNOFF_CORNER", "tt"), constants.CORNERS["tt"])
+    table = {
+        "element_branches": 1, "element_rm0": constants.RM, "element_lm0": constants.LM, "element_cm0": constants.CM,
+        "element_cp": constants.CP, "temperature": float(os.environ.get("SIGNOFF_TEMP", corner["temp"])) + 273.15,
+        "cref": cref, "node_capacitance": cref / ve_a.real,
+        "residual_zero": residual_a + PROBE_CODES[0] * cc_step, "cc_step": cc_step,
+        "cf": cf, "rf": resistance, "trim_charge": TRIM_CHARGE * mim,
+        "tia_pole0": poles[0], "tia_pole1": poles[1], "tia_noise": noise_figure(work["noise"]),
+        **vga_figures(work["vga"]), **quantizer_figures(work["quantizer"]),
+        "quantizer_delay": QUANTIZER_DELAY,
+        **{f"dac_span{k}": constants.span(step) for k, step in enumerate(STEPS_DB)},
+        "dac_delay": delays["delay_ns"] * 1e-9,
+    }
+    return table, fit_error
+
+
+def write_parameters(path, table):
+    lines = ["# loop model parameters, written by benches/model.py from the block runs of one corner and sample"]
+    lines += [f"{name} {value:.6e}" for name, value in table.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# the loop model in Icarus
+
+def compile_model(folder, bench):
+    """Compile the model with one of its benches into folder; returns the vvp file."""
+    sources = sorted(str(p) for p in MODEL.glob("gouvel_*_model.sv")) + [str(MODEL / f"{bench}.sv")]
+    if bench == "gouvel_trim_bench":
+        sources += [str(ROOT / "rtl" / name) for name in
+                    ("gouvel_tgc_decode.sv", "gouvel_trim_sequencer.sv", "gouvel_control.sv")]
+    output = Path(folder) / f"{bench}.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(output)] + sources, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise RuntimeError(f"iverilog failed on {bench}: {result.stderr.strip()}")
+    return output
+
+
+def run_vvp(program, arguments, log):
+    result = subprocess.run(["vvp", "-n", str(program)] + arguments, capture_output=True, text=True)
+    Path(log).write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise RuntimeError(f"the loop model failed; see {log}")
+    return result.stdout
+
+
+def trim_code(folder, program, parameters, cp_scale):
+    """Cc code from the control logic's trim search on the model, noiseless as the transistor trim."""
+    log = Path(folder) / f"trim_cp{cp_scale}.log"
+    output = run_vvp(program, [f"+parameters={parameters}", f"+cp_scale={cp_scale}", "+noiseless"], log)
+    for line in output.splitlines():
+        if line.startswith("cc_code = "):
+            return int(line.split("=")[1])
+    raise MeasurementError(f"{log}: the trim search printed no code")
+
+
+def full_scale(step_db):
+    """Source amplitude of 0 dBFS: half the DAC span through Cref against Cp, nominal values."""
+    return constants.span(step_db) / 2 * constants.CREF / (constants.CREF + constants.CP)
+
+
+def loop_codes(folder, program, parameters, name, step_db, code, clocks, level_dbfs, tone_hz, cp_scale=1.0,
+               tone_start=0.0, seed=SEED):
+    """Closed-loop run: edge times (s) and codes, one a clock after RST."""
+    output = Path(folder) / f"{name}.txt"
+    arguments = [f"+parameters={parameters}", f"+clocks={clocks}", f"+reset_clocks={RESET_CLOCKS}",
+                 f"+step={STEPS_DB.index(step_db)}", f"+cc_code={code}", f"+codes={output}", f"+cp_scale={cp_scale}",
+                 f"+tone_amplitude={full_scale(step_db) * 10 ** (level_dbfs / 20):.6e}",
+                 f"+tone_frequency={tone_hz:.6e}", f"+tone_start={tone_start:.6e}", f"+seed={seed}"]
+    run_vvp(program, arguments, Path(folder) / f"{name}.log")
+    try:
+        data = np.loadtxt(output, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{output}: unparsed ({error})") from None
+    if data.shape != (clocks, 2):
+        raise MeasurementError(f"{output}: expected {clocks} codes")
+    return data[:, 0] * 1e-9, data[:, 1].astype(int)
+
+
+def snr_of(codes):
+    return in_band_snr(code_to_signal(codes[SETTLE_CLOCKS:], LEVELS), constants.CLOCK_HZ, TONE_HZ, constants.BAND_HZ)
+
+
+def model_burst_tone(folder, code, step_db, level_dbfs, tone_hz, burst_start, burst_length, fit_length):
+    """The model's 5 MHz code amplitude (dBFS) on the transistor burst's stimulus, for the burst bench.
+
+    Runs the block simulations of this corner and sample in folder/model, then the model from RST
+    (released at 150 ns) with the burst starting at burst_start, and fits the tone over the last
+    fit_length of the burst, on the same clock edges as the transistor bench.
+    """
+    work = Path(folder) / "model"
+    work.mkdir(parents=True, exist_ok=True)
+    table, _ = block_runs(work)
+    parameters = work / "parameters.txt"
+    write_parameters(parameters, table)
+    program = compile_model(work, "gouvel_loop_bench")
+    stop = burst_start + burst_length
+    clocks = int(math.floor((stop - modulator.FIRST_EDGE) / constants.CLOCK_PERIOD)) - RESET_CLOCKS
+    times, codes = loop_codes(work, program, parameters, "burst", step_db, code, clocks, level_dbfs, tone_hz,
+                              tone_start=burst_start)
+    last = times >= stop - fit_length
+    return dbfs(tone_amplitude(code_to_signal(codes[last], LEVELS), constants.CLOCK_HZ, tone_hz))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        table, fit_error = block_runs(folder)
+        parameters = folder / "parameters.txt"
+        write_parameters(parameters, table)
+        trim_program = compile_model(folder, "gouvel_trim_bench")
+        loop_program = compile_model(folder, "gouvel_loop_bench")
+        with ThreadPoolExecutor(JOBS) as pool:
+            found = {cp: pool.submit(trim_code, folder, trim_program, parameters, cp) for cp in CP_SCALES}
+            codes = {cp: job.result() for cp, job in found.items()}
+            snr_job = pool.submit(loop_codes, folder, loop_program, parameters, "snr", 6, codes[1.0],
+                                  SETTLE_CLOCKS + SNR_CLOCKS, SNR_LEVEL_DBFS, TONE_HZ)
+            dr_job = pool.submit(loop_codes, folder, loop_program, parameters, "dynamic_range", 18, codes[1.0],
+                                 SETTLE_CLOCKS + DR_CLOCKS, DR_LEVEL_DBFS, TONE_HZ)
+            gating = {(step, cp): pool.submit(loop_codes, folder, loop_program, parameters,
+                                              f"gating_{step}db_cp{cp}", step, codes[cp], GATING_CLOCKS,
+                                              SNR_LEVEL_DBFS, TONE_HZ, cp)
+                      for step in STEPS_DB for cp in CP_SCALES}
+            snr = snr_of(snr_job.result()[1])
+            dr_snr = snr_of(dr_job.result()[1])
+            rails = {key: 100 * rail_share(job.result()[1], LEVELS) for key, job in gating.items()}
+        dr = dynamic_range(20 * math.log10(constants.span(0) / constants.span(18)), DR_LEVEL_DBFS, dr_snr)
+        (worst_step, worst_cp), worst_rails = worst(rails)
+    except (MeasurementError, RuntimeError, ValueError) as error:
+        sys.exit(f"model: {error}")
+    for cp, code in codes.items():
+        print(f"cc_code_cp{cp * 10:.0f} = {code}")
+    print(f"cc_residual_ff = {(table['residual_zero'] - codes[1.0] * table['cc_step']) * 1e15:.1f}")
+    print(f"rf_kohm = {table['rf'] / 1e3:.2f}")
+    print(f"tia_pole0_mhz = {table['tia_pole0'] / 1e6:.2f}")
+    print(f"tia_pole1_mhz = {table['tia_pole1'] / 1e6:.2f}")
+    print(f"tia_fit_error_pct = {100 * fit_error:.2f}")
+    print(f"tia_noise_pa_rthz = {table['tia_noise'] * 1e12:.3f}")
+    print(f"dac_delay_ns = {table['dac_delay'] * 1e9:.3f}")
+    print(f"threshold_error_mv = {1e3 * max(abs(table[f'threshold{k}'] - (k - 3) * constants.QUANTIZER_LSB) for k in range(7)):.2f}")
+    print(f"snr_db = {snr:.2f}")
+    print(f"dr_db = {dr:.2f}")
+    print(f"dr_level_snr_db = {dr_snr:.2f}")
+    print(f"rail_pct = {worst_rails:.2f}")
+    print(f"rail_worst_step_db = {worst_step}")
+    print(f"rail_worst_cp = {worst_cp}")
+
+
+if __name__ == "__main__":
+    main()

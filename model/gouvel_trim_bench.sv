@@ -1,0 +1,73 @@
+// Cc trim search on the loop model: the control logic's sequencer drives TRIM, TRIM_RESET, PAT and the
+// code after RST; the found code is printed as "cc_code = N". +tgc_step= is the step before and after.
+`timescale 1ns / 1ps
+
+module gouvel_trim_bench #(
+    parameter int STEPS_BEFORE = 1,
+    parameter int STEPS_AFTER = 3,
+    parameter int PERIODS_PER_BIT = 2,
+    // RST, then the search must end within this many clocks
+    parameter int RESET_CLOCKS = 30,
+    parameter int LIMIT_CLOCKS = 2000
+);
+
+    logic clock = 0;
+    logic reset = 1;
+    logic reset_n = 1;
+    logic trim_start = 0;
+    logic [1:0] tgc_step;
+    logic [3:0] gain;
+    logic trim, trim_reset, pattern, trim_done;
+    logic [5:0] cc_code;
+    logic [6:0] thermometer;
+
+    gouvel_control #(.PERIODS_PER_BIT(PERIODS_PER_BIT)) control (
+        .clock(clock),
+        .reset_n(reset_n),
+        .tgc_step(tgc_step),
+        .trim_start(trim_start),
+        .thermometer(thermometer),
+        .gain(gain),
+        .trim(trim),
+        .trim_reset(trim_reset),
+        .pattern(pattern),
+        .cc_code(cc_code),
+        .trim_done(trim_done)
+    );
+
+    gouvel_loop_model #(.STEPS_BEFORE(STEPS_BEFORE), .STEPS_AFTER(STEPS_AFTER)) model (
+        .clock(clock),
+        .reset(reset),
+        .gain(gain),
+        .trim(trim),
+        .trim_reset(trim_reset),
+        .pattern(pattern),
+        .cc_code(cc_code),
+        .thermometer(thermometer)
+    );
+
+    always #2.5 clock = ~clock;
+
+    initial begin
+        integer step;
+        if (!$value$plusargs("tgc_step=%d", step))
+            step = 1;
+        tgc_step = step;
+        #1 reset_n = 0;
+        repeat (2) @(posedge clock);
+        @(negedge clock) reset_n = 1;
+        repeat (RESET_CLOCKS) @(posedge clock);
+        @(negedge clock) reset = 0;
+        @(negedge clock) trim_start = 1;
+        @(negedge clock) trim_start = 0;
+        repeat (LIMIT_CLOCKS) begin
+            @(posedge clock);
+            if (trim_done) begin
+                $display("cc_code = %0d", cc_code);
+                $finish;
+            end
+        end
+        $fatal(1, "gouvel_trim_bench: the search did not end within %0d clocks", LIMIT_CLOCKS);
+    end
+
+endmodule
