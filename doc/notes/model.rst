@@ -71,17 +71,28 @@ burst's folder and returns the model's 5 MHz amplitude on the burst's stimulus.
 Results
 -------
 
-Model bench at tt (extracted bridge, other blocks schematic, noise estimated from ``.noise``):
+Model bench (extracted bridge, other blocks schematic, noise estimated from ``.noise``):
 
-=========================  ==========  =================================
-Figure                     Value       Note
-=========================  ==========  =================================
-snr_db                     36.2 dB     row 40; loop calculation 37.1
-dr_db                      47.7 dB     stretch row 60
-rail_pct                   84.7 %      6 dB, Cp 0.7, trim code 62
-Cc code (Cp 0.7, 1.0, 1.3) 62, 23, 33  residual 101 fF at Cp 1.0
-threshold_error_mv         4.0 mV      row model_thresholds, 15
-=========================  ==========  =================================
+==========================  =============  =============  =============
+Figure                      tt             ss_cold        ff_hot
+==========================  =============  =============  =============
+snr_db (row 40)             36.2           27.3           30.9
+loop calculation SNR        37.1           33.8           37.6
+dr_db (stretch row 60)      47.7           53.3           43.4
+rail_pct (worst)            84.7, 6 dB     90.0, 18 dB    0
+Cc code, Cp 0.7, 1.0, 1.3   62, 23, 33     62, 62, 28     17, 29, 40
+Cp - Cc at Cp 1.0           101 fF         -2.27 pF       74 fF
+rf                          112.9 kohm     154.0 kohm     96.0 kohm
+tia_pole0, tia_pole1        23.8, 195 MHz  15.0, 180 MHz  30.1, 209 MHz
+transimpedance fit error    28 %           34 %           27 %
+tia_noise                   0.681 pA/rtHz  0.699          0.688
+dac_delay                   1.356 ns       1.948          1.109
+threshold_error_mv (15)     4.03           4.03           4.03
+==========================  =============  =============  =============
+
+The worst rail share falls at Cp 0.7 at tt and ss_cold, where the trim search keeps every bit. The
+threshold error is the same at the three corners because the ramp moves 2 mV a clock; the figure
+resolves no finer.
 
 ``model_burst_tone`` at tt, standalone (code 23, 6 dB, -6 dBFS, 5 MHz burst from 0.2 us for 1.5 us,
 fit over the last 0.6 us): -8.72 dBFS against -8.26 dBFS on transistors, 0.46 dB apart.
