@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/gouvel.toml
 
-.PHONY: check test signoff layout extract layout-picture burst packages gmid calibration loop headroom dac-settling balance quantizer-check clean
+.PHONY: check test signoff layout cosim extract layout-picture burst packages gmid calibration loop headroom dac-settling balance quantizer-check clean
 
 # the README's test command, also run by CI
 check: test signoff
@@ -10,7 +10,7 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout cosim
 	signoff run $(CONFIG)
 	signoff run signoff/gouvel_bridge.toml
 
@@ -20,6 +20,17 @@ layout: build/gouvel_bridge.gds
 build/gouvel_bridge.gds: layout/gouvel_bridge.py
 	mkdir -p build
 	$(PYTHON) layout/gouvel_bridge.py $@
+
+# the control logic as a library for ngspice's d_cosim, built by Verilator through ngspice's vlnggen;
+# vlnggen names its library after a .v source, so it names this one .so and make renames it
+COSIM_SOURCES = rtl/gouvel_control_cosim.sv rtl/gouvel_control.sv rtl/gouvel_trim_sequencer.sv rtl/gouvel_tgc_decode.sv
+cosim: build/gouvel_control.so
+
+build/gouvel_control.so: $(COSIM_SOURCES)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module gouvel_control_cosim $(addprefix ../../,$(COSIM_SOURCES))
+	mv build/cosim/.so $@
 
 # the extracted bridge for design runs outside signoff
 extract: layout
@@ -34,7 +45,7 @@ packages:
 
 # main job: the typical-corner burst, its figures and a plot of the code and spectrum
 # signoff sim exits non-zero while the agreement row waits for the model, so the burst's own row decides
-burst: packages layout
+burst: packages layout cosim
 	mkdir -p build
 	signoff sim $(CONFIG) burst --corner tt | tee build/burst_tt.txt
 	grep -q "row burst_typical, met" build/burst_tt.txt

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import modulator
-from measure.bridge import code_for, residual
+import trim
 from measure.power import average_power
 from measure.tone import code_to_signal, dbfs, largest_line, rail_share, thermometer_code, tone_amplitude
 from measure.waveform import MeasurementError, read_wrdata, sample
@@ -22,7 +22,6 @@ BURST_START = 0.2e-6
 BURST_LENGTH = 1.5e-6
 FIT_LENGTH = 0.6e-6
 LEVELS = 8
-PROBE_CODES = (22, 32)
 SOURCES = {"vdd": "vdd", "vrefp": "refp", "vrefn": "refn", "vqp": "qp", "vqn": "qn"}
 
 
@@ -62,17 +61,13 @@ wrdata burst.dat {saves}
 """
 
 
-def trimmed_code(folder, gain_db):
-    """Stand-in for the trim search: the code whose residual lies nearest the target, from two AC runs."""
-    found = []
-    for code in PROBE_CODES:
-        work = folder / f"residual_{code}"
-        work.mkdir(exist_ok=True)
-        deck = modulator.residual_deck(models(), 1.0, code, gain_db, modulator.constants.span(gain_db))
-        modulator.run_ngspice(work, "residual.sp", deck)
-        v_element, v_output, transimpedance = modulator.read_residual(work)
-        found.append(residual(v_element, v_output, transimpedance, 1e6))
-    return code_for(modulator.RESIDUAL_TARGET, PROBE_CODES[0], found[0], PROBE_CODES[1], found[1])
+def trimmed_code(folder):
+    """Cc code from the trim search at this corner's process, 27 C and the nominal supply, Cp 1.0,
+    and the residual it leaves at the corner's own supply and temperature."""
+    work = folder / "trim"
+    work.mkdir(exist_ok=True)
+    code, _, _ = trim.search(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], 1.0)
+    return code, trim.held_residual(work, models(), 1.0, code)
 
 
 def sampled_codes(table):
@@ -91,7 +86,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     rate = 1 / modulator.CLOCK_PERIOD
     try:
-        code, expected = trimmed_code(folder, args.gain)
+        code, expected = trimmed_code(folder)
         modulator.run_ngspice(folder, "burst.sp", burst_deck(code, args.gain, args.level))
         columns = ["time"] + [f"v(d{k})" for k in range(LEVELS - 1)] + [f"v({n})" for n in SOURCES.values()] \
             + [f"i({s})" for s in SOURCES]

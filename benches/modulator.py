@@ -12,9 +12,6 @@ FIRST_EDGE = constants.FIRST_EDGE
 S0 = constants.S0
 SPAN = constants.span(6)
 REFERENCE_CENTRE = constants.REFERENCE_CENTRE
-# Cc stand-in for the trim search: the code nearest 100 fF, the upper half of the trim's 25 to 125 fF,
-# where the calibrated loop calculation finds more gain margin than at 75 fF
-RESIDUAL_TARGET = 100e-15
 GAIN_BITS = {0: "high low low low", 6: "low high low low", 12: "low low high low", 18: "low low low high"}
 
 

@@ -271,12 +271,34 @@ The four-LSB slope that the second review asks for is met at Cp 0.7 only; it sta
 the trim search. A stronger drive (0.28 V span at 12 dB) clipped the negative side to zero at
 Cp 0.7, which is the unsafe reading, and was dropped.
 
+Trim search
+-----------
+
+The search now runs in the control logic on the transistors (``doc/notes/trim.rst``; trim bench,
+extracted bridge, schematic elsewhere, search at 27 C and 1.8 V). Each attempt at tt:
+
+1. Span 0.14 V, VGA 12 dB, pre-roll 14 PAT periods, trim charge 12 fF, Cp 1.0: code 20, residual
+   246.6 fF, 4.0 quantizer LSBs per Cc LSB at the flip (between codes 21 and 22, at about 177 fF of
+   residual). Codes 16 and 20 read from a clipped output (+2 and 0). 8.3 minutes of one core.
+2. VGA 18 dB and a pre-roll of 4 periods, otherwise as 1: at Cp 0.7 the output sat at code 0 after
+   the first release, every difference read zero and the search ended at 63 (no figure); at Cp 1.3
+   the element's ringing turned the decisions and left code 38, a residual of -157.6 fF (Cc above
+   Cp), with 7 LSBs per Cc LSB. 5.6 to 5.9 minutes of one core.
+3. As 1 with 59 fF of trim charge (5.25 um MIM), sized to move the flip down by 150 fF, Cp 1.0:
+   code 32 read zero at the rails and was kept, and the flip landed between 33 and 34, at about
+   -420 fF: code 32, residual -377.7 fF. Withdrawn before DRC and LVS; the bridge keeps 12 fF.
+
+The drive of attempt 1 is kept. The flip is far from the 25 fF that the 75 to 125 fF target needs,
+and the charge balance Cf - Cinj/k (about 12 fF) does not explain it on the drawn core, nor the
+effect of the larger trim charge. The open items are an AC model of the detector on the extracted
+core, to size the trim charge, and a reading that cannot clip to zero on the wrong side.
+
 Transistor results
 ------------------
 
 One ``signoff run signoff/gouvel.toml`` gives the figures in the README's table, with the bridge
-extracted. The bursts take the Cc code nearest 100 fF at their own corner (100.8, 121.3 and
-114.6 fF at tt, ss_cold and ff_hot). At tt and ss_cold every burst at 0, 6, 12 and 18 dB stays off
+extracted. The bursts of that run took the Cc code nearest 100 fF at their own corner (100.8, 121.3 and
+114.6 fF at tt, ss_cold and ff_hot); they now take the code of the trim search. At tt and ss_cold every burst at 0, 6, 12 and 18 dB stays off
 the rails with its largest other line at -27 dBFS or below; the ss_cold lines near 10 MHz of the
 first build are gone. At ff_hot the 12 and 18 dB bursts carry a line near 10 MHz (-15.0 and
 -13.3 dBFS) and the 18 dB burst sits on the rails in 29% of clocks; the 6 dB burst there passes its

@@ -28,7 +28,8 @@ inverters are lvt with the PMOS n-well on VREFP and take the quantizer's complem
 (DB0 to DB6), so a rising code raises the DAC level and the motional path is negative feedback. In
 trim mode a transmission-gate select drives every inverter from PAT, and an eighth inverter on
 the same references steps 12 fF on N in phase with the DAC, which moves the detector's crossing
-from Cp - Cc = Cf to about 15 to 31 fF (see the balance run in the design notes).
+from Cp - Cc = Cf to about 15 to 31 fF by the charge balance; on the drawn core the trim search
+finds it near 177 fF at tt, Cp 1.0 (``doc/notes/trim.rst``).
 
 RST clamps E to VCM and shorts N to the feedback node FB. TRIM_RESET shorts N to FB alone, so
 that a trim search can empty Cf before each decision without touching E. FB is the top of the

@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""Trim bench: the Cc search by the control logic on the transistors, then the residual it leaves."""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import modulator
+from measure import trim as measure
+from measure.bridge import residual
+from measure.tone import thermometer_code
+from measure.waveform import MeasurementError, read_wrdata, sample
+
+LIBRARY = modulator.ROOT / "build/gouvel_control.so"
+CONTROL = modulator.ROOT / "rtl/gouvel_control.sv"
+NOMINAL = modulator.constants.CORNERS["tt"]
+# trim drive: DAC span; the VGA step is the control logic's TRIM_STEP
+TRIM_SPAN = 0.14
+CC_BITS = 6
+LEVELS = 8
+MAX_STEP = "100p"
+RESET_END = 30e-9
+START = 20e-9
+# logic outputs: clock to output, and the edges of the pad drivers
+LOGIC_DELAY = "200p"
+LOGIC_EDGE = "100p"
+READ_BEFORE_EDGE = 0.3e-9
+OUTPUTS = ["g3", "g2", "g1", "g0", "trim", "trst", "pat"] + [f"cc{k}" for k in range(CC_BITS - 1, -1, -1)] + ["done"]
+
+
+def parameter(name):
+    """A parameter default of the control logic, so the bench runs as long as the search."""
+    found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", CONTROL.read_text())
+    if not found:
+        raise MeasurementError(f"{CONTROL}: no parameter {name}")
+    return int(found.group(1))
+
+
+def search_clocks():
+    """Clocks from the start of the search to a settled result."""
+    periods_per_bit = parameter("PERIODS_PER_BIT")
+    # pre-roll and first release, then for each bit its periods, a period with Cf shorted, and margin
+    return 8 * (parameter("PREROLL_PERIODS") + 1) + CC_BITS * 8 * (periods_per_bit + 1) + 8
+
+
+def nominal_header(header, folder):
+    """The corner's models and mismatch sample at 27 C and the nominal supply."""
+    text = Path(header).read_text()
+    text, temps = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {NOMINAL['temp']}", text)
+    text, supplies = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={NOMINAL['vdd']}", text)
+    if temps != 1 or supplies != 1:
+        raise MeasurementError(f"{header}: expected one .temp and one vdd line")
+    path = Path(folder) / "header_nominal.spice"
+    path.write_text(text)
+    return path
+
+
+def search_deck(header, netlist, cp_scale, stop):
+    vdd = NOMINAL["vdd"]
+    drivers = " ".join(f"{n}_d" for n in OUTPUTS)
+    pads = " ".join(f"{n}_s" for n in OUTPUTS)
+    resistors = "\n".join(f"r{n} {n}_s {n} 100" for n in OUTPUTS)
+    quantizer = " ".join(f"d{k}" for k in range(LEVELS - 2, -1, -1))
+    levels = " ".join(f"q{k}" for k in range(LEVELS - 2, -1, -1))
+    saves = " ".join(f"v({n})" for n in ["vdd", "trim", "trst", "pat", "done"] + [f"cc{k}" for k in range(CC_BITS)]
+                     + [f"d{k}" for k in range(LEVELS - 1)])
+    return f"""trim search at Cp x{cp_scale}, 27 C, {vdd} V
+.include {header}
+.include {netlist}
+.include {modulator.ROOT / 'circuits/gouvel.spice'}
+{modulator.references(TRIM_SPAN)}
+{modulator.clock()}
+* reset: E on VCM until {RESET_END * 1e9:.0f} ns
+vrst rst_s 0 pwl(0 {{vdd}} {RESET_END} {{vdd}} {RESET_END + 0.1e-9} 0)
+rrst rst_s rst 100
+{modulator.element(cp_scale)}
+* control logic (Verilator through d_cosim), its reset and start
+vreset_n reset_n 0 pwl(0 0 1n 0 1.1n {{vdd}})
+vstart start 0 pwl(0 0 {START} 0 {START + 0.1e-9} {{vdd}})
+aread [clk reset_n low low start {quantizer}] [clock_d reset_n_d step1_d step0_d start_d {levels}] read
+.model read adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
+acontrol [clock_d reset_n_d step1_d step0_d start_d {levels}] [{drivers}] control
+.model control d_cosim(simulation="{LIBRARY}" delay={LOGIC_DELAY})
+* pad drivers of the logic outputs, 100 ohm
+adrive [{drivers}] [{pads}] drive
+.model drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise={LOGIC_EDGE} t_fall={LOGIC_EDGE})
+{resistors}
+xdut vdd 0 elec clk rst g0 g1 g2 g3 cc0 cc1 cc2 cc3 cc4 cc5 trim pat trst
++ refp refn qp qn d0 d1 d2 d3 d4 d5 d6 gouvel
+{chr(10).join(f"cd{k} d{k} 0 5f" for k in range(LEVELS - 1))}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option klu
+option noinit
+save {saves}
+tran 20p {stop} 0 {MAX_STEP}
+wrdata search.dat {saves}
+.endc
+.end
+"""
+
+
+def read_search(folder):
+    """Per-clock samples of the search's record, taken just before each rising edge."""
+    names = ["vdd", "trim", "trst", "pat", "done"] + [f"cc{k}" for k in range(CC_BITS)] + [f"d{k}" for k in range(LEVELS - 1)]
+    table = read_wrdata(Path(folder) / "search.dat", ["time"] + [f"v({n})" for n in names])
+    time = table["time"]
+    edges = np.arange(modulator.FIRST_EDGE + modulator.CLOCK_PERIOD, time[-1], modulator.CLOCK_PERIOD) - READ_BEFORE_EDGE
+    threshold = table["v(vdd)"].mean() / 2
+    high = {n: sample(time, table[f"v({n})"], edges) > threshold for n in names[1:]}
+    level = thermometer_code([sample(time, table[f"v(d{k})"], edges) for k in range(LEVELS - 1)], threshold)
+    code = sum(high[f"cc{k}"].astype(int) << k for k in range(CC_BITS))
+    return high, code, level
+
+
+def search(folder, header, netlist, cp_scale):
+    """Run the search at 27 C and the nominal supply; return the code, the decisions and the levels per code."""
+    folder = Path(folder)
+    if not LIBRARY.is_file():
+        raise MeasurementError(f"{LIBRARY} is missing: run make cosim")
+    stop = modulator.FIRST_EDGE + (START / modulator.CLOCK_PERIOD + search_clocks() + 1) * modulator.CLOCK_PERIOD
+    deck = search_deck(nominal_header(header, folder), netlist, cp_scale, stop)
+    modulator.run_ngspice(folder, "search.sp", deck)
+    high, code, level = read_search(folder)
+    if not high["done"][-1]:
+        raise MeasurementError("the search had not finished at the end of the run")
+    found = measure.decisions(high["trim"], high["trst"], high["pat"], code, level)
+    kept, result = measure.replay(found)
+    if result != code[-1]:
+        raise MeasurementError(f"the logic holds code {code[-1]}, the decisions give {result}")
+    return result, found, measure.levels_per_code(found, kept)
+
+
+def held_residual(folder, models, cp_scale, code):
+    """Cp - Cc with the code held, from an AC run at the corner's own supply and temperature."""
+    work = Path(folder) / "residual"
+    work.mkdir(exist_ok=True)
+    modulator.run_ngspice(work, "residual.sp", modulator.residual_deck(models, cp_scale, code))
+    return residual(*modulator.read_residual(work), 1e6)
+
+
+def models():
+    return "\n".join([f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}",
+                      f".include {modulator.ROOT / 'circuits/gouvel.spice'}"])
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        cp_scale = float(os.environ["SIGNOFF_CP_SCALE"])
+    except (KeyError, ValueError):
+        sys.exit("trim: SIGNOFF_CP_SCALE is not set; the rows give it with at = {cp_scale = ...}")
+    try:
+        code, found, per_code = search(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cp_scale)
+        left = held_residual(folder, models(), cp_scale, code)
+    except (MeasurementError, RuntimeError) as error:
+        sys.exit(f"trim: {error}")
+    for decision in found:
+        print(f"# code {decision.code:2d}: differences {decision.differences}, "
+              f"{'kept' if decision.kept else 'cleared'}")
+    print(f"cc_code = {code}")
+    print(f"residual_ff = {left * 1e15:.1f}")
+    print(f"quantizer_lsb_per_cc_lsb = {per_code:.2f}")
+
+
+if __name__ == "__main__":
+    main()

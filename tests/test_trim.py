@@ -1,0 +1,143 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import trim
+from measure import trim as measure
+from measure.waveform import MeasurementError
+
+CASES = Path(__file__).parent / "cases"
+BASELINE = 4
+
+
+def record(crossing, per_code=4.0, periods=2, sign=1):
+    """Per-edge samples of a search whose difference is per_code levels per code below the crossing.
+
+    The level at an edge is the decision of the edge before, so it shows the output of the cycle
+    before that: BASELINE in a PAT-low cycle, BASELINE plus the step in a PAT-high one.
+    """
+    trim_, trst, pat, code, level = [0, 0], [0, 0], [0, 0], [0, 0], [BASELINE, BASELINE]
+
+    def edge(t, r, p, c, step):
+        level.append(int(np.clip(BASELINE + step, 0, 7)) if pat[-1] else BASELINE)
+        trim_.append(t)
+        trst.append(r)
+        pat.append(p)
+        code.append(c)
+
+    kept = 0
+    for bit in range(5, -1, -1):
+        trial = kept | 1 << bit
+        step = sign * int(np.clip(round(per_code * (crossing - trial)), -3, 3))
+        # Cf shorted for a period, then released in the middle of a low half
+        for p in [1] * 4 + [0] * 2:
+            edge(1, 1, p, trial, step)
+        for p in [0] * 2 + ([1] * 4 + [0] * 4) * periods + [1]:
+            edge(1, 0, p, trial, step)
+        if sum(step for _ in range(periods)) >= 0:
+            kept = trial
+    for _ in range(3):
+        edge(0, 0, 0, max(kept - 1, 0), 0)
+    return [np.array(a) for a in (trim_, trst, pat, code, level)], kept
+
+
+def test_search_finds_the_crossing():
+    arrays, kept = record(crossing=25.3)
+    found = measure.decisions(*arrays)
+    assert [d.code for d in found] == [32, 16, 24, 28, 26, 25]
+    assert measure.replay(found) == (25, 24)
+    assert kept == 25
+
+
+def test_levels_per_code_at_the_flip():
+    arrays, _ = record(crossing=25.5, per_code=4.0)
+    found = measure.decisions(*arrays)
+    kept, _ = measure.replay(found)
+    # code 25 reads +2, code 26 reads -2
+    assert measure.levels_per_code(found, kept) == pytest.approx(4.0)
+    arrays, _ = record(crossing=25.5, per_code=2.0)
+    found = measure.decisions(*arrays)
+    assert measure.levels_per_code(found, measure.replay(found)[0]) == pytest.approx(2.0)
+
+
+def test_each_period_is_kept():
+    arrays, _ = record(crossing=40.2, periods=3)
+    found = measure.decisions(*arrays)
+    assert all(len(d.differences) == 3 for d in found)
+    assert found[0].differences == [3, 3, 3]
+
+
+def test_zero_difference_keeps_the_bit():
+    arrays, _ = record(crossing=32.0)
+    found = measure.decisions(*arrays)
+    assert found[0].differences == [0, 0]
+    assert measure.replay(found) == (32, 31)
+
+
+def test_inverted_polarity_gives_another_code():
+    arrays, _ = record(crossing=25.3, sign=-1)
+    found = measure.decisions(*arrays)
+    assert found[0].differences == [3, 3]
+    assert measure.replay(found) == (63, 62)
+
+
+def test_level_read_one_edge_early_inverts():
+    arrays, _ = record(crossing=25.3)
+    trim_, trst, pat, code, level = arrays
+    early = np.concatenate([level[1:], [BASELINE]])
+    found = measure.decisions(trim_, trst, pat, code, early)
+    # a level taken one edge early is the low half's at the high read and the high half's at the low read
+    # code 32 lies above the crossing and reads -3 on time
+    assert found[0].differences[0] == 3
+
+
+def test_code_change_within_a_decision_fails():
+    arrays, _ = record(crossing=25.3)
+    arrays[3][20] += 1
+    with pytest.raises(MeasurementError):
+        measure.decisions(*arrays)
+
+
+def test_unequal_lengths_fail():
+    arrays, _ = record(crossing=25.3)
+    arrays[4] = arrays[4][:-1]
+    with pytest.raises(MeasurementError):
+        measure.decisions(*arrays)
+
+
+def test_no_decision_fails():
+    idle = [np.zeros(40, dtype=int)] * 4 + [np.full(40, 4)]
+    with pytest.raises(MeasurementError):
+        measure.decisions(*idle)
+
+
+def test_short_search_fails():
+    arrays, _ = record(crossing=25.3)
+    found = measure.decisions(*arrays)
+    with pytest.raises(MeasurementError):
+        measure.replay(found[:5])
+
+
+def test_flip_codes_missing_fail():
+    arrays, _ = record(crossing=70.0)
+    found = measure.decisions(*arrays)
+    kept, result = measure.replay(found)
+    assert (kept, result) == (63, 62)
+    with pytest.raises(MeasurementError):
+        measure.levels_per_code(found, kept)
+
+
+def test_nominal_header(tmp_path):
+    path = trim.nominal_header(CASES / "header_ss_cold.spice", tmp_path)
+    text = path.read_text()
+    assert ".temp 27" in text and ".param vdd=1.8" in text
+    assert "-20" not in text and "1.62" not in text
+    assert ".param MC_MM_SWITCH=1" in text
+
+
+def test_header_without_temperature_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text((CASES / "header_ss_cold.spice").read_text().replace(".temp -20\n", ""))
+    with pytest.raises(MeasurementError):
+        trim.nominal_header(garbled, tmp_path)
