@@ -82,9 +82,11 @@ Corner  Cp    Code Residual (fF) Decisions (code: differences)    LSBs per Cc LS
 ======= ===== ==== ============= ================================ =====================
 tt      x1.0  20   246.6         32: -4 -4, 16: +2 +2, 24: -4 -4, 4.0
                                  20: 0 0, 22: -2 -2, 21: +2 +2
-tt      x0.7  TT07
+tt      x0.7  62   not measured  every code: 0 0 (kept)           not measured
 ======= ===== ==== ============= ================================ =====================
 
+At Cp 0.7 every difference read zero at the rails, so every bit was kept and the bench failed the
+run (codes 63 and 64 not both tested). The burst bench's search at tt, Cp 1.0 found code 20 again.
 The other corners, Cp 1.3 and the mismatch samples have not been run on this drive. One search
 takes 7.5 to 8.5 minutes of one core, against the 4 minutes sought.
 
