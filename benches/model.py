@@ -18,6 +18,7 @@ from measure.bridge import residual
 from measure.response import bandwidth, value_at
 from measure.spectrum import dynamic_range, in_band_snr, worst
 from measure.tone import code_to_signal, dbfs, rail_share, tone_amplitude
+from measure import transimpedance
 from measure.transimpedance import fit
 from measure.waveform import MeasurementError, read_wrdata, require_operating_point
 
@@ -26,9 +27,8 @@ MODEL = ROOT / "model"
 LEVELS = constants.LEVELS
 STEPS_DB = (0, 6, 12, 18)
 PROBE_CODES = (22, 32)
-# the bench's Cc unit; the design's Cf and trim charge (2.3 um MIM) scale with it at the MIM corner
+# the bench's Cc unit; the design's Cref and Cf scale with it at the MIM corner
 CC_UNIT = 50e-15
-TRIM_CHARGE = 12e-15
 # clock edge to valid outputs of the quantizer's latches
 QUANTIZER_DELAY = 1e-9
 # clocks: the loop model's RST ends at the 30th edge (150 ns), as on the transistor burst
@@ -43,7 +43,18 @@ SNR_LEVEL_DBFS = -6.0
 DR_LEVEL_DBFS = -30.0
 CP_SCALES = (0.7, 1.0, 1.3)
 SEED = 1
-JOBS = 2
+# one simulation at a time: signoff runs two corners or samples side by side
+JOBS = 1
+# reference span of the transistor trim bench, used until benches/trim.py is on this branch
+TRIM_SPAN = 0.14
+
+
+def trim_span():
+    """VREFP - VREFN during the trim search: the transistor trim bench's, where it exists."""
+    if (ROOT / "benches/trim.py").is_file():
+        import trim
+        return trim.TRIM_SPAN
+    return TRIM_SPAN
 
 
 def models():
@@ -53,9 +64,12 @@ def models():
 # block decks
 
 def bridge_deck(code):
-    """V(E) and the TIA output at 1 MHz with E driven from VREFP, then the transimpedance from N."""
+    """V(E) and the TIA output with E driven from VREFP, the transimpedance from N, and the TIA output for
+    the trim-charge inverter's output driven, over frequency."""
     span = constants.span(6)
-    holds = "\n".join(f"vhold{k} xdut.db{k} 0 0" for k in range(7)) + "\n" + modulator.static_trim_charge(span)
+    holds = "\n".join(f"vhold{k} xdut.db{k} 0 0" for k in range(7))
+    # the trim-charge inverter's output, on VREFP outside trim, held by a source that the last sweep drives
+    inject = f"vtrim_charge xdut.xbridge.dinj 0 {constants.REFERENCE_CENTRE + span / 2} ac 0"
     return f"""bridge residual and transimpedance, code {code}
 {models()}
 .include {ROOT / 'circuits/gouvel.spice'}
@@ -65,17 +79,18 @@ def bridge_deck(code):
 lhold elec xdut.vcm 1k
 {modulator.top("low", "low", 6, code)}
 {holds}
+{inject}
 iin 0 xdut.n dc 0 ac 0
 .nodeset v(xdut.tia)=1.0
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac lin 1 1meg 1meg
+ac dec 20 100k 1g
 let e_re = real(v(elec))
 let e_im = imag(v(elec))
-let out_re = real(v(xdut.tia))
-let out_im = imag(v(xdut.tia))
+let out_re = real(v(xdut.tia) / v(elec))
+let out_im = imag(v(xdut.tia) / v(elec))
 wrdata residual.dat e_re e_im out_re out_im
 alter vrefp acmag=0
 alter iin acmag=1
@@ -83,6 +98,12 @@ ac dec 20 100k 1g
 let z_re = -real(v(xdut.tia))
 let z_im = -imag(v(xdut.tia))
 wrdata transimpedance.dat z_re z_im
+alter iin acmag=0
+alter vtrim_charge acmag=1
+ac lin 1 1meg 1meg
+let inject_re = real(v(xdut.tia))
+let inject_im = imag(v(xdut.tia))
+wrdata injection.dat inject_re inject_im
 .endc
 .end
 """
@@ -155,15 +176,27 @@ wrdata quantizer.dat {saves}
 
 # block figures
 
-def bridge_figures(folder, code):
-    """V(E)/V(VREFP) and the TIA output at 1 MHz, and the transimpedance sweep, for one Cc code."""
-    e = read_wrdata(folder / "residual.dat", ["e_re", "e_im", "out_re", "out_im"])
+def bridge_sweeps(folder):
+    """V(E)/V(VREFP) at 1 MHz, the output per V(E) and the transimpedance over frequency, and the output
+    for the trim-charge inverter driven at 1 MHz."""
+    e = read_wrdata(folder / "residual.dat", ["frequency", "e_re", "e_im", "out_re", "out_im"])
     z = read_wrdata(folder / "transimpedance.dat", ["frequency", "z_re", "z_im"])
-    ve = complex(e["e_re"][0], e["e_im"][0])
-    vout = complex(e["out_re"][0], e["out_im"][0])
-    frequency, zt = z["frequency"], z["z_re"] + 1j * z["z_im"]
+    injected = read_wrdata(folder / "injection.dat", ["frequency", "inject_re", "inject_im"])
+    at = int(np.argmin(np.abs(e["frequency"] - 1e6)))
+    if abs(e["frequency"][at] / 1e6 - 1) > 0.01 or abs(injected["frequency"][0] / 1e6 - 1) > 0.01:
+        raise MeasurementError(f"{folder}: the sweeps have no point at 1 MHz")
+    return dict(ve=complex(e["e_re"][at], e["e_im"][at]), frequency=e["frequency"],
+                follower=e["out_re"] + 1j * e["out_im"], transimpedance_frequency=z["frequency"],
+                transimpedance=z["z_re"] + 1j * z["z_im"],
+                injected=complex(injected["inject_re"][0], injected["inject_im"][0]))
+
+
+def bridge_residual(sweeps):
+    """Cp - Cc at 1 MHz as the burst bench measures it (measure.bridge)."""
+    at = int(np.argmin(np.abs(sweeps["frequency"] - 1e6)))
+    frequency, zt = sweeps["transimpedance_frequency"], sweeps["transimpedance"]
     z_1mhz = complex(value_at(frequency, zt.real, 1e6), value_at(frequency, zt.imag, 1e6))
-    return ve, residual(ve, vout, z_1mhz, 1e6), frequency, zt
+    return residual(sweeps["ve"], sweeps["follower"][at] * sweeps["ve"], z_1mhz, 1e6)
 
 
 def vga_figures(folder):
@@ -216,30 +249,43 @@ def block_runs(folder):
         for job in [pool.submit(modulator.run_ngspice, *deck) for deck in decks]:
             job.result()
 
-    ve_a, residual_a, frequency, zt = bridge_figures(work["bridge_a"], PROBE_CODES[0])
-    _, residual_b, _, _ = bridge_figures(work["bridge_b"], PROBE_CODES[1])
-    cc_step = (residual_a - residual_b) / (PROBE_CODES[1] - PROBE_CODES[0])
-    if not 0.5 * CC_UNIT < cc_step < 1.5 * CC_UNIT:
-        raise MeasurementError(f"Cc step {cc_step * 1e15:.1f} fF is far from the {CC_UNIT * 1e15:.0f} fF unit")
-    # the MIM corner scales Cref and Cf as it scales the Cc unit
-    mim = cc_step / CC_UNIT
+    sweeps = {code: bridge_sweeps(work[name]) for code, name in zip(PROBE_CODES, ("bridge_a", "bridge_b"))}
+    # the MIM corner scales Cref, Cf and the Cc unit alike; the unit comes from the bridge model's residual line
+    unit = -(bridge_residual(sweeps[PROBE_CODES[1]]) - bridge_residual(sweeps[PROBE_CODES[0]])) \
+        / (PROBE_CODES[1] - PROBE_CODES[0])
+    if not 0.5 * CC_UNIT < unit < 1.5 * CC_UNIT:
+        raise MeasurementError(f"Cc step {unit * 1e15:.1f} fF is far from the {CC_UNIT * 1e15:.0f} fF unit")
+    mim = unit / CC_UNIT
     cref, cf = constants.CREF * mim, constants.CF * mim
-    resistance, poles, fit_error = fit(frequency, zt, cf)
+    tia, fit_error = fit([(code, s["transimpedance_frequency"], s["transimpedance"]) for code, s in sweeps.items()],
+                         cf, unit)
+    input_pole, found, follower_error = transimpedance.fit_follower(
+        [(code, s["frequency"], s["follower"]) for code, s in sweeps.items()], tia, cf, unit)
+    residuals = dict(zip(sweeps, found))
+    cc_step = (residuals[PROBE_CODES[0]] - residuals[PROBE_CODES[1]]) / (PROBE_CODES[1] - PROBE_CODES[0])
+    first = sweeps[PROBE_CODES[0]]
+    z_1mhz = transimpedance.transimpedance([1e6], tia["rf"], cf, tia["tia_node_zero"] + PROBE_CODES[0] * unit,
+                                           tia["tia_gain"], tia["tia_bandwidth"], tia["tia_pole"])[0]
+    # the inverter's output moves the charge C_inj v on N: the output is -Zt s C_inj v
+    trim_charge = (-first["injected"] / (z_1mhz * 2j * math.pi * 1e6)).real
+    if not 0 < trim_charge < 10 * CC_UNIT:
+        raise MeasurementError(f"trim charge capacitance {trim_charge * 1e15:.1f} fF is out of range")
     delays = delay.measure(work["delay"])
     corner = constants.CORNERS.get(os.environ.get("SIGNOFF_CORNER", "tt"), constants.CORNERS["tt"])
     table = {
         "element_branches": 1, "element_rm0": constants.RM, "element_lm0": constants.LM, "element_cm0": constants.CM,
         "element_cp": constants.CP, "temperature": float(os.environ.get("SIGNOFF_TEMP", corner["temp"])) + 273.15,
-        "cref": cref, "node_capacitance": cref / ve_a.real,
-        "residual_zero": residual_a + PROBE_CODES[0] * cc_step, "cc_step": cc_step,
-        "cf": cf, "rf": resistance, "trim_charge": TRIM_CHARGE * mim,
-        "tia_pole0": poles[0], "tia_pole1": poles[1], "tia_noise": noise_figure(work["noise"]),
+        "cref": cref, "node_capacitance": cref / first["ve"].real,
+        "residual_zero": residuals[PROBE_CODES[0]] + PROBE_CODES[0] * cc_step, "cc_step": cc_step,
+        "cf": cf, "trim_charge": trim_charge, **tia, "tia_node_step": unit, "tia_input_pole": input_pole,
+        "tia_noise": noise_figure(work["noise"]),
         **vga_figures(work["vga"]), **quantizer_figures(work["quantizer"]),
         "quantizer_delay": QUANTIZER_DELAY,
         **{f"dac_span{k}": constants.span(step) for k, step in enumerate(STEPS_DB)},
+        "dac_span_trim": trim_span(),
         "dac_delay": delays["delay_ns"] * 1e-9,
     }
-    return table, fit_error
+    return table, dict(fit=fit_error, follower=follower_error)
 
 
 def write_parameters(path, table):
@@ -359,9 +405,14 @@ def main():
         print(f"cc_code_cp{cp * 10:.0f} = {code}")
     print(f"cc_residual_ff = {(table['residual_zero'] - codes[1.0] * table['cc_step']) * 1e15:.1f}")
     print(f"rf_kohm = {table['rf'] / 1e3:.2f}")
-    print(f"tia_pole0_mhz = {table['tia_pole0'] / 1e6:.2f}")
-    print(f"tia_pole1_mhz = {table['tia_pole1'] / 1e6:.2f}")
-    print(f"tia_fit_error_pct = {100 * fit_error:.2f}")
+    print(f"tia_gain = {table['tia_gain']:.1f}")
+    print(f"tia_bandwidth_mhz = {table['tia_bandwidth'] / 1e6:.1f}")
+    print(f"tia_pole_mhz = {table['tia_pole'] / 1e6:.1f}")
+    print(f"tia_input_pole_mhz = {table['tia_input_pole'] / 1e6:.1f}")
+    print(f"tia_node_zero_ff = {table['tia_node_zero'] * 1e15:.1f}")
+    print(f"tia_fit_error_pct = {100 * fit_error['fit']:.2f}")
+    print(f"follower_error_pct = {100 * fit_error['follower']:.2f}")
+    print(f"trim_charge_ff = {table['trim_charge'] * 1e15:.2f}")
     print(f"tia_noise_pa_rthz = {table['tia_noise'] * 1e12:.3f}")
     print(f"dac_delay_ns = {table['dac_delay'] * 1e9:.3f}")
     print(f"threshold_error_mv = {1e3 * max(abs(table[f'threshold{k}'] - (k - 3) * constants.QUANTIZER_LSB) for k in range(7)):.2f}")

@@ -101,15 +101,16 @@ module gouvel_loop_model #(
             element.set_branch(b, lookup($sformatf("element_rm%0d", b)), lookup($sformatf("element_lm%0d", b)),
                                lookup($sformatf("element_cm%0d", b)), lookup("temperature"), 1000 * seed + b);
         bridge.configure(lookup("cref"), lookup("element_cp"), cp_scale, lookup("node_capacitance"),
-                         lookup("residual_zero"), lookup("cc_step"), lookup("cf"), lookup("rf"),
-                         lookup("trim_charge"));
-        tia.configure(lookup("tia_pole0"), lookup("tia_pole1"), lookup("tia_noise"), 1000 * seed + 999);
+                         lookup("residual_zero"), lookup("cc_step"), lookup("trim_charge"));
+        tia.configure(lookup("rf"), lookup("cf"), lookup("tia_gain"), lookup("tia_bandwidth"), lookup("tia_pole"),
+                      lookup("tia_input_pole"), lookup("tia_node_zero"), lookup("tia_node_step"),
+                      lookup("tia_noise"), 1000 * seed + 999);
         for (int step = 0; step < 4; step++)
             vga.configure(step, lookup($sformatf("vga_gain%0d", step)), lookup($sformatf("vga_bandwidth%0d", step)));
         for (int k = 0; k < 7; k++)
             quantizer.set_threshold(k, lookup($sformatf("threshold%0d", k)));
         dac.configure(lookup("dac_span0"), lookup("dac_span1"), lookup("dac_span2"), lookup("dac_span3"),
-                      lookup("dac_delay"));
+                      lookup("dac_span_trim"), lookup("dac_delay"));
         quantizer_delay = lookup("quantizer_delay");
     end
 
@@ -154,7 +155,7 @@ module gouvel_loop_model #(
         real h;
         real offset;
         real ve_start, ve_end, im_start, im_end;
-        real ideal_start, ideal_end, tia_start, tia_end;
+        real tia_start, tia_end;
         real level, injected, noise;
         int code;
         bit late;
@@ -165,7 +166,6 @@ module gouvel_loop_model #(
             for (int phase = 0; phase < 2; phase++) begin
                 h = phase ? (period - dac.delay) / STEPS_AFTER : dac.delay / STEPS_BEFORE;
                 element.prepare(phase, h);
-                tia.prepare(phase, h);
                 vga.prepare(phase, h);
             end
             prepared_period = period;
@@ -177,12 +177,12 @@ module gouvel_loop_model #(
             code = late ? code_new : code_old;
             level = dac.level(code, late ? trim : trim_old, late ? pattern : pattern_old, step);
             injected = dac.injection(late ? trim : trim_old, late ? pattern : pattern_old, step);
-            noise = tia.noise(late, noisy);
+            noise = tia.noise(h, noisy);
             element.advance(late, h, bridge.drive(level), bridge.node_capacitance(), reset, source(last_edge + offset + h / 2),
                             noisy, ve_start, ve_end, im_start, im_end);
-            bridge.advance(h, cc_code, ve_start, ve_end, im_start, im_end, injected, noise, trim, trim_reset, reset,
-                           ideal_start, ideal_end);
-            tia.advance(late, ideal_start, ideal_end, reset, tia_start, tia_end);
+            tia.advance(late, cc_code, trim, reset || trim_reset, h, ve_start, ve_end,
+                        bridge.instant(cc_code, ve_start, injected), bridge.instant(cc_code, ve_end, injected),
+                        im_start + noise, im_end + noise, tia_start, tia_end);
             vga.advance(late, step, tia_start, tia_end, reset, vq);
             offset += h;
         end
@@ -200,7 +200,8 @@ module gouvel_loop_model #(
             $fatal(1, "gouvel_loop_model: gain select %b is not one-hot", gain);
         end
         if (started)
-            integrate(now - last_edge);
+            // whole picoseconds, so that equal periods reuse their step coefficients
+            integrate($rtoi((now - last_edge) * 1e12 + 0.5) * 1e-12);
         started = 1;
         last_edge = now;
         // the comparators stay preset to code 4 while RST is high

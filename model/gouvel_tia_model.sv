@@ -1,55 +1,244 @@
-// TIA closed loop: the poles beyond Rf Cf, applied to the ideal output, and its input noise current at N
+// TIA with its feedback network: an OTA of DC gain A0, dominant pole and second pole, that sees V(E)
+// through the E side's input pole and N directly, with Rf || Cf from its output to N and C_N on N.
+// Inputs are V(E), the charge Q that the bridge puts on N at once (residual and trim charge) and the
+// current into N (motional arm and noise). Each sub-step is exact for inputs that ramp over it.
 `timescale 1ns / 1ps
 
 module gouvel_tia_model ();
 
-    real pole [2];
+    localparam int STATES = 4;
+    localparam int INPUTS = 3;
+    localparam int SIZE = STATES + 2 * INPUTS;
+    localparam real TWO_PI = 6.283185307179586;
+    // feedback modes: Rf and Cf, Cf alone (TRIM), Cf shorted (TRIM_RESET or RST)
+    localparam int CLOSED = 0, INTEGRATING = 1, SHORTED = 2;
+
+    real rf, cf, dc_gain, dominant, second, input_pole, node_zero, node_step;
     real noise_density;
     integer seed;
-    real state [2];
-    // step coefficients for the two sub-step lengths: decay and ramp weight of each pole, noise scale
-    real decay [2][2];
-    real ramp [2][2];
-    real noise_scale [2];
+    // state: E side's pole, OTA's dominant pole, output, and w = Cf x - Q - C_N u (x across Zf, u the OTA input)
+    real state [STATES];
+    // step matrices by phase and mode: state, input at the start, input ramp
+    real phi [2][3][STATES][STATES];
+    real start_gain [2][3][STATES][INPUTS];
+    real ramp_gain [2][3][STATES][INPUTS];
+    real prepared_h [2][3];
+    int prepared_code [2][3];
+    // units of w and of the inputs Q and i in the exponential, so that its entries are of order one
+    real unit_state [STATES];
+    real unit_input [INPUTS];
+    // scratch for the matrix exponential
+    real work [SIZE][SIZE];
+    real power [SIZE][SIZE];
+    real sum [SIZE][SIZE];
+    real product [SIZE][SIZE];
 
-    task automatic configure(input real pole0, input real pole1, input real density, input integer noise_seed);
-        pole[0] = pole0;
-        pole[1] = pole1;
+    task automatic configure(input real rf_value, input real cf_value, input real gain_value, input real bandwidth,
+                             input real pole_value, input real input_pole_value, input real node_zero_value,
+                             input real node_step_value, input real density, input integer noise_seed);
+        rf = rf_value;
+        cf = cf_value;
+        dc_gain = gain_value;
+        dominant = TWO_PI * bandwidth / gain_value;
+        second = TWO_PI * pole_value;
+        input_pole = TWO_PI * input_pole_value;
+        node_zero = node_zero_value;
+        node_step = node_step_value;
         noise_density = density;
         seed = noise_seed;
-        state[0] = 0.0;
-        state[1] = 0.0;
+        for (int phase = 0; phase < 2; phase++)
+            for (int mode = 0; mode < 3; mode++) begin
+                prepared_h[phase][mode] = 0.0;
+                prepared_code[phase][mode] = -1;
+            end
+        unit_state = '{1.0, 1.0, 1.0, cf_value};
+        unit_input = '{1.0, cf_value, cf_value / 1.0e-9};
+        for (int k = 0; k < STATES; k++)
+            state[k] = 0.0;
     endtask
 
-    // exact step of a unit-gain pole for an input that ramps over a sub-step of h seconds
-    task automatic prepare(input int phase, input real h);
-        real tau;
-        for (int k = 0; k < 2; k++) begin
-            tau = 1.0 / (6.283185307179586 * pole[k]);
-            decay[phase][k] = $exp(-h / tau);
-            ramp[phase][k] = 1.0 - tau / h * (1.0 - decay[phase][k]);
+    function automatic real node(input int code);
+        return node_zero + code * node_step;
+    endfunction
+
+    // product = work * power, then power = product
+    task automatic multiply();
+        real total;
+        for (int r = 0; r < SIZE; r++)
+            for (int c = 0; c < SIZE; c++) begin
+                total = 0.0;
+                for (int k = 0; k < SIZE; k++)
+                    total += work[r][k] * power[k][c];
+                product[r][c] = total;
+            end
+        for (int r = 0; r < SIZE; r++)
+            for (int c = 0; c < SIZE; c++)
+                power[r][c] = product[r][c];
+    endtask
+
+    // sum = exp(work) by scaling, a Taylor series and squaring
+    task automatic exponential();
+        real norm, row;
+        int squarings;
+        norm = 0.0;
+        for (int r = 0; r < SIZE; r++) begin
+            row = 0.0;
+            for (int c = 0; c < SIZE; c++)
+                row += (work[r][c] < 0.0) ? -work[r][c] : work[r][c];
+            if (row > norm)
+                norm = row;
         end
-        noise_scale[phase] = noise_density / $sqrt(2.0 * h) / 1.0e6;
+        squarings = 0;
+        while (norm > 0.25) begin
+            norm /= 2.0;
+            squarings++;
+        end
+        for (int r = 0; r < SIZE; r++)
+            for (int c = 0; c < SIZE; c++) begin
+                work[r][c] /= 2.0 ** squarings;
+                power[r][c] = (r == c) ? 1.0 : 0.0;
+                sum[r][c] = power[r][c];
+            end
+        for (int term = 1; term <= 8; term++) begin
+            multiply();
+            for (int r = 0; r < SIZE; r++)
+                for (int c = 0; c < SIZE; c++) begin
+                    power[r][c] /= term;
+                    sum[r][c] += power[r][c];
+                end
+        end
+        repeat (squarings) begin
+            for (int r = 0; r < SIZE; r++)
+                for (int c = 0; c < SIZE; c++) begin
+                    work[r][c] = sum[r][c];
+                    power[r][c] = sum[r][c];
+                end
+            multiply();
+            for (int r = 0; r < SIZE; r++)
+                for (int c = 0; c < SIZE; c++)
+                    sum[r][c] = power[r][c];
+        end
+    endtask
+
+    // continuous-time matrices of one mode at one code, into work as [M h, B h, 0; 0, 0, I; 0, 0, 0]
+    task automatic system(input int mode, input int code, input real h);
+        real a, g;
+        real u_state [STATES];
+        real u_input [INPUTS];
+        real x_state [STATES];
+        real x_input [INPUTS];
+        real m [STATES][STATES];
+        real b [STATES][INPUTS];
+        a = 1.0 / (cf + node(code));
+        g = (mode == CLOSED) ? 1.0 / rf : 0.0;
+        // OTA input u = V(E) - V(N), and x = V(N) - output
+        if (mode == SHORTED) begin
+            u_state = '{0.0, 0.0, -1.0, 0.0};
+            u_input = '{1.0, 0.0, 0.0};
+        end else begin
+            u_state = '{0.0, 0.0, -a * cf, -a};
+            u_input = '{a * cf, -a, 0.0};
+        end
+        for (int k = 0; k < STATES; k++)
+            x_state[k] = -u_state[k] - (k == 2 ? 1.0 : 0.0);
+        for (int k = 0; k < INPUTS; k++)
+            x_input[k] = -u_input[k] + (k == 0 ? 1.0 : 0.0);
+        for (int r = 0; r < STATES; r++) begin
+            for (int c = 0; c < STATES; c++)
+                m[r][c] = 0.0;
+            for (int c = 0; c < INPUTS; c++)
+                b[r][c] = 0.0;
+        end
+        // E side: d ea/dt = p_in (V(E) - ea)
+        m[0][0] = -input_pole;
+        b[0][0] = input_pole;
+        // dominant pole: dz/dt = p_a (A0 (u + ea - V(E)) - z)
+        for (int c = 0; c < STATES; c++)
+            m[1][c] = dominant * dc_gain * u_state[c];
+        m[1][0] += dominant * dc_gain;
+        m[1][1] -= dominant;
+        for (int c = 0; c < INPUTS; c++)
+            b[1][c] = dominant * dc_gain * u_input[c];
+        b[1][0] -= dominant * dc_gain;
+        // second pole: d out/dt = p_2 (z - out)
+        m[2][1] = second;
+        m[2][2] = -second;
+        // charge: dw/dt = i - x / Rf; held while Cf is shorted
+        if (mode != SHORTED) begin
+            for (int c = 0; c < STATES; c++)
+                m[3][c] = -g * x_state[c];
+            for (int c = 0; c < INPUTS; c++)
+                b[3][c] = -g * x_input[c];
+            b[3][2] += 1.0;
+        end
+        for (int r = 0; r < SIZE; r++)
+            for (int c = 0; c < SIZE; c++)
+                work[r][c] = 0.0;
+        for (int r = 0; r < STATES; r++) begin
+            for (int c = 0; c < STATES; c++)
+                work[r][c] = m[r][c] * h * unit_state[c] / unit_state[r];
+            for (int c = 0; c < INPUTS; c++)
+                work[r][STATES + c] = b[r][c] * h * unit_input[c] / unit_state[r];
+        end
+        for (int k = 0; k < INPUTS; k++)
+            work[STATES + k][STATES + INPUTS + k] = 1.0;
+    endtask
+
+    // step matrices for a sub-step of h seconds in one mode at one Cc code, kept until either changes
+    task automatic prepare(input int phase, input int mode, input real h, input int code);
+        if (h == prepared_h[phase][mode] && code == prepared_code[phase][mode])
+            return;
+        system(mode, code, h);
+        exponential();
+        for (int r = 0; r < STATES; r++) begin
+            for (int c = 0; c < STATES; c++)
+                phi[phase][mode][r][c] = sum[r][c] * unit_state[r] / unit_state[c];
+            for (int c = 0; c < INPUTS; c++) begin
+                start_gain[phase][mode][r][c] = sum[r][STATES + c] * unit_state[r] / unit_input[c];
+                ramp_gain[phase][mode][r][c] = sum[r][STATES + INPUTS + c] * unit_state[r] / unit_input[c];
+            end
+        end
+        prepared_h[phase][mode] = h;
+        prepared_code[phase][mode] = code;
     endtask
 
     // current noise at N, sized for a sample held over the sub-step
-    function automatic real noise(input int phase, input bit noisy);
-        return noisy ? noise_scale[phase] * $dist_normal(seed, 0, 1000000) : 0.0;
+    function automatic real noise(input real h, input bit noisy);
+        return noisy ? noise_density / $sqrt(2.0 * h) / 1.0e6 * $dist_normal(seed, 0, 1000000) : 0.0;
     endfunction
 
-    task automatic advance(input int phase, input real in_start, input real in_end, input bit reset,
+    // one sub-step; the output at its start and end
+    function automatic int mode_of(input bit trim, input bit shorted);
+        return shorted ? SHORTED : (trim ? INTEGRATING : CLOSED);
+    endfunction
+
+    task automatic advance(input int phase, input int code, input bit trim, input bit shorted, input real h,
+                           input real ve_start, input real ve_end, input real charge_start, input real charge_end,
+                           input real current_start, input real current_end,
                            output real out_start, output real out_end);
-        real middle_start;
-        if (reset) begin
-            state[0] = in_end;
-            state[1] = in_end;
+        int mode;
+        real next [STATES];
+        real u_start [INPUTS];
+        real u_step [INPUTS];
+        mode = mode_of(trim, shorted);
+        prepare(phase, mode, h, code);
+        u_start = '{ve_start, charge_start, current_start};
+        u_step = '{ve_end - ve_start, charge_end - charge_start, current_end - current_start};
+        if (shorted)
+            state[3] = -charge_start - node(code) * (ve_start - state[2]);
+        out_start = state[2];
+        for (int r = 0; r < STATES; r++) begin
+            next[r] = 0.0;
+            for (int c = 0; c < STATES; c++)
+                next[r] += phi[phase][mode][r][c] * state[c];
+            for (int c = 0; c < INPUTS; c++)
+                next[r] += start_gain[phase][mode][r][c] * u_start[c] + ramp_gain[phase][mode][r][c] * u_step[c];
         end
-        middle_start = state[0];
-        out_start = state[1];
-        state[0] = decay[phase][0] * state[0] + (1.0 - decay[phase][0]) * in_start + (in_end - in_start) * ramp[phase][0];
-        state[1] = decay[phase][1] * state[1] + (1.0 - decay[phase][1]) * middle_start
-                   + (state[0] - middle_start) * ramp[phase][1];
-        out_end = state[1];
+        for (int r = 0; r < STATES; r++)
+            state[r] = next[r];
+        if (shorted)
+            state[3] = -charge_end - node(code) * (ve_end - state[2]);
+        out_end = state[2];
     endtask
 
 endmodule

@@ -1,13 +1,13 @@
-// Cc trim search on the loop model: the control logic's sequencer drives TRIM, TRIM_RESET, PAT and the
-// code after RST; the found code is printed as "cc_code = N". +tgc_step= is the step before and after.
+// Cc trim search on the loop model: the control logic, with its own parameter defaults, drives TRIM,
+// TRIM_RESET, PAT and the code; the found code is printed as "cc_code = N". As on the transistor trim
+// bench, the search starts at 20 ns and RST releases E at 30 ns, in the first PAT half. +tgc_step= is the
+// step outside the search.
 `timescale 1ns / 1ps
 
 module gouvel_trim_bench #(
     parameter int STEPS_BEFORE = 1,
     parameter int STEPS_AFTER = 3,
-    parameter int PERIODS_PER_BIT = 2,
-    // RST, then the search must end within this many clocks
-    parameter int RESET_CLOCKS = 30,
+    // the search must end within this many clocks
     parameter int LIMIT_CLOCKS = 2000
 );
 
@@ -21,7 +21,7 @@ module gouvel_trim_bench #(
     logic [5:0] cc_code;
     logic [6:0] thermometer;
 
-    gouvel_control #(.PERIODS_PER_BIT(PERIODS_PER_BIT)) control (
+    gouvel_control control (
         .clock(clock),
         .reset_n(reset_n),
         .tgc_step(tgc_step),
@@ -51,15 +51,12 @@ module gouvel_trim_bench #(
     initial begin
         integer step;
         if (!$value$plusargs("tgc_step=%d", step))
-            step = 1;
+            step = 0;
         tgc_step = step;
         #1 reset_n = 0;
-        repeat (2) @(posedge clock);
-        @(negedge clock) reset_n = 1;
-        repeat (RESET_CLOCKS) @(posedge clock);
-        @(negedge clock) reset = 0;
-        @(negedge clock) trim_start = 1;
-        @(negedge clock) trim_start = 0;
+        #0.1 reset_n = 1;
+        #18.9 trim_start = 1;
+        #10 reset = 0;
         repeat (LIMIT_CLOCKS) begin
             @(posedge clock);
             if (trim_done) begin

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.spectrum import dynamic_range, in_band_snr, worst, zero_snr_level
-from measure.transimpedance import fit, model
+from measure.transimpedance import fit, fit_follower, follower, transimpedance
 from measure.waveform import MeasurementError
 
 RATE = 200e6
@@ -57,20 +57,53 @@ def test_worst_in_both_orders():
         worst({"a": float("nan")})
 
 
-def test_transimpedance_fit_recovers_its_poles():
+TIA = dict(rf=108e3, tia_gain=80.0, tia_bandwidth=0.9e9, tia_pole=0.5e9, tia_node_zero=1.6e-12)
+CF = 48e-15
+STEP = 48e-15
+
+
+def sweep(code, figures=TIA):
     frequency = np.logspace(5, 9, 81)
-    response = model(frequency, 100e3, 50e-15, [12e6, 180e6])
-    resistance, poles, error = fit(frequency, response, 50e-15)
-    assert resistance == pytest.approx(100e3, rel=1e-3)
-    assert poles[0] == pytest.approx(12e6, rel=1e-2)
-    assert poles[1] == pytest.approx(180e6, rel=1e-2)
+    return frequency, transimpedance(frequency, figures["rf"], CF, figures["tia_node_zero"] + code * STEP,
+                                     figures["tia_gain"], figures["tia_bandwidth"], figures["tia_pole"])
+
+
+def test_transimpedance_is_a_pole_pair_near_its_natural_frequency():
+    # C_N Rf / (2 pi GBW) sets the pair: the response peaks above Rf before it falls
+    frequency, response = sweep(22)
+    assert abs(response[0]) == pytest.approx(108e3 * 80 / 81, rel=1e-2)
+    assert np.max(np.abs(response)) > abs(response[0])
+    assert abs(response[-1]) < 0.01 * abs(response[0])
+
+
+def test_transimpedance_fit_recovers_the_ota_and_node():
+    figures, error = fit([(22, *sweep(22)), (32, *sweep(32))], CF, STEP)
+    for name, value in TIA.items():
+        assert figures[name] == pytest.approx(value, rel=2e-2), name
     assert error < 1e-3
 
 
 def test_transimpedance_fit_refuses_a_wrong_sign_or_short_sweep():
+    frequency, response = sweep(22)
+    with pytest.raises(MeasurementError):
+        fit([(22, frequency, -response)], CF, STEP)
+    with pytest.raises(MeasurementError):
+        fit([(22, frequency[:5], response[:5])], CF, STEP)
+    with pytest.raises(MeasurementError):
+        fit([], CF, STEP)
+
+
+def test_follower_fit_recovers_the_residual_and_its_sign():
     frequency = np.logspace(5, 9, 81)
-    response = model(frequency, 100e3, 50e-15, [12e6, 180e6])
+    sweeps = []
+    for code, residual in ((22, 120e-15), (32, -360e-15)):
+        node = TIA["tia_node_zero"] + code * STEP
+        sweeps.append((code, frequency, follower(frequency, TIA["rf"], CF, node, TIA["tia_gain"], TIA["tia_bandwidth"],
+                                                 TIA["tia_pole"], residual, 2e9)))
+    pole, residuals, error = fit_follower(sweeps, TIA, CF, STEP)
+    assert pole == pytest.approx(2e9, rel=2e-2)
+    assert residuals[0] == pytest.approx(120e-15, abs=2e-15)
+    assert residuals[1] == pytest.approx(-360e-15, abs=2e-15)
+    assert error < 1e-3
     with pytest.raises(MeasurementError):
-        fit(frequency, -response, 50e-15)
-    with pytest.raises(MeasurementError):
-        fit(frequency[:5], response[:5], 50e-15)
+        fit_follower([(22, frequency[:4], sweeps[0][2][:4])], TIA, CF, STEP)
