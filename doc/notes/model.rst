@@ -121,7 +121,9 @@ The output-per-V(E) error is the largest distance of the model from the AC run, 
 to 200 MHz; below 50 MHz it is within 2 % at tt, and it grows above 100 MHz, where the drawn E and N
 wiring couple directly. The threshold error resolves no finer than the 2 mV a clock of the ramp.
 
-BURST_TONE_LINE
+``model_burst_tone`` at tt, standalone (code 23, 6 dB, -6 dBFS, 5 MHz burst from 0.2 us for 1.5 us,
+fit over the last 0.6 us): -8.85 dBFS against -8.26 dBFS on transistors, 0.59 dB apart (-8.72 with
+the former TIA). It was not run at ss_cold and ff_hot.
 
 Failures met
 ------------
