@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+import model
 import modulator
 import trim
 from measure.power import average_power
@@ -52,7 +53,7 @@ vsrc src 0 sin(0 {amplitude:.5e} {TONE_HZ} {BURST_START} 0 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option noinit
+option noinit klu
 save {saves}
 tran 20p {stop} 0 {MAX_STEP}
 wrdata burst.dat {saves}
@@ -82,6 +83,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gain", type=int, choices=sorted(modulator.GAIN_BITS), default=6, help="TGC step, dB")
     parser.add_argument("--level", type=float, default=-6.0, help="input level, dBFS")
+    parser.add_argument("--model", action="store_true", help="also run the loop model on the same stimulus")
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     rate = 1 / modulator.CLOCK_PERIOD
@@ -100,6 +102,9 @@ def main():
         rails = rail_share(codes[instants >= BURST_START], LEVELS)
         power = average_power(table["time"], [table[f"v({n})"] for n in SOURCES.values()],
                               [table[f"i({s})"] for s in SOURCES], BURST_START, stop)
+        if args.model:
+            model_tone = model.model_burst_tone(folder, code, args.gain, args.level, TONE_HZ, BURST_START,
+                                                BURST_LENGTH, FIT_LENGTH)
     except (MeasurementError, RuntimeError) as error:
         sys.exit(f"burst: {error}")
     np.savetxt(folder / "codes.txt", np.column_stack([instants, codes]), fmt="%.4e %d",
@@ -112,6 +117,9 @@ def main():
     print(f"other_line_dbfs = {dbfs(max(line, 1e-6)):.2f}")
     print(f"other_line_mhz = {line_hz / 1e6:.2f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    if args.model:
+        print(f"model_tone_dbfs = {model_tone:.3f}")
+        print(f"agreement_db = {abs(model_tone - dbfs(amplitude)):.3f}")
 
 
 if __name__ == "__main__":

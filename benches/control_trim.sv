@@ -1,8 +1,10 @@
 // Self-checking bench of the control logic around the loop model at one Cp (+cp_scale= to the model).
 // It first probes the model's trim difference at every Cc code with its own drive and takes the
 // right code from the search rule: the highest code whose difference is not negative, less one,
-// saturating at 0. It then resets the model, lets the control logic search, and checks the code it
-// finds, that Cc ends at or below Cp, and that every TGC step and the trim step select their gain.
+// saturating at 0. It then resets the model and lets the control logic search. The code found must
+// equal a reference search run on the levels that the logic read, lie within one code of the rule
+// (the model's element keeps some charge from the codes tried before, so a difference near zero can
+// change sign), and leave Cc at or below Cp; every TGC step and the trim step must select their gain.
 `timescale 1ns / 1ps
 
 module control_trim;
@@ -142,6 +144,49 @@ module control_trim;
         end
     endtask
 
+    // reference search on the levels the logic reads: at the end of the first clock after each PAT
+    // edge once Cf is released, high reads after falling edges and low reads after rising ones
+    logic       pattern_last = 1'b0;
+    logic       high_pending = 1'b0;
+    int         reads = 0;
+    int         high_sum = 0;
+    int         low_sum = 0;
+    int         reference_bit = 5;
+    int         reference_kept = 0;
+    int         reference_code = -1;
+    logic       measuring = 1'b0;
+
+    always_ff @(posedge clock) begin
+        pattern_last <= pattern;
+        if (!trim) begin
+            measuring <= 1'b0;
+        end else if (trim_reset) begin
+            measuring <= 1'b0;
+            high_pending <= 1'b0;
+            high_sum = 0;
+            low_sum = 0;
+            reads = 0;
+        end else begin
+            measuring <= 1'b1;
+        end
+        if (measuring && pattern_last && !pattern) begin
+            high_sum = high_sum + int'($countones(thermometer));
+            high_pending <= 1'b1;
+        end
+        if (measuring && !pattern_last && pattern && high_pending) begin
+            low_sum = low_sum + int'($countones(thermometer));
+            high_pending <= 1'b0;
+            reads = reads + 1;
+            if (reads == PERIODS_PER_BIT) begin
+                if (high_sum >= low_sum && high_sum != 0)
+                    reference_kept = reference_kept | (1 << reference_bit);
+                if (reference_bit == 0)
+                    reference_code = (reference_kept > 0) ? reference_kept - 1 : 0;
+                reference_bit = reference_bit - 1;
+            end
+        end
+    end
+
     real cp_scale;
     real residual;
     int  right_code;
@@ -193,7 +238,10 @@ module control_trim;
         repeat (2) @(negedge clock);
         if (trim)
             fail("trim still set after the search");
-        if (cc_code != 6'(right_code))
+        if (int'(cc_code) != reference_code)
+            fail($sformatf("Cp scale %.2f: the search found code %0d, the reference search on its reads %0d",
+                           cp_scale, cc_code, reference_code));
+        if (int'(cc_code) > right_code + 1 || int'(cc_code) < right_code - 1)
             fail($sformatf("Cp scale %.2f: the search found code %0d, the rule gives %0d", cp_scale,
                            cc_code, right_code));
         residual = model.bridge.residual(int'(cc_code));
@@ -201,8 +249,8 @@ module control_trim;
             fail($sformatf("Cp scale %.2f: Cc ends above Cp, residual %.1f fF", cp_scale, 1e15 * residual));
         sweep_steps();
 
-        $display("Cp scale %.2f: code %0d (rule %0d, highest code not negative %0d), residual %.1f fF, %0d clocks",
-                 cp_scale, cc_code, right_code, highest, 1e15 * residual, search_clocks);
+        $display("Cp scale %.2f: code %0d (reference %0d, rule %0d, highest code not negative %0d), residual %.1f fF, %0d clocks",
+                 cp_scale, cc_code, reference_code, right_code, highest, 1e15 * residual, search_clocks);
         $display("failures = %0d", failures);
         $finish;
     end

@@ -39,8 +39,8 @@ for corner in slow fast; do
         slow) liberty=$libs/sky130_fd_sc_hd__ss_n40C_1v60.lib ;;
         fast) liberty=$libs/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
     esac
-    STA_LIBERTY=$liberty STA_NETLIST=$results/6_final.v STA_SDC=$root/flow/constraint.sdc \
-        STA_SPEF=$results/6_final.spef sta -no_init -no_splash -exit "$root/flow/sta.tcl" \
+    STA_LIBERTY=$liberty STA_DATABASE=$results/6_final.odb STA_SDC=$root/flow/constraint.sdc \
+        STA_SPEF=$results/6_final.spef openroad -no_init -no_splash -exit "$root/flow/sta.tcl" \
         > "$work/sta_$corner.log" 2>&1
     python3 - "$work/sta_$corner.log" "$corner" <<'PY'
 import re, sys

@@ -1,7 +1,7 @@
 # Worst setup and hold slack of the routed control logic with one Liberty loaded
+# The routed database holds every cell, the antenna diodes too, which the written netlist leaves out
 read_liberty $::env(STA_LIBERTY)
-read_verilog $::env(STA_NETLIST)
-link_design gouvel_control
+read_db $::env(STA_DATABASE)
 read_sdc $::env(STA_SDC)
 read_spef $::env(STA_SPEF)
 set_propagated_clock [all_clocks]

@@ -53,6 +53,8 @@ module gouvel_trim_sequencer #(
     logic                  keep;
     logic [BITS-1:0]       decided;
     logic [BITS-1:0]       trial;
+    logic [BITS-1:0]       code_less;
+    logic [BITS-1:0]       kept_less;
 
     // quantizer level: ones in the thermometer code
     always_comb begin
@@ -70,7 +72,6 @@ module gouvel_trim_sequencer #(
     // the crossing the TIA output leaves the quantizer's range downwards in both halves.
     assign keep = (high_sum >= low_sum) && (high_sum != '0);
     assign decided = keep ? code : kept;
-    assign trial = BITS'(1) << (bit_index - 1'b1);
 
     always_ff @(posedge clock or negedge reset_n) begin
         if (!reset_n) begin
@@ -82,6 +83,9 @@ module gouvel_trim_sequencer #(
             kept <= '0;
             code <= '0;
             level <= '0;
+            trial <= '0;
+            code_less <= '0;
+            kept_less <= '0;
             high_seen <= 1'b0;
             high_sum <= '0;
             low_sum <= '0;
@@ -89,6 +93,13 @@ module gouvel_trim_sequencer #(
         end else begin
             start_last <= start;
             level <= count;
+
+            // Candidates for the next code, ready long before a decision: code and kept hold still
+            // through the reads. The back-off saturates at zero.
+            trial <= BITS'(1) << (bit_index - 1'b1);
+            code_less <= (code == '0) ? '0 : code - 1'b1;
+            kept_less <= (kept == '0) ? '0 : kept - 1'b1;
+
             phase <= (state == IDLE || phase == PHASE_BITS'(PERIOD - 1)) ? '0 : phase + 1'b1;
 
             case (state)
@@ -140,7 +151,7 @@ module gouvel_trim_sequencer #(
                         // back off one LSB so that Cc stays below Cp
                         state <= IDLE;
                         done <= 1'b1;
-                        code <= (decided == '0) ? '0 : decided - 1'b1;
+                        code <= keep ? code_less : kept_less;
                     end else begin
                         state <= EMPTY;
                         bit_index <= bit_index - 1'b1;
