@@ -13,9 +13,15 @@ registered, so they follow the step one clock later.
 The search is a 6-bit successive approximation from the MSB. For each bit, TRIM_RESET shorts Cf
 while PAT keeps running and releases it at a fixed PAT phase; the logic then reads the
 quantizer's level (the number of ones in the thermometer code) at the end of each high half of
-PAT and of the low half after it, sums high minus low over two periods and keeps the bit unless
-the sum is negative. After the last bit it backs off one LSB, saturating at code 0, so that Cc
-stays below Cp.
+PAT and of the low half after it, sums the high and the low reads over two periods and keeps the
+bit unless the low sum is larger. A zero difference keeps the bit, except when every read of the
+bit sat at code 0. Far above the crossing the TIA output leaves the quantizer's range downwards in
+both halves, and without this exception the search climbed to code 62 there. After the last bit it
+backs off one LSB, saturating at code 0, so that Cc stays below Cp.
+
+The level is registered at the input, and the decision is taken one clock after the last read,
+from registers (a state of its own), so that no path runs from the thermometer through the
+comparison into the code at the slow corner.
 
 Ports
 -----
@@ -48,12 +54,13 @@ start                              one clock after trim_start rises; TRIM and TR
                                    the code becomes 32
 pre-roll, first bit only           Cf shorted for 14 PAT periods and 6 clocks (118 clocks)
 release                            TRIM_RESET falls at phase 6
-reads                              level at the end of phase 4 (high half) and of phase 0 (low
-                                   half), two periods; the low read just after the release is
-                                   not counted
-decision                           at the second low read, 19 clocks after the release
-later bits                         Cf shorted in phases 1 to 5 with the next trial code, then
-                                   19 clocks of reads: 24 clocks a bit
+reads                              thermometer taken at the end of phase 4 (high half) and of
+                                   phase 0 (low half), two periods, and added one clock later;
+                                   the low read just after the release is not counted
+decision                           two clocks after the second low read, 21 clocks after the
+                                   release
+later bits                         Cf shorted in phases 3 to 5 with the next trial code, then
+                                   released: 24 clocks a bit
 end                                the backed-off code, TRIM low and trim_done high at the
                                    sixth decision
 whole search                       260 clocks (1.3 us) from trim_start to trim_done
@@ -68,12 +75,14 @@ fails. ``benches/control_reset.sv`` starts with the reset unknown, asserts it be
 clock, holds every input at a known value and counts the outputs that are ever X or Z in reset,
 20 clocks after it and through a search. ``benches/control_trim.sv`` runs at Cp x 0.7, 0.85, 1.0,
 1.15 and 1.3 on the loop model (``model/``, nominal parameters). It first drives the model itself,
-with the sequencer's timing, and records the trim difference at every code; the right code is
+with the sequencer's timing, and records the trim difference at every code; the rule's code is
 the highest code whose difference is not negative, taken below the first negative difference,
-less one. It then resets the model, lets the logic search, and checks the code, that the model's
-residual Cp - Cc at that code is not negative, and that every TGC step, before and after the
-search and while the step input moves during it, selects its one-hot gain, and the trim step
-while trimming.
+less one. It then resets the model and lets the logic search. The code found must equal that of a
+reference search that the bench runs on the levels the logic read, must lie within one code of
+the rule's (the model's element keeps charge from the codes tried before, so a difference near
+zero can change sign between the probe and the search), and must leave the model's residual
+Cp - Cc at or above zero. Every TGC step, before and after the search and while the step input
+moves during it, must select its one-hot gain, and the trim step while trimming.
 
 Results
 -------
@@ -81,21 +90,17 @@ Results
 ================= ============================================== ============================
 Row               Run                                            Value
 ================= ============================================== ============================
-logic_reset       logic, tt (RTL, Icarus)                        0 unknown outputs
-logic_bench       logic, tt (RTL, loop model, nominal)           6 failures (missed)
+logic_reset       logic (RTL, Icarus)                            0 unknown outputs
+logic_bench       logic (RTL, loop model, nominal)               0 failures
 flow_routed       flow, detailed route                           0 violations
-slack_slow        flow, ss_n40C_1v60 alone, 5% derate            -1.292 ns setup (missed);
-                                                                 hold 0.830 ns
-slack_fast        flow, ff_n40C_1v95 alone, 5% derate            0.200 ns hold; setup 2.612 ns
+slack_slow        flow, ss_n40C_1v60 alone, 5% derate            0.377 ns setup; hold 0.754 ns
+slack_fast        flow, ff_n40C_1v95 alone, 5% derate            0.190 ns hold; setup 2.834 ns
 ================= ============================================== ============================
 
-The search finds the right code at Cp x 1.0 (code 28, residual 100 fF) and 1.3 (code 37, 109 fF)
-and misses it at 0.7, 0.85 and 1.15, where it ends on code 62 (the rule gives 18, 23 and 33).
-With Cf at 50 fF and the trim gain of the model, both reads of a period sit on the same rail more
-than about five codes from the crossing: both at code 7 below it and both at code 0 above it. The
-difference there is zero, and a zero difference keeps the bit, so a first trial (code 32) above
-the crossing sends the search to the top. The rule itself needs the sign kept far from the
-crossing, by the trim drive or by the search.
+On the nominal model the search finds codes 15, 20, 25, 29 and 34 at Cp x 0.7, 0.85, 1.0, 1.15 and
+1.3, each equal to the reference search, and within one code of the rule (25 against 24 at 1.0).
+The planted fault ``tests/faults/logic_no_back_off.patch`` (the back-off left out) gives 6 to 7
+failures.
 
 Flow
 ----
@@ -108,17 +113,18 @@ quantizer gives a valid code 1 ns after the edge). The flow repairs the slow cor
 (ss_n40C_1v60, nearest the ss_cold corner at 1.62 V and -20 C) and the fast corner
 (ff_n40C_1v95) together, with 0.1 ns of setup and hold margin. The kit's full adders are left
 out of synthesis because they are slow at the slow corner. The script then times the routed
-netlist with its extracted parasitics in OpenSTA, once with each corner's Liberty alone.
+database with its extracted parasitics in OpenROAD's timer, once with each corner's Liberty alone.
+The routed database is read rather than the written netlist, which leaves out the antenna diodes
+that the parasitics name.
 
 =========================== ===============================================
 Item                        Value
 =========================== ===============================================
 die, core                   90 x 90 um, 70 x 70 um
-cells                       464 (43 flip-flops, 309 gates and inverters,
-                            106 repair buffers, 8 clock cells), 67 taps
-cell area                   4,173 um^2 with the taps
-worst setup, slow           -1.292 ns, thermometer to the kept code
-worst hold, fast            0.200 ns
+cells                       451 with the taps
+cell area                   3,906 um^2
+worst setup, slow           0.377 ns
+worst hold, fast            0.190 ns
 route violations            0
 =========================== ===============================================
 
@@ -129,8 +135,12 @@ Failures met
   thermometer's ones count, the difference, the decision, the back-off subtraction and the code
   multiplexer lay in one path. The sequencer now adds each read to the sum one clock after it
   from a level register, compares the sum with the level at the low read, and forms every next
-  code from registers; leaving out the full-adder cells gave the rest. The outputs are the same
+  code from registers; leaving out the full-adder cells gave the rest. The outputs were the same
   in every clock (a lockstep run against the first version, 400,000 clocks of random codes,
-  bubbles, starts and resets, at several parameter sets). The path still misses by 1.3 ns.
+  bubbles, starts and resets, at several parameter sets). The path still missed by 1.3 ns; the
+  level register at the input, the decision in a clock of its own and the backed-off codes formed
+  in registers ahead of it closed it with 0.377 ns to spare.
+- The SPEF of the routed block names antenna diodes that the written netlist leaves out, and
+  OpenSTA warned about every one of them; the timing now reads the routed database.
 - The low read's phase, (LATENCY - 1) mod the period, was negative for LATENCY = 0, so no search
   would end; it is now taken modulo the period.
