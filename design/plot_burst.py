@@ -34,7 +34,7 @@ def main():
     top.set_xlabel("time (us)")
     top.set_ylabel("code")
     top.set_yticks(range(LEVELS))
-    top.set_title(f"Burst at {folder.name}, 5 MHz at -6 dBFS, 6 dB setting (transistors, bridge extracted)")
+    top.set_title(f"Burst at {folder.parent.name}, 5 MHz at -6 dBFS, 6 dB setting (transistors, bridge extracted)")
     bottom.plot(frequency / 1e6, 20 * np.log10(spectrum + 1e-9), linewidth=0.8)
     bottom.axvspan(3.125, 6.875, alpha=0.15)
     bottom.set_xlim(0, 100)
