@@ -15,7 +15,7 @@ import delay
 import modulator
 from measure import quantizer
 from measure.bridge import residual
-from measure.response import bandwidth, value_at
+from measure.response import fit_rational, value_at
 from measure.spectrum import dynamic_range, in_band_snr, worst
 from measure.tone import code_to_signal, dbfs, rail_share, tone_amplitude
 from measure import transimpedance
@@ -27,6 +27,8 @@ MODEL = ROOT / "model"
 LEVELS = constants.LEVELS
 STEPS_DB = (0, 6, 12, 18)
 PROBE_CODES = (22, 32)
+# the step of Cp that measures Cref, as from Cp x 1.0 to x 1.3
+CP_STEP = 0.3 * constants.CP
 # the bench's Cc unit; the design's Cref and Cf scale with it at the MIM corner
 CC_UNIT = 50e-15
 # clock edge to valid outputs of the quantizer's latches
@@ -45,6 +47,8 @@ CP_SCALES = (0.7, 1.0, 1.3)
 SEED = 1
 # one simulation at a time: signoff runs two corners or samples side by side
 JOBS = 1
+# the VGA's fit follows its AC run to here, twice its bandwidth at 0 dB
+VGA_FIT_HZ = 400e6
 # reference span of the transistor trim bench, used until benches/trim.py is on this branch
 TRIM_SPAN = 0.14
 
@@ -70,6 +74,7 @@ def bridge_deck(code):
     holds = "\n".join(f"vhold{k} xdut.db{k} 0 0" for k in range(7))
     # the trim-charge inverter's output, on VREFP outside trim, held by a source that the last sweep drives
     inject = f"vtrim_charge xdut.xbridge.dinj 0 {constants.REFERENCE_CENTRE + span / 2} ac 0"
+    cp_line, cp_step_line = f"{constants.CP:.6e}", f"{constants.CP + CP_STEP:.6e}"
     return f"""bridge residual and transimpedance, code {code}
 {models()}
 .include {ROOT / 'circuits/gouvel.spice'}
@@ -92,6 +97,13 @@ let e_im = imag(v(elec))
 let out_re = real(v(xdut.tia) / v(elec))
 let out_im = imag(v(xdut.tia) / v(elec))
 wrdata residual.dat e_re e_im out_re out_im
+* Cp larger by a known step: the change of V(E) gives Cref itself, drawn wiring included
+alter cp = {cp_step_line}
+ac lin 1 1meg 1meg
+let e_re = real(v(elec))
+let e_im = imag(v(elec))
+wrdata larger_cp.dat e_re e_im
+alter cp = {cp_line}
 alter vrefp acmag=0
 alter iin acmag=1
 ac dec 20 100k 1g
@@ -116,7 +128,13 @@ def setup_text(name):
 
 
 def vga_deck():
+    """The VGA bench's deck, writing the complex gain at each setting."""
     control = (ROOT / "benches/vga_ac.sp").read_text().split(".control", 1)[1]
+    magnitude = "  let gain = mag(v(out)/v(in))\n  wrdata vga_ac_{$setting}.dat gain\n"
+    if magnitude not in control:
+        raise RuntimeError("benches/vga_ac.sp no longer writes its gain as the model bench expects")
+    control = control.replace(magnitude, "  let gain_re = real(v(out)/v(in))\n  let gain_im = imag(v(out)/v(in))\n"
+                                         "  wrdata vga_ac_{$setting}.dat gain_re gain_im\n")
     return f"""VGA gain and bandwidth at each setting
 {models()}
 {setup_text("vga_setup.spice")}
@@ -133,19 +151,59 @@ def noise_deck():
 iin 0 n dc 0 ac 1{control}"""
 
 
-# quantizer ramp: 2 mV a clock across the seven thresholds after RST
-RAMP_LOW, RAMP_HIGH = 0.78, 1.22
+# quantizer staircase: 1 mV a clock within 12 mV of each ideal threshold, larger steps between
 RAMP_START = 15e-9
-RAMP_CLOCKS = 220
-RAMP_STOP = RAMP_START + RAMP_CLOCKS * constants.CLOCK_PERIOD
+RAMP_FINE = 1e-3
+RAMP_WINDOW = 12e-3
+RAMP_GAP_CLOCKS = 2
+# each level starts this long after a sampling edge, so the input has settled by the next one
+RAMP_STEP_DELAY = 0.5e-9
+RAMP_STEP_TIME = 0.2e-9
 RAMP_MARGIN = 0.2e-9
+# near its threshold a comparator's decision may follow the kickback of the ones before; a wider band
+# of changing decisions is hysteresis
+RAMP_BAND = 8e-3
+
+
+def ramp_levels():
+    """Input level at each clock from RAMP_START: fine windows about the seven ideal thresholds, joined by
+    a few coarse steps, rising at every clock."""
+    centre = (constants.VQP + constants.VQN) / 2
+    fine = round(2 * RAMP_WINDOW / RAMP_FINE)
+    levels = []
+    for k in range(LEVELS - 1):
+        low = centre + (k - 3) * constants.QUANTIZER_LSB - RAMP_WINDOW
+        if levels:
+            gap = (low - levels[-1]) / (RAMP_GAP_CLOCKS + 1)
+            levels += [levels[-1] + gap * (j + 1) for j in range(RAMP_GAP_CLOCKS)]
+        else:
+            levels += [low - RAMP_WINDOW * (RAMP_GAP_CLOCKS - j) / RAMP_GAP_CLOCKS for j in range(RAMP_GAP_CLOCKS)]
+        levels += [low + j * RAMP_FINE for j in range(fine + 1)]
+    levels += [levels[-1] + RAMP_WINDOW * (j + 1) / RAMP_GAP_CLOCKS for j in range(RAMP_GAP_CLOCKS)]
+    return levels
+
+
+RAMP_CLOCKS = len(ramp_levels())
+RAMP_STOP = RAMP_START + RAMP_CLOCKS * constants.CLOCK_PERIOD
+
+
+def ramp_source():
+    """PWL of the staircase: each level begins just after a rising clock edge (first at 2.5 ns)."""
+    levels = ramp_levels()
+    first_edge = constants.CLOCK_PERIOD / 2 + math.ceil((RAMP_START - constants.CLOCK_PERIOD / 2) / constants.CLOCK_PERIOD) \
+        * constants.CLOCK_PERIOD
+    points = [(0.0, levels[0])]
+    for k, level in enumerate(levels[1:]):
+        start = first_edge + k * constants.CLOCK_PERIOD + RAMP_STEP_DELAY
+        points += [(start, levels[k]), (start + RAMP_STEP_TIME, level)]
+    return "pwl(" + " ".join(f"{time:.4e} {level:.6f}" for time, level in points) + ")"
 
 
 def quantizer_deck():
     outputs = " ".join(f"d{k}" for k in range(7))
     complements = " ".join(f"db{k}" for k in range(7))
     loads = "\n".join(f"cd{k} d{k} 0 10f\ncb{k} db{k} 0 10f" for k in range(7))
-    saves = f"vdd clk in_source vcm {outputs}"
+    saves = f"vdd clk in_source in vcm {outputs}"
     return f"""quantizer thresholds, one ramp
 {models()}
 vdd vdd 0 {{vdd}}
@@ -158,7 +216,7 @@ rclk clk_s clk 100
 vrst rst_s 0 pwl(0 {{vdd}} 11.2n {{vdd}} 11.3n 0)
 rrst rst_s rst 100
 * ramp through the VGA's output resistance
-vin in_source 0 pwl(0 {RAMP_LOW} {RAMP_START} {RAMP_LOW} {RAMP_STOP} {RAMP_HIGH})
+vin in_source 0 {ramp_source()}
 rin in_source in 1k
 xq vdd 0 clk in vqp vqn vcm {outputs} {complements} rst gouvel_quantizer
 {loads}
@@ -167,8 +225,68 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {saves}
-tran 50p {RAMP_STOP}
+tran 100p {RAMP_STOP}
 wrdata quantizer.dat {saves}
+.endc
+.end
+"""
+
+
+# VGA offset after RST: the VGA with its input held and the quantizer clocked, RST released between edges;
+# one run a step, in one deck
+IDLE_RELEASE = 10e-9
+IDLE_STOP = 60e-9
+# at 18 dB the output is within 0.4 mV of its final level from 40 ns after RST
+IDLE_WINDOW = (50e-9, IDLE_STOP)
+
+
+def idle_deck():
+    selects = "\n".join(f"vg{k} g{k} 0 {{vdd}}" if k == 0 else f"vg{k} g{k} 0 0" for k in range(4))
+    loads = "\n".join(f"cd{k} d{k} 0 10f\ncb{k} db{k} 0 10f" for k in range(7))
+    outputs = " ".join(f"d{k}" for k in range(7))
+    complements = " ".join(f"db{k}" for k in range(7))
+    runs = []
+    for k, step in enumerate(STEPS_DB):
+        if k:
+            runs.append(f"alter vg{k - 1} dc = 0\nalter vg{k} dc = $high")
+        runs.append(f"tran 200p {IDLE_STOP}\nwrdata idle_{step}db.dat vdd clk out vcm")
+        if not k:
+            runs.append('let high = v(vdd)[0]\nset high = "$&high"')
+    runs = "\n".join(runs)
+    return f"""VGA output after RST at each step, quantizer clocked
+{models()}
+.include {ROOT / 'benches/constants.spice'}
+* Newton needs more iterations for the pseudo-resistor and hold-node levels, as on the VGA bench
+.options itl1=1000
+vdd vdd 0 {{vdd}}
+vqp vqp_s 0 {constants.VQP}
+rqp vqp_s vqp 50
+vqn vqn_s 0 {constants.VQN}
+rqn vqn_s vqn 50
+vclk clk_s 0 pulse(0 {{vdd}} {constants.CLOCK_DELAY} {constants.CLOCK_EDGE} {constants.CLOCK_EDGE} {constants.CLOCK_PERIOD / 2 - constants.CLOCK_EDGE} {constants.CLOCK_PERIOD})
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 {{vdd}} {IDLE_RELEASE} {{vdd}} {IDLE_RELEASE + 0.1e-9} 0)
+rrst rst_s rst 100
+* the TIA output at rest, at the ladder's centre
+vin in 0 {(constants.VQP + constants.VQN) / 2}
+{selects}
+xbias vdd 0 ib_bridge ib_vga gouvel_bias
+* the bridge's bias sink needs a load: a PMOS diode like the bridge's own
+xmbridge ib_bridge ib_bridge vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xvga vdd 0 in out vcm rst g0 g1 g2 g3 ib_vga gouvel_vga
+* The hold node H has no DC solution of its own; through 1 Gohm this source only starts it, and RST
+* then sets it as in the macro.
+vhold hold_s 0 1.0
+rhold hold_s xvga.h 1g
+xquantizer vdd 0 clk out vqp vqn vcm {outputs} {complements} rst gouvel_quantizer
+cw_out out 0 15f
+{loads}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save vdd clk out vcm
+{runs}
 .endc
 .end
 """
@@ -182,10 +300,12 @@ def bridge_sweeps(folder):
     e = read_wrdata(folder / "residual.dat", ["frequency", "e_re", "e_im", "out_re", "out_im"])
     z = read_wrdata(folder / "transimpedance.dat", ["frequency", "z_re", "z_im"])
     injected = read_wrdata(folder / "injection.dat", ["frequency", "inject_re", "inject_im"])
+    larger = read_wrdata(folder / "larger_cp.dat", ["frequency", "e_re", "e_im"])
     at = int(np.argmin(np.abs(e["frequency"] - 1e6)))
-    if abs(e["frequency"][at] / 1e6 - 1) > 0.01 or abs(injected["frequency"][0] / 1e6 - 1) > 0.01:
+    if any(abs(f / 1e6 - 1) > 0.01 for f in (e["frequency"][at], injected["frequency"][0], larger["frequency"][0])):
         raise MeasurementError(f"{folder}: the sweeps have no point at 1 MHz")
     return dict(ve=complex(e["e_re"][at], e["e_im"][at]), frequency=e["frequency"],
+                ve_larger_cp=complex(larger["e_re"][0], larger["e_im"][0]),
                 follower=e["out_re"] + 1j * e["out_im"], transimpedance_frequency=z["frequency"],
                 transimpedance=z["z_re"] + 1j * z["z_im"],
                 injected=complex(injected["inject_re"][0], injected["inject_im"][0]))
@@ -200,13 +320,25 @@ def bridge_residual(sweeps):
 
 
 def vga_figures(folder):
+    """Gain, zero and three poles at each setting, fitted to the VGA bench's AC run up to VGA_FIT_HZ."""
     require_operating_point(folder)
-    figures = {}
+    figures, worst = {}, 0.0
     for k, label in enumerate(("g0", "g1", "g2", "g3")):
-        table = read_wrdata(folder / f"vga_ac_{label}.dat", ["frequency", "gain"])
-        figures[f"vga_gain{k}"] = value_at(table["frequency"], table["gain"], 1e6)
-        figures[f"vga_bandwidth{k}"] = bandwidth(table["frequency"], table["gain"], 1e6)
-    return figures
+        table = read_wrdata(folder / f"vga_ac_{label}.dat", ["frequency", "gain_re", "gain_im"])
+        gain, numerator, denominator, error = fit_rational(table["frequency"], table["gain_re"] + 1j * table["gain_im"],
+                                                           VGA_FIT_HZ, zeros=1, poles=3)
+        figures.update({f"vga_gain{k}": gain, f"vga_zero{k}": numerator[0], f"vga_first{k}": denominator[0],
+                        f"vga_second{k}": denominator[1], f"vga_third{k}": denominator[2]})
+        worst = max(worst, error)
+    return figures, worst
+
+
+def idle_offset(folder, step_db):
+    """VGA output minus VCM at the clock edges of IDLE_WINDOW, at one step."""
+    wave = read_wrdata(folder / f"idle_{step_db}db.dat", ["time", "vdd", "clk", "out", "vcm"])
+    time = wave["time"]
+    edges = quantizer.clock_edges(time, wave["clk"], float(np.median(wave["vdd"])) / 2, *IDLE_WINDOW)
+    return float(np.mean(np.interp(edges, time, wave["out"] - wave["vcm"])))
 
 
 def noise_figure(folder):
@@ -219,23 +351,31 @@ def noise_figure(folder):
 
 
 def quantizer_figures(folder):
-    """Seven thresholds about VCM, with this sample's comparator offsets."""
-    wave = read_wrdata(folder / "quantizer.dat", ["time", "vdd", "clk", "in_source", "vcm"] + [f"d{k}" for k in range(7)])
+    """Seven thresholds about VCM, with this sample's comparator offsets, and the mean of the quantizer
+    input less the source at the clock edges (the comparators' kickback through the 1 kohm)."""
+    wave = read_wrdata(folder / "quantizer.dat",
+                       ["time", "vdd", "clk", "in_source", "in", "vcm"] + [f"d{k}" for k in range(7)])
     time = wave["time"]
     vdd = float(np.median(wave["vdd"]))
     edges = quantizer.clock_edges(time, wave["clk"], vdd / 2, start=RAMP_START)
     vcm = quantizer.average(time, wave["vcm"], RAMP_START, RAMP_STOP - constants.CLOCK_PERIOD)
-    levels = [quantizer.threshold(time, wave["in_source"], wave[f"d{k}"], edges, vdd / 2, RAMP_MARGIN) - vcm
-              for k in range(7)]
+    try:
+        found = [quantizer.threshold_band(time, wave["in_source"], wave[f"d{k}"], edges, vdd / 2, RAMP_MARGIN,
+                                          RAMP_BAND) for k in range(7)]
+    except ValueError as error:
+        raise MeasurementError(f"quantizer staircase: {error}") from None
+    levels = [level - vcm for level, _ in found]
     if np.any(np.diff(levels) <= 0):
         raise MeasurementError(f"thresholds out of order: {levels}")
-    return {f"threshold{k}": level for k, level in enumerate(levels)}
+    kickback = float(np.mean(np.interp(edges, time, wave["in"] - wave["in_source"])))
+    table = {f"threshold{k}": level for k, level in enumerate(levels)}
+    return table, kickback, max(width for _, width in found)
 
 
 def block_runs(folder):
     """Every block simulation of the model at this corner and sample; returns the parameter table."""
     folder = Path(folder)
-    work = {name: folder / name for name in ("bridge_a", "bridge_b", "vga", "noise", "quantizer", "delay")}
+    work = {name: folder / name for name in ("bridge_a", "bridge_b", "vga", "noise", "quantizer", "delay", "idle")}
     for path in work.values():
         path.mkdir(parents=True, exist_ok=True)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -244,7 +384,8 @@ def block_runs(folder):
              (work["quantizer"], "quantizer.sp", quantizer_deck()),
              (work["delay"], "delay.sp", delay.deck(header, netlist)),
              (work["vga"], "run.sp", vga_deck()),
-             (work["noise"], "run.sp", noise_deck())]
+             (work["noise"], "run.sp", noise_deck()),
+             (work["idle"], "run.sp", idle_deck())]
     with ThreadPoolExecutor(JOBS) as pool:
         for job in [pool.submit(modulator.run_ngspice, *deck) for deck in decks]:
             job.result()
@@ -256,14 +397,18 @@ def block_runs(folder):
     if not 0.5 * CC_UNIT < unit < 1.5 * CC_UNIT:
         raise MeasurementError(f"Cc step {unit * 1e15:.1f} fF is far from the {CC_UNIT * 1e15:.0f} fF unit")
     mim = unit / CC_UNIT
-    cref, cf = constants.CREF * mim, constants.CF * mim
+    cf = constants.CF * mim
+    first = sweeps[PROBE_CODES[0]]
+    # V(E) = Cref v / C_E at both values of Cp
+    cref = CP_STEP / (1 / first["ve_larger_cp"] - 1 / first["ve"]).real
+    if not 0.5 * constants.CREF < cref < 1.5 * constants.CREF:
+        raise MeasurementError(f"Cref {cref * 1e12:.3f} pF is far from the design's {constants.CREF * 1e12:.2f} pF")
     tia, fit_error = fit([(code, s["transimpedance_frequency"], s["transimpedance"]) for code, s in sweeps.items()],
                          cf, unit)
     input_pole, found, follower_error = transimpedance.fit_follower(
         [(code, s["frequency"], s["follower"]) for code, s in sweeps.items()], tia, cf, unit)
     residuals = dict(zip(sweeps, found))
     cc_step = (residuals[PROBE_CODES[0]] - residuals[PROBE_CODES[1]]) / (PROBE_CODES[1] - PROBE_CODES[0])
-    first = sweeps[PROBE_CODES[0]]
     z_1mhz = transimpedance.transimpedance([1e6], tia["rf"], cf, tia["tia_node_zero"] + PROBE_CODES[0] * unit,
                                            tia["tia_gain"], tia["tia_bandwidth"], tia["tia_pole"])[0]
     # the inverter's output moves the charge C_inj v on N: the output is -Zt s C_inj v
@@ -271,6 +416,11 @@ def block_runs(folder):
     if not 0 < trim_charge < 10 * CC_UNIT:
         raise MeasurementError(f"trim charge capacitance {trim_charge * 1e15:.1f} fF is out of range")
     delays = delay.measure(work["delay"])
+    thresholds, kickback, band = quantizer_figures(work["quantizer"])
+    vga, vga_error = vga_figures(work["vga"])
+    # the model's thresholds hold the kickback through 1 kohm; the VGA's offset is taken beyond it
+    require_operating_point(work["idle"])
+    offsets = {f"vga_offset{k}": idle_offset(work["idle"], step) - kickback for k, step in enumerate(STEPS_DB)}
     corner = constants.CORNERS.get(os.environ.get("SIGNOFF_CORNER", "tt"), constants.CORNERS["tt"])
     table = {
         "element_branches": 1, "element_rm0": constants.RM, "element_lm0": constants.LM, "element_cm0": constants.CM,
@@ -279,13 +429,13 @@ def block_runs(folder):
         "residual_zero": residuals[PROBE_CODES[0]] + PROBE_CODES[0] * cc_step, "cc_step": cc_step,
         "cf": cf, "trim_charge": trim_charge, **tia, "tia_node_step": unit, "tia_input_pole": input_pole,
         "tia_noise": noise_figure(work["noise"]),
-        **vga_figures(work["vga"]), **quantizer_figures(work["quantizer"]),
+        **vga, **offsets, **thresholds,
         "quantizer_delay": QUANTIZER_DELAY,
         **{f"dac_span{k}": constants.span(step) for k, step in enumerate(STEPS_DB)},
         "dac_span_trim": trim_span(),
         "dac_delay": delays["delay_ns"] * 1e-9,
     }
-    return table, dict(fit=fit_error, follower=follower_error)
+    return table, dict(fit=fit_error, follower=follower_error, vga=vga_error, kickback=kickback, band=band)
 
 
 def write_parameters(path, table):
@@ -413,6 +563,13 @@ def main():
     print(f"tia_fit_error_pct = {100 * fit_error['fit']:.2f}")
     print(f"follower_error_pct = {100 * fit_error['follower']:.2f}")
     print(f"trim_charge_ff = {table['trim_charge'] * 1e15:.2f}")
+    print(f"cref_pf = {table['cref'] * 1e12:.4f}")
+    print(f"node_capacitance_pf = {table['node_capacitance'] * 1e12:.4f}")
+    print(f"vga_fit_error_pct = {100 * fit_error['vga']:.2f}")
+    print(f"kickback_mv = {1e3 * fit_error['kickback']:.2f}")
+    print(f"threshold_band_mv = {1e3 * fit_error['band']:.1f}")
+    for k, step in enumerate(STEPS_DB):
+        print(f"vga_offset_{step}db_mv = {1e3 * table[f'vga_offset{k}']:.2f}")
     print(f"tia_noise_pa_rthz = {table['tia_noise'] * 1e12:.3f}")
     print(f"dac_delay_ns = {table['dac_delay'] * 1e9:.3f}")
     print(f"threshold_error_mv = {1e3 * max(abs(table[f'threshold{k}'] - (k - 3) * constants.QUANTIZER_LSB) for k in range(7)):.2f}")

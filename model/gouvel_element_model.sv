@@ -49,7 +49,7 @@ module gouvel_element_model #(
     endfunction
 
     // one sub-step of h seconds: drive is Cref times the DAC level, held over the sub-step
-    task automatic advance(input int phase, input real h, input real drive, input real capacitance, input bit hold, input real source,
+    task advance(input int phase, input real h, input real drive, input real capacitance, input bit hold, input real source,
                            input bit noisy, output real ve_start, output real ve_end, output real im_start,
                            output real im_end);
         real total;

@@ -106,7 +106,9 @@ module gouvel_loop_model #(
                       lookup("tia_input_pole"), lookup("tia_node_zero"), lookup("tia_node_step"),
                       lookup("tia_noise"), 1000 * seed + 999);
         for (int step = 0; step < 4; step++)
-            vga.configure(step, lookup($sformatf("vga_gain%0d", step)), lookup($sformatf("vga_bandwidth%0d", step)));
+            vga.configure(step, lookup($sformatf("vga_gain%0d", step)), lookup($sformatf("vga_zero%0d", step)),
+                          lookup($sformatf("vga_first%0d", step)), lookup($sformatf("vga_second%0d", step)),
+                          lookup($sformatf("vga_third%0d", step)), lookup($sformatf("vga_offset%0d", step)));
         for (int k = 0; k < 7; k++)
             quantizer.set_threshold(k, lookup($sformatf("threshold%0d", k)));
         dac.configure(lookup("dac_span0"), lookup("dac_span1"), lookup("dac_span2"), lookup("dac_span3"),

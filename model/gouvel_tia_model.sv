@@ -27,6 +27,14 @@ module gouvel_tia_model ();
     // units of w and of the inputs Q and i in the exponential, so that its entries are of order one
     real unit_state [STATES];
     real unit_input [INPUTS];
+    // coefficients of the mode and code in use, phase by phase, as scalars: Icarus indexes arrays slowly;
+    // kRC takes the state C (0 to 3), the input at the start (4 to 6) or the input ramp (7 to 9) into state R
+    int cached_mode [2];
+    int cached_code [2];
+    real k00 [2], k01 [2], k02 [2], k03 [2], k04 [2], k05 [2], k06 [2], k07 [2], k08 [2], k09 [2];
+    real k10 [2], k11 [2], k12 [2], k13 [2], k14 [2], k15 [2], k16 [2], k17 [2], k18 [2], k19 [2];
+    real k20 [2], k21 [2], k22 [2], k23 [2], k24 [2], k25 [2], k26 [2], k27 [2], k28 [2], k29 [2];
+    real k30 [2], k31 [2], k32 [2], k33 [2], k34 [2], k35 [2], k36 [2], k37 [2], k38 [2], k39 [2];
     // scratch for the matrix exponential
     real work [SIZE][SIZE];
     real power [SIZE][SIZE];
@@ -51,6 +59,8 @@ module gouvel_tia_model ();
                 prepared_h[phase][mode] = 0.0;
                 prepared_code[phase][mode] = -1;
             end
+        cached_mode = '{-1, -1};
+        cached_code = '{-1, -1};
         unit_state = '{1.0, 1.0, 1.0, cf_value};
         unit_input = '{1.0, cf_value, cf_value / 1.0e-9};
         for (int k = 0; k < STATES; k++)
@@ -200,6 +210,7 @@ module gouvel_tia_model ();
         end
         prepared_h[phase][mode] = h;
         prepared_code[phase][mode] = code;
+        cached_mode[phase] = -1;
     endtask
 
     // current noise at N, sized for a sample held over the sub-step
@@ -212,30 +223,82 @@ module gouvel_tia_model ();
         return shorted ? SHORTED : (trim ? INTEGRATING : CLOSED);
     endfunction
 
-    task automatic advance(input int phase, input int code, input bit trim, input bit shorted, input real h,
-                           input real ve_start, input real ve_end, input real charge_start, input real charge_end,
-                           input real current_start, input real current_end,
-                           output real out_start, output real out_end);
+    task automatic select(input int phase, input int mode);
+        k00[phase] = phi[phase][mode][0][0];
+        k01[phase] = phi[phase][mode][0][1];
+        k02[phase] = phi[phase][mode][0][2];
+        k03[phase] = phi[phase][mode][0][3];
+        k04[phase] = start_gain[phase][mode][0][0];
+        k05[phase] = start_gain[phase][mode][0][1];
+        k06[phase] = start_gain[phase][mode][0][2];
+        k07[phase] = ramp_gain[phase][mode][0][0];
+        k08[phase] = ramp_gain[phase][mode][0][1];
+        k09[phase] = ramp_gain[phase][mode][0][2];
+        k10[phase] = phi[phase][mode][1][0];
+        k11[phase] = phi[phase][mode][1][1];
+        k12[phase] = phi[phase][mode][1][2];
+        k13[phase] = phi[phase][mode][1][3];
+        k14[phase] = start_gain[phase][mode][1][0];
+        k15[phase] = start_gain[phase][mode][1][1];
+        k16[phase] = start_gain[phase][mode][1][2];
+        k17[phase] = ramp_gain[phase][mode][1][0];
+        k18[phase] = ramp_gain[phase][mode][1][1];
+        k19[phase] = ramp_gain[phase][mode][1][2];
+        k20[phase] = phi[phase][mode][2][0];
+        k21[phase] = phi[phase][mode][2][1];
+        k22[phase] = phi[phase][mode][2][2];
+        k23[phase] = phi[phase][mode][2][3];
+        k24[phase] = start_gain[phase][mode][2][0];
+        k25[phase] = start_gain[phase][mode][2][1];
+        k26[phase] = start_gain[phase][mode][2][2];
+        k27[phase] = ramp_gain[phase][mode][2][0];
+        k28[phase] = ramp_gain[phase][mode][2][1];
+        k29[phase] = ramp_gain[phase][mode][2][2];
+        k30[phase] = phi[phase][mode][3][0];
+        k31[phase] = phi[phase][mode][3][1];
+        k32[phase] = phi[phase][mode][3][2];
+        k33[phase] = phi[phase][mode][3][3];
+        k34[phase] = start_gain[phase][mode][3][0];
+        k35[phase] = start_gain[phase][mode][3][1];
+        k36[phase] = start_gain[phase][mode][3][2];
+        k37[phase] = ramp_gain[phase][mode][3][0];
+        k38[phase] = ramp_gain[phase][mode][3][1];
+        k39[phase] = ramp_gain[phase][mode][3][2];
+        cached_mode[phase] = mode;
+        cached_code[phase] = prepared_code[phase][mode];
+    endtask
+
+    task advance(input int phase, input int code, input bit trim, input bit shorted, input real h,
+                 input real ve_start, input real ve_end, input real charge_start, input real charge_end,
+                 input real current_start, input real current_end,
+                 output real out_start, output real out_end);
         int mode;
-        real next [STATES];
-        real u_start [INPUTS];
-        real u_step [INPUTS];
+        real x0, x1, x2, x3, e, q, i, de, dq, di;
         mode = mode_of(trim, shorted);
         prepare(phase, mode, h, code);
-        u_start = '{ve_start, charge_start, current_start};
-        u_step = '{ve_end - ve_start, charge_end - charge_start, current_end - current_start};
+        if (mode != cached_mode[phase] || code != cached_code[phase])
+            select(phase, mode);
         if (shorted)
             state[3] = -charge_start - node(code) * (ve_start - state[2]);
         out_start = state[2];
-        for (int r = 0; r < STATES; r++) begin
-            next[r] = 0.0;
-            for (int c = 0; c < STATES; c++)
-                next[r] += phi[phase][mode][r][c] * state[c];
-            for (int c = 0; c < INPUTS; c++)
-                next[r] += start_gain[phase][mode][r][c] * u_start[c] + ramp_gain[phase][mode][r][c] * u_step[c];
-        end
-        for (int r = 0; r < STATES; r++)
-            state[r] = next[r];
+        x0 = state[0];
+        x1 = state[1];
+        x2 = state[2];
+        x3 = state[3];
+        e = ve_start;
+        q = charge_start;
+        i = current_start;
+        de = ve_end - ve_start;
+        dq = charge_end - charge_start;
+        di = current_end - current_start;
+        state[0] = k00[phase] * x0 + k01[phase] * x1 + k02[phase] * x2 + k03[phase] * x3
+                   + k04[phase] * e + k05[phase] * q + k06[phase] * i + k07[phase] * de + k08[phase] * dq + k09[phase] * di;
+        state[1] = k10[phase] * x0 + k11[phase] * x1 + k12[phase] * x2 + k13[phase] * x3
+                   + k14[phase] * e + k15[phase] * q + k16[phase] * i + k17[phase] * de + k18[phase] * dq + k19[phase] * di;
+        state[2] = k20[phase] * x0 + k21[phase] * x1 + k22[phase] * x2 + k23[phase] * x3
+                   + k24[phase] * e + k25[phase] * q + k26[phase] * i + k27[phase] * de + k28[phase] * dq + k29[phase] * di;
+        state[3] = k30[phase] * x0 + k31[phase] * x1 + k32[phase] * x2 + k33[phase] * x3
+                   + k34[phase] * e + k35[phase] * q + k36[phase] * i + k37[phase] * de + k38[phase] * dq + k39[phase] * di;
         if (shorted)
             state[3] = -charge_end - node(code) * (ve_end - state[2]);
         out_end = state[2];

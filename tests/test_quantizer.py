@@ -87,6 +87,46 @@ def test_threshold_refuses_toggling():
         quantizer.threshold(time, ramp, output + dip, edges, VDD / 2, 0.2e-9)
 
 
+
+def test_band_threshold_matches_a_clean_trip():
+    time, ramp, output, edges = ramp_case(0.9374)
+    found, width = quantizer.threshold_band(time, ramp, output, edges, VDD / 2, 0.2e-9, 5e-3)
+    assert found == pytest.approx(0.9375, abs=1e-6)
+    assert width == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_band_threshold_centres_a_flicker():
+    # high from 0.950 V, low again at 0.953 and 0.954, high from 0.955: the band is 0.949 to 0.955
+    time, ramp, output, edges = ramp_case(0.9495)
+    dip = step_wave(time, [edges[53] + 400e-12, edges[55] + 400e-12], [0.0, -VDD, 0.0])
+    found, width = quantizer.threshold_band(time, ramp, output + dip, edges, VDD / 2, 0.2e-9, 8e-3)
+    assert found == pytest.approx(0.952, abs=1e-6)
+    assert width == pytest.approx(6e-3, rel=1e-3)
+
+
+def test_band_threshold_refuses_hysteresis():
+    time, ramp, output, edges = ramp_case(0.9495)
+    dip = step_wave(time, [edges[53] + 400e-12, edges[55] + 400e-12], [0.0, -VDD, 0.0])
+    with pytest.raises(ValueError, match="hysteresis"):
+        quantizer.threshold_band(time, ramp, output + dip, edges, VDD / 2, 0.2e-9, 3e-3)
+
+
+def test_band_threshold_takes_a_clean_trip_across_a_coarse_step():
+    time, clock = clock_wave(40)
+    edges = quantizer.clock_edges(time, clock, VDD / 2)
+    # 10 mV a clock: the one change lies between 0.95 and 0.96
+    ramp = 0.9 + 10e-3 * (time - edges[0]) / PERIOD
+    output = step_wave(time, [edges[6] + 400e-12], [0.0, VDD])
+    found, width = quantizer.threshold_band(time, ramp, output, edges, VDD / 2, 0.2e-9, 5e-3)
+    assert found == pytest.approx(0.955, abs=1e-6)
+    assert width == pytest.approx(10e-3, rel=1e-3)
+
+
+def test_band_threshold_refuses_an_output_that_never_trips():
+    time, ramp, _, edges = ramp_case(0.95)
+    with pytest.raises(ValueError, match="never changes"):
+        quantizer.threshold_band(time, ramp, np.zeros_like(time), edges, VDD / 2, 0.2e-9, 5e-3)
+
 def test_settling_delays_rising_and_falling():
     time, clock = clock_wave(8)
     edges = quantizer.clock_edges(time, clock, VDD / 2)

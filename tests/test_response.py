@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.response import bandwidth, value_at
+from measure.response import bandwidth, fit_rational, rational, value_at
 from measure.waveform import MeasurementError
 
 
@@ -47,3 +47,34 @@ def test_value_outside_sweep_fails():
 def test_unsorted_frequency_fails():
     with pytest.raises(MeasurementError):
         value_at(np.array([1e7, 1e6]), np.array([1.0, 2.0]), 5e6)
+
+
+def lead_lag(frequency, gain=2.0, zero_hz=40e6, poles_hz=(30e6, 150e6, 900e6)):
+    s = 2j * np.pi * np.asarray(frequency)
+    out = gain * (1 + s / (2 * np.pi * zero_hz))
+    for pole in poles_hz:
+        out = out / (1 + s / (2 * np.pi * pole))
+    return out
+
+
+def test_rational_fit_recovers_a_lead_lag():
+    f = np.logspace(5, np.log10(4e8), 121)
+    gain, numerator, denominator, error = fit_rational(f, lead_lag(f), 4e8)
+    assert error < 1e-3
+    assert gain == pytest.approx(2.0, rel=1e-3)
+    assert numerator[0] == pytest.approx(1 / (2 * np.pi * 40e6), rel=1e-2)
+    assert denominator[0] == pytest.approx(sum(1 / (2 * np.pi * p) for p in (30e6, 150e6, 900e6)), rel=1e-2)
+    assert np.allclose(rational(f, gain, numerator, denominator), lead_lag(f), rtol=2e-3)
+
+
+def test_rational_fit_sees_a_doubled_gain_and_a_swapped_sign():
+    f = np.logspace(5, np.log10(4e8), 121)
+    assert fit_rational(f, lead_lag(f, gain=4.0), 4e8)[0] == pytest.approx(4.0, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        fit_rational(f, -lead_lag(f), 4e8)
+
+
+def test_rational_fit_with_too_few_points_fails():
+    f = np.array([1e6, 2e6, 3e6, 4e6, 5e6])
+    with pytest.raises(MeasurementError):
+        fit_rational(f, lead_lag(f), 4e8)

@@ -67,6 +67,34 @@ def threshold(time, ramp, output, edges, level, margin):
     return 0.5 * (sampled[first_high - 1] + sampled[first_high])
 
 
+
+def threshold_band(time, ramp, output, edges, level, margin, widest):
+    """Threshold of an output that may flicker near it: the middle of the band from the last ramp value
+    with a low decision below the first high one to the first with a high decision above the last low
+    one, and the band's width.
+
+    A ramp that rises slowly in fine steps can meet a comparator whose decision near its threshold
+    depends on the previous decisions' kickback; a band wider than widest is refused as hysteresis,
+    unless the decisions change once (a clean trip across one step of any size).
+    """
+    time, (ramp, output) = _check(time, ramp, output)
+    states = decisions(time, output, edges, level, margin)
+    if states.all() or not states.any():
+        raise ValueError("the output never changes state over the ramp")
+    sampled = np.interp(edges[:-1], time, ramp)
+    if np.any(np.diff(sampled) <= 0):
+        raise ValueError("the ramp does not rise at every clock edge")
+    first_high = int(np.argmax(states))
+    last_low = len(states) - 1 - int(np.argmax(~states[::-1]))
+    if first_high == 0 or last_low == len(states) - 1:
+        raise ValueError("the ramp does not start below and end above the threshold")
+    low = sampled[min(first_high - 1, last_low)]
+    high = sampled[max(first_high, last_low + 1)]
+    if last_low > first_high and high - low > widest:
+        raise ValueError(f"decisions change over {1e3 * (high - low):.1f} mV of the ramp, more than "
+                         f"{1e3 * widest:.1f} mV (hysteresis)")
+    return 0.5 * (low + high), float(high - low)
+
 def settling_delays(time, output, edges, low, high, margin):
     """Delay from each edge to the output's last crossing of its settling level, for edges where it changes.
 

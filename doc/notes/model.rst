@@ -41,7 +41,9 @@ current of motional arm ``b``, and ``Q_0`` the charge left on E when RST release
   ``1 - s Zf C_res + (alpha - 1)(1 + s C_N Zf)`` with ``alpha = 1 / (1 + s / p_in)``. Each sub-step is
   the exact solution for inputs that ramp over it (a matrix exponential, computed once per sub-step
   length, mode and Cc code).
-* VGA: gain and one pole per setting, stepped exactly for an input that ramps over the sub-step.
+* VGA: per setting ``G (1 + b s) / (1 + a_1 s + a_2 s^2 + a_3 s^3)`` in controllable form, stepped
+  exactly for an input that ramps over the sub-step, plus the offset ``vga_offset`` that its held
+  correction leaves at the quantizer input once RST falls; RST holds the output at VCM.
 * Quantizer: bit ``k`` is high when the VGA output exceeds threshold ``k`` (about VCM); RST holds code 4.
 * DAC: ``v_d = span/2 (2c - 7)/7`` for ``c`` ones, changed ``dac_delay`` after the clock edge; in trim
   every unit follows PAT inverted on the trim references (``dac_span_trim``), and so does the
@@ -61,20 +63,30 @@ Name                     Source run                                             
 cc_step, residual_zero   fit of the output per V(E), 100 kHz to 200 MHz, codes 22    48.7 fF, 1.19 pF
                          and 32 (bridge AC, extracted bridge)
 tia_input_pole           the same fit                                                1969 MHz
-cref, cf                 design values scaled by the Cc unit / 50 fF (MIM corner)    0.674 pF, 48 fF
-node_capacitance         Cref over V(E)/V(VREFP) at 1 MHz, same run                  2.33 pF
+cref                     the same run, V(E) at 1 MHz with Cp and with Cp + 0.3 Cp    0.711 pF
+node_capacitance         Cref over V(E)/V(VREFP) at 1 MHz, same run                  2.46 pF
+cf                       design value scaled by the Cc unit / 50 fF (MIM corner)     48 fF
 rf, tia_gain,            joint fit of the transimpedance from N at codes 22 and 32,  107.5 kohm, 83,
 tia_bandwidth, tia_pole  100 kHz to 200 MHz                                          929, 491 MHz
 tia_node_zero, _step     the same fit; the step is the Cc unit                       1.61 pF, 48 fF
 trim_charge              bridge AC, trim-charge inverter output driven, 1 MHz        18.5 fF
 dac_span_trim            the transistor trim bench's reference span                  0.14 V
 tia_noise                ``.noise`` of the TIA fixture, 5 MHz                        0.681 pA/rtHz
-vga_gain*, bandwidth*    VGA AC at each setting, quantizer as load                   see bench
-threshold0..6            one slow ramp of the quantizer, this sample's comparators   within 4.0 mV
+vga_gain, _zero,         fit of one zero and three poles to the VGA bench's complex  within 1.5 %
+_first, _second, _third  gain at each setting, quantizer as load, up to 400 MHz      to 400 MHz
+vga_offset0..3           VGA and quantizer, input held, clock running, RST released  -6.2, 2.6, 8.3,
+                         at 10 ns: VGA output less VCM at the edges 40 to 50 ns      11.7 mV
+                         later, less the kickback of the threshold run
+threshold0..6            staircase through 1 kohm, 1 mV a clock within 12 mV of      within 3.5 mV
+                         each ideal threshold; this sample's comparators
 dac_delay                delay bench deck: clock edge to half of the DAC step at E   1.356 ns
 element_*                the bench's Butterworth-Van Dyke element                    Rm 8.2 kohm
 dac_span*                the bench's references, S0 / 2^k                            0.28 V at 0 dB
 =======================  ==========================================================  ===============
+
+The threshold run also gives the kickback: the quantizer input less the source at the clock edges,
+averaged over the staircase (5.9 mV at tt). The thresholds hold it, so it is taken off the VGA run's
+output offset, which holds the kickback through the VGA's own output.
 
 The trim search on the model runs the control logic with its own parameter defaults (trim step,
 pre-roll), on the trim references, and releases RST at 30 ns after starting the search at 20 ns, as
@@ -83,7 +95,8 @@ the transistor trim bench does.
 Bench
 -----
 
-The command bench ``model`` runs the block decks two at a time, writes ``parameters.txt``, runs the
+The command bench ``model`` runs the block decks one at a time (bridge AC at two codes, quantizer
+staircase, delay, VGA AC, TIA noise, and the VGA after RST at each step), writes ``parameters.txt``, runs the
 control logic's trim search (``rtl/gouvel_control.sv``) on the model, noiseless as the transistor
 trim, at Cp 0.7, 1.0 and 1.3, and then the model: ``snr_db`` (-6 dBFS at 4.993 MHz, 6 dB, Cp 1.0,
 16384 clocks after 1024 of settling), ``dr_db`` (18.06 dB of full-scale ratio plus the distance to the
@@ -96,41 +109,97 @@ Results
 -------
 
 Model bench (extracted bridge, other blocks schematic, noise estimated from ``.noise``, no mismatch
-sample):
+sample). The loop calculation is ``design/loop_scaling.py`` on the whole-modulator AC runs at 75 fF;
+``design/model_check.py`` runs it on the model's own transfers as well.
 
-==========================  =============  =============  =============
-Figure                      tt             ss_cold        ff_hot
-==========================  =============  =============  =============
-snr_db (row 40)             32.6           27.2           32.4
-loop calculation SNR        37.1           33.8           37.6
-dr_db (stretch row 60)      51.5           50.1           43.7
-rail_pct (worst)            0              94.0, 18 dB    0
-Cc code, Cp 0.7, 1.0, 1.3   13, 23, 33     62, 62, 28     17, 29, 40
-Cp - Cc at Cp 1.0           69 fF          -2.30 pF       37 fF
-rf                          107.5 kohm     142.3 kohm     93.0 kohm
-tia_gain, GBW, pole         83, 929, 491   103, 575, 399  68, 1228, 570
-transimpedance fit error    1.3 %          3.8 %          1.4 %
-output per V(E) fit error   13 %           12 %           18 %
-trim_charge                 18.5 fF        20.6 fF        16.8 fF
-dac_delay                   1.356 ns       1.948          1.109
-threshold_error_mv (15)     4.03           4.03           4.03
-CPU time of the bench       3 min 49 s     3 min 57 s     4 min 5 s
-==========================  =============  =============  =============
+==============================  ===================  ===================  ===================
+Figure                          tt                   ss_cold              ff_hot
+==============================  ===================  ===================  ===================
+snr_db (row 40)                 35.7                 35.2                 35.5
+loop calculation SNR            37.1                 33.8                 37.6
+the same on the model's         37.2                 34.2                 36.2
+transfers
+dr_db (stretch row 60)          53.5                 56.4                 45.9
+rail_pct (worst, step, Cp)      0                    14.3, 18 dB, 0.7     0
+Cc code, Cp 0.7, 1.0, 1.3       13, 23, 33           11, 20, 28           17, 28, 40
+model's Cp - Cc at Cp 1.0       69 fF                38 fF                79 fF
+cref, node_capacitance          0.711, 2.46 pF       0.822, 2.56 pF       0.610, 2.37 pF
+vga_offset at 0, 6, 12, 18 dB   -6.2, 2.6, 8.3, 11.7 -2.9, 4.0, 6.6, 8.0  -7.3, 1.2, 9.2, 14.2
+kickback                        5.9 mV               6.3 mV               5.7 mV
+VGA fit error to 400 MHz        1.5 %                6.9 %                1.8 %
+threshold_error_mv (15)         3.51                 3.51                 4.51
+widest decision band            1 mV                 1 mV                 6 mV
+CPU time of the bench           4 min 9 s            4 min 43 s           4 min 31 s
+==============================  ===================  ===================  ===================
 
-The output-per-V(E) error is the largest distance of the model from the AC run, relative to V(E), up
-to 200 MHz; below 50 MHz it is within 2 % at tt, and it grows above 100 MHz, where the drawn E and N
-wiring couple directly. The threshold error resolves no finer than the 2 mV a clock of the ramp.
+The CPU times were taken with the machine's eight cores all busy; under that load the quantizer
+staircase alone took 77 to 88 s against 42 s on a quieter machine. BUDGET_NOTE
 
-``model_burst_tone`` at tt, standalone (code 23, 6 dB, -6 dBFS, 5 MHz burst from 0.2 us for 1.5 us,
-fit over the last 0.6 us): -8.85 dBFS against -8.26 dBFS on transistors, 0.59 dB apart (-8.72 with
-the former TIA). It was not run at ss_cold and ff_hot.
+Mismatch samples at tt (``--samples 2``, each run of the bench simulating its own sample's blocks):
+sample 2 gives snr_db 33.3, dr_db 54.4, rail_pct 0.05 (18 dB, Cp 1.3), thresholds within 8.9 mV of
+ideal from its own comparators, VGA offsets -6.7, 1.7, 7.1 and 9.6 mV, and the same Cc codes 13,
+23 and 33. Sample 1 stopped: the TIA noise deck's operating point fell back to a transient one.
+
+The quantizer ladder fault (``tests/faults/quantizer_ladder_segment.patch``) applied to a copy of the
+project gives threshold_error_mv 32.4 at tt, against 15 (3.5 on the clean design).
+
+Against the loop calculation
+----------------------------
+
+The model's SNR was 4.5 dB (tt) and 6.6 dB (ss_cold) below the calculation's. Its front end was not
+the cause: the calculation on the model's transfers gives 36.7 and 32.8 dB with the former model and
+37.2 and 34.2 dB now. Its loop delay (1.36 against 1.31 ns at tt), quantizer (thresholds within
+4 mV) and noise (0.68 against 0.65 pA/rtHz) match the calculation's inputs. The cause was the DC
+level of the quantizer input. The loop has positive DC feedback (the DAC moves E, the TIA follows
+E, 0.43 V/V to the quantizer input at 6 dB), so E's charge from the reset code 4 pulled the mean code
+to 3.29 (at tt 4622 clocks on code 2 against 1353 on code 5). With thresholds lowered by 4 mV
+the former model gave 36.6 dB at a mean code of 3.43. The transistors hold the quantizer input
+above VCM after RST: with the clock running, the VGA leaves 8.5 mV at 6 dB and 17.4 mV at 18 dB
+(transistor burst at tt: 11 mV at 6 dB with the loop idle on code 4). The model now takes that
+offset from a block run at each step, less the kickback that its thresholds already hold.
+
+Mean code over the transistor burst's window (tt, code 23, -6 dBFS, 5 MHz, 0.2 to 1.7 us):
+
+=============  ======  ======  ======  ======
+Step           0 dB    6 dB    12 dB   18 dB
+=============  ======  ======  ======  ======
+transistors    3.42    3.52    3.70    3.77
+model now      3.18    3.39    3.59    3.69
+former model   3.33    3.33    3.32    3.34
+=============  ======  ======  ======  ======
+
+The model still sits 0.08 to 0.24 of a code below the transistors. The burst tone at tt is -8.71
+dBFS on the model against -8.26 on transistors (0.45 dB; 0.59 dB before).
+
+Largest distance of the model's transfers from the whole-modulator AC runs (Cp 1.0, 75 fF,
+``design/model_check.py``), relative to the measured transfer, at 6 dB:
+
+==========================  ==============  ==============  ==============  ==============
+Transfer to the quantizer   tt, 1-20 MHz    tt, 20-100 MHz  ss_cold, 1-20   ss_cold, 20-100
+input
+==========================  ==============  ==============  ==============  ==============
+DAC (mean output)           14.6 % (17.0)   15.0 % (30.6)   11.4 %          20.1 %
+acoustic source             6.7 % (11.7)    7.2 % (25.7)    7.5 %           6.9 %
+current into N              4.8 % (6.2)     1.5 % (25.9)    6.1 %           2.2 %
+DAC to E                    3.8 % (6.9)     0.7 % (0.6)     5.4 %           0.5 %
+==========================  ==============  ==============  ==============  ==============
+
+Figures in brackets are the former model's. The current path (TIA and VGA) now follows within 5 %
+and the element within 4 % at tt. Two block figures moved: Cref, which was the design value scaled
+by the Cc unit, is 5 % larger on the drawn core (its wiring), and the VGA peaks by 5 % near 20 MHz
+at 6 dB, which one pole missed. The DAC path remains 15 % off between 10 and 20 MHz, where its two
+parts (E through the TIA, and the arm's current into N) nearly cancel; it moves by 1 % per fF of
+the model's Cp - Cc, whose fit of the output per V(E) is off by up to 13 % of V(E) up to 200 MHz.
 
 Failures met
 ------------
 
 * Icarus spends about 100 us a sub-step on this model, so 16384 clocks at eight sub-steps took 14 s.
   Four sub-steps a clock, with the coefficients computed once per clock period, bring it to about
-  7 s. Static tasks were slower than automatic ones here.
+  7 s. Making every task static was slower still. What costs is indexing: a coefficient read from a
+  four-dimensional array, or an array local in an automatic task, which is allocated on every call.
+  The TIA and the VGA now copy the coefficients of the mode, code and setting in use into scalars
+  when these change, and step with written-out sums; a run is about three times faster.
 * ``$dist_normal`` refuses an array element as its seed; each arm copies its seed to a local integer.
 * The control logic drives its gain selects unknown until its reset edge; the model keeps its setting
   while RST is high and stops with an error only when an unknown select meets a running loop.
@@ -147,11 +216,26 @@ Failures met
   sat a seventh of the span off centre, and the trim swing used the step's span. It now releases RST
   inside the search on the trim references, as the transistor bench does; its trim charge is measured
   from the bridge rather than scaled from 12 fF. At tt and ff_hot the codes are now 13 to 40.
-* At ss_cold the trim search on the model still keeps every bit at Cp 0.7 and 1.0 (code 62), and the
-  18 dB loop then sits on the rails (94%). The transistor search runs at the corner's process but at
-  27 C and 1.8 V; the model's runs on the ss_cold blocks. The cause is not yet found.
+* At ss_cold the trim search on the model kept every bit at Cp 0.7 and 1.0 (code 62), and the 18 dB
+  loop then sat on the rails (94%). With the control logic's decision one clock after the last read,
+  from registers, and a bit cleared when every read sat at code 0, the codes there are 11, 20 and 28.
 * A period computed from ``$realtime`` differs in its last bits from edge to edge, so the TIA's step
   matrices were recomputed every clock (80 s a trim search); the period is now rounded to 1 ps.
 * The Q input (farads times volts) and i (amperes) next to volts made the exponential's norm about
   1e12 and needed 44 squarings; the inputs and the charge state are scaled by Cf before it.
-
+* The model's SNR sat 4.5 to 6.6 dB below the calibrated calculation's although its transfers gave
+  the calculation's SNR within 0.4 dB. The loop's positive DC feedback held the mean code near 3.3,
+  set by E's charge from the reset code; the transistors sit higher because the VGA leaves an offset
+  at the quantizer input after RST when the quantizer is clocked (the offset bench, with the clock
+  stopped, sees little of it). The model now carries that offset from a block run at each step.
+* Cref was the design value scaled by the Cc unit; the drawn core's is 5 % larger at tt (its wiring),
+  which put E's capacitance against Cm 5 % off and the model's E transfer 7 % from the AC run near
+  the element's resonance. Cref now comes from V(E) at two values of Cp in the bridge run.
+* One pole per VGA setting missed the 5 % peak near 20 MHz at 6 dB and 25 degrees of phase at
+  100 MHz; one zero and three poles fitted to the complex gain follow it within 1.5 % at tt.
+* With 1 mV steps the staircase met comparators at ff_hot whose decisions change back and forth over
+  4 to 6 mV (the kickback of the decisions before); the threshold is now the middle of that band, and
+  a band wider than 8 mV fails as hysteresis.
+* In mismatch sample 1 at tt the TIA noise deck again lost its operating point (gmin and source
+  stepping failed, then the transient fallback), and the bench stopped as it must. More gmin and
+  source steps, or a 1 Gohm hold on the VGA's H node, did not help; KLU finds it but breaks ``.noise``.
