@@ -133,7 +133,10 @@ CPU time of the bench           4 min 9 s            4 min 43 s           4 min 
 ==============================  ===================  ===================  ===================
 
 The CPU times were taken with the machine's eight cores all busy; under that load the quantizer
-staircase alone took 77 to 88 s against 42 s on a quieter machine. BUDGET_NOTE
+staircase alone took 77 to 88 s against 42 s on a quieter machine. The former bench took 4 min 14 s
+at tt under the same load (3 min 49 s when it was measured first). The VGA runs after RST (about
+28 s) are paid for by the staircase at a 100 ps step and by a model about three times faster, so the
+bench costs what it did and still misses the 3-minute budget by about a quarter.
 
 Mismatch samples at tt (``--samples 2``, each run of the bench simulating its own sample's blocks):
 sample 2 gives snr_db 33.3, dr_db 54.4, rail_pct 0.05 (18 dB, Cp 1.3), thresholds within 8.9 mV of
