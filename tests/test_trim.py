@@ -11,34 +11,44 @@ CASES = Path(__file__).parent / "cases"
 BASELINE = 4
 
 
-def record(crossing, per_code=4.0, periods=2, sign=1):
+def record(crossing, per_code=4.0, periods=2, sign=1, floor=None):
     """Per-edge samples of a search whose difference is per_code levels per code below the crossing.
 
-    The level at an edge is the decision of the edge before, so it shows the output of the cycle
-    before that: BASELINE in a PAT-low cycle, BASELINE plus the step in a PAT-high one.
+    The timing is the sequencer's: the PAT phase runs from the start, Cf is shorted for one
+    pre-roll period and released at phase 6, two periods are read up to phase 1, one clock decides,
+    and Cf is shorted again from phase 3 to the next release. The level at an edge is the decision
+    of the edge before, so it shows the output of the cycle before that: BASELINE in a PAT-low
+    cycle, BASELINE plus the step in a PAT-high one. A code above floor reads 0 in both halves.
     """
     trim_, trst, pat, code, level = [0, 0], [0, 0], [0, 0], [0, 0], [BASELINE, BASELINE]
+    cycle = 0
 
-    def edge(t, r, p, c, step):
-        level.append(int(np.clip(BASELINE + step, 0, 7)) if pat[-1] else BASELINE)
+    def edge(t, r, c, step, zero):
+        nonlocal cycle
+        p = int(t and cycle % 8 < 4)
+        if zero:
+            level.append(0)
+        else:
+            level.append(int(np.clip(BASELINE + step, 0, 7)) if pat[-1] else BASELINE)
         trim_.append(t)
         trst.append(r)
         pat.append(p)
         code.append(c)
+        cycle += 1
 
     kept = 0
     for bit in range(5, -1, -1):
         trial = kept | 1 << bit
         step = sign * int(np.clip(round(per_code * (crossing - trial)), -3, 3))
-        # Cf shorted for a period, then released in the middle of a low half
-        for p in [1] * 4 + [0] * 2:
-            edge(1, 1, p, trial, step)
-        for p in [0] * 2 + ([1] * 4 + [0] * 4) * periods + [1]:
-            edge(1, 0, p, trial, step)
-        if sum(step for _ in range(periods)) >= 0:
+        zero = floor is not None and trial > floor
+        for _ in range(8 + 6 if bit == 5 else 3):
+            edge(1, 1, trial, step, zero)
+        for _ in range(2 + 8 * periods + 3):
+            edge(1, 0, trial, step, zero)
+        if step >= 0 and not zero:
             kept = trial
     for _ in range(3):
-        edge(0, 0, 0, max(kept - 1, 0), 0)
+        edge(0, 0, max(kept - 1, 0), 0, False)
     return [np.array(a) for a in (trim_, trst, pat, code, level)], kept
 
 
@@ -73,6 +83,23 @@ def test_zero_difference_keeps_the_bit():
     found = measure.decisions(*arrays)
     assert found[0].differences == [0, 0]
     assert measure.replay(found) == (32, 31)
+
+
+def test_every_read_at_zero_clears_the_bit():
+    # code 32 lies below the crossing but its reads sit at code 0, as far above a crossing
+    arrays, kept = record(crossing=40.2, floor=31)
+    found = measure.decisions(*arrays)
+    assert found[0].highs == [0, 0] and found[0].lows == [0, 0]
+    assert not found[0].kept
+    assert [d.code for d in found][:2] == [32, 16]
+    assert measure.replay(found) == (kept, kept - 1)
+
+
+def test_one_read_off_zero_keeps_a_zero_difference():
+    assert measure.Decision(32, [0, 1], [0, 1]).kept
+    assert not measure.Decision(32, [0, 0], [0, 0]).kept
+    assert not measure.Decision(32, [0, 0], [0, 1]).kept
+    assert measure.Decision(32, [1, 0], [0, 0]).kept
 
 
 def test_inverted_polarity_gives_another_code():

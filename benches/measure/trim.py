@@ -1,5 +1,5 @@
 """The trim search read back from its waveforms, clock by clock, as the sequencer sees it."""
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -10,9 +10,14 @@ BITS = 6
 
 @dataclass
 class Decision:
-    """One bit of the search: the Cc code under test and the difference of each PAT period."""
+    """One bit of the search: the Cc code under test and the levels read in each PAT period."""
     code: int
-    differences: list
+    highs: list = field(default_factory=list)
+    lows: list = field(default_factory=list)
+
+    @property
+    def differences(self):
+        return [h - l for h, l in zip(self.highs, self.lows)]
 
     @property
     def total(self):
@@ -20,8 +25,9 @@ class Decision:
 
     @property
     def kept(self):
-        # a zero difference keeps the bit
-        return self.total >= 0
+        # A zero difference keeps the bit, unless every read sat at code 0: far above the crossing
+        # the TIA output leaves the quantizer's range downwards in both halves.
+        return self.total >= 0 and any(self.highs + self.lows)
 
     @property
     def per_period(self):
@@ -34,33 +40,37 @@ def decisions(trim, trim_reset, pattern, code, level):
     Each argument holds one value per edge, sampled just before it: the logic outputs TRIM,
     TRIM_RESET and PAT (booleans) and the Cc code, as they stood through the clock cycle that
     the edge ends, and the quantizer level, which the comparators decided at the edge before.
-    As in the sequencer, the level at the first edge of a PAT-low half (the end of the high half)
-    is paired with the level at the first edge of the next high half (the end of the low half),
-    while TRIM is high and TRIM_RESET low.
+    The sequencer registers the level at its input, so it reads at an edge the level sampled one
+    edge earlier: the read at the edge after the first edge of a PAT-low half gives the end of
+    the high half, the read at the edge after the first edge of the next high half gives the end
+    of the low half. Both edges must fall while TRIM is high and TRIM_RESET low.
     """
     arrays = [np.asarray(a) for a in (trim, trim_reset, pattern, code, level)]
-    if len({a.shape for a in arrays}) != 1 or arrays[0].ndim != 1 or arrays[0].size < 2:
+    if len({a.shape for a in arrays}) != 1 or arrays[0].ndim != 1 or arrays[0].size < 3:
         raise MeasurementError("the trim samples must be five 1-D arrays of one length")
     trim, trim_reset, pattern, code, level = arrays
     found = []
     high = None
     measuring = False
-    for e in range(1, trim.size):
+    for e in range(2, trim.size):
         active = bool(trim[e]) and not trim_reset[e]
         if not active:
             measuring, high = False, None
             continue
         if not measuring:
             measuring = True
-            found.append(Decision(int(code[e]), []))
+            found.append(Decision(int(code[e])))
         if code[e] != found[-1].code:
             raise MeasurementError(f"the Cc code changed from {found[-1].code} to {code[e]} within a decision")
-        if pattern[e - 1] and not pattern[e]:
-            high = int(level[e])
-        elif high is not None and not pattern[e - 1] and pattern[e]:
-            found[-1].differences.append(high - int(level[e]))
+        if not (trim[e - 1] and not trim_reset[e - 1]):
+            continue
+        if pattern[e - 2] and not pattern[e - 1]:
+            high = int(level[e - 1])
+        elif high is not None and not pattern[e - 2] and pattern[e - 1]:
+            found[-1].highs.append(high)
+            found[-1].lows.append(int(level[e - 1]))
             high = None
-    found = [d for d in found if d.differences]
+    found = [d for d in found if d.highs]
     if not found:
         raise MeasurementError("no decision of the trim search in the record")
     return found
@@ -69,8 +79,8 @@ def decisions(trim, trim_reset, pattern, code, level):
 def replay(found, bits=BITS):
     """Check the codes under test against a successive approximation from the MSB; return the code found.
 
-    The bit under test is kept unless its difference is negative; the result is then one LSB lower,
-    saturating at zero.
+    The bit under test is kept unless its difference is negative or every read sat at code 0; the
+    result is then one LSB lower, saturating at zero.
     """
     if len(found) != bits:
         raise MeasurementError(f"{len(found)} decisions in the record, not {bits}")
