@@ -288,10 +288,54 @@ extracted bridge, schematic elsewhere, search at 27 C and 1.8 V). Each attempt a
    code 32 read zero at the rails and was kept, and the flip landed between 33 and 34, at about
    -420 fF: code 32, residual -377.7 fF. Withdrawn before DRC and LVS; the bridge keeps 12 fF.
 
-The drive of attempt 1 is kept. The flip is far from the 25 fF that the 75 to 125 fF target needs,
-and the charge balance Cf - Cinj/k (about 12 fF) does not explain it on the drawn core, nor the
-effect of the larger trim charge. The open items are an AC model of the detector on the extracted
-core, to size the trim charge, and a reading that cannot clip to zero on the wrong side.
+The sequencer then moved its decision one clock after the last read, registered the level at its
+input, and clears a bit whose every read sat at code 0 (``doc/notes/trim.rst``). The next
+attempts found the flip first with fixed-code transients (``design/trim_flip.py``: the
+sequencer's own timing, four codes per run, one run per Cp, tt, extracted bridge, search at 27 C
+and 1.8 V, span 0.14 V, pre-roll 14 PAT periods). The flip is read from the TIA output at the
+sequencer's read instants, which the VGA and quantizer cannot clip; about 3.5 minutes of one core
+per run.
+
+4. Trim charge 12 fF (as drawn): at Cp 0.7 the TIA difference per period goes from +10 mV at code
+   10 (268.9 fF of residual) to -13 mV at code 12 (203.8 fF), a flip near 240 fF; at Cp 1.0 code
+   20 (246.6 fF) already reads -7 mV, so the flip lies above 250 fF. At Cp 1.3 the difference
+   rises with the code (+39, +79, +107, +106 mV at codes 28, 31, 34, 37), so no flip was found.
+5. Trim charge 67 fF (5.6 um, VGA 6 dB) and 113 fF (7.3 um, 12 dB): with 67 fF the flip lies near
+   +10 fF at Cp 0.7 (+24 mV at code 14, 65.4 fF; -78 mV at code 16, -87.5 fF) and near -125 fF at
+   Cp 1.0 (+4 mV at code 27, -108.9 fF); with 113 fF near -100 fF at Cp 0.7 and about -265 fF at
+   Cp 1.0 (extrapolated from +26 mV at -123.4 fF). At Cp 1.3 the difference stayed between +121
+   and +202 mV at every code from 229 to -164 fF. One fF of trim charge moves the flip by about
+   2.4 fF at Cp 0.7 and 3.1 fF at Cp 1.0 between 67 and 113 fF, and by about 4 and 7 fF between
+   12 and 67 fF: the flip falls faster than the charge balance's (1 - k) / k (2.2 and 2.9).
+   The same code also read differently at another time after the start: with 12 fF, Cp 1.0, code
+   20 read -1 -1 here and 0 0 in the search of attempt 1, where it was tested third.
+6. Trim charge 58 fF (5.2 um), interpolated from 4 and 5 to put the flip near +50 fF at Cp 0.7
+   and near -60 fF at Cp 1.0; trim bench (search as in attempt 1 with the new rule), tt: code 14,
+   74.8 fF at Cp 0.7; code 32, -376.6 fF at Cp 1.0 (code 32 read 3 3 against 3 3, code 33 +2 +2,
+   code 34 -2 -2); code 46, -575.8 fF at Cp 1.3. Withdrawn: Cc above Cp at Cp 1.0 would make the
+   loop unstable, and the bridge keeps 12 fF.
+7. PAT at half the rate (8 clocks per half period, release at phase 12, pre-roll 7 periods, the
+   same 0.56 us), trim charge 12 fF, fixed codes: the TIA difference crosses zero near 156 fF at
+   Cp 0.7 (-22 and +9 mV at code 13), near 120 fF at Cp 1.0 (-13 and +12 mV at code 23), and still
+   reads +45 mV at -59.6 fF at Cp 1.3 (code 36), so the flip there lies below about -100 fF. The
+   spread from Cp 0.7 to 1.3 falls from about 700 fF at the 25 MHz PAT (attempt 8) to about
+   250 fF or more, still above the 100 fF that the window allows. Not adopted: a search would take
+   about 2 us, half again the present CPU time, and the logic bench's probe and the loop model's
+   trim assume the 8-clock PAT.
+8. The search with the new rule and 12 fF (trim bench, tt): code 10, 268.9 fF at Cp 0.7; code 18,
+   340.3 fF at Cp 1.0 (code 20 now reads 0 -1 and is cleared); code 42, -381.6 fF at Cp 1.3
+   (flip between codes 43 and 44, near -455 fF). This is the drive kept.
+
+The rows cc_residual, cc_residual_mismatch and cc_residual_target are out of reach with this
+detector: after the recorded attempts the flip moves by about 700 fF from Cp 0.7 to 1.3 at tt
+(240 fF to -455 fF with 12 fF of trim charge, 10 fF to -620 fF with 58 fF), while the search
+leaves the flip plus 50 to 100 fF and the window is 150 fF wide. The trim charge shifts every
+flip but hardly changes that spread; more trim charge lowers the flip at Cp 1.0 faster than the
+charge balance's (1 - k) / k (more than 10 fF per fF between 12 and 58 fF, against 2.9). The best
+figure is the 58 fF search at Cp 0.7 (74.8 fF); at Cp 1.0 the best is 246.6 fF (attempt 1). The
+spread shrinks with a slower PAT (attempt 7), which points at the TIA's dynamics at 25 MHz: it
+settles in about a half period, and its E and N inputs do not reach the output alike. The open
+fix is a detector that reads settled steps, not another trim-charge size.
 
 Transistor results
 ------------------

@@ -13,11 +13,13 @@ every burst, ngspice runs the SystemVerilog through its d_cosim model, compiled 
 With TRIM high the loop is open: Rf's series switch opens, so the TIA is a charge amplifier on Cf,
 and PAT drives all seven DAC inverters with a square wave of 8 clocks (25 MHz), far above the
 element's resonance. E floats, so each PAT edge moves it by a share k = Cref / (Cref + Cp + wiring)
-of the DAC span. After each edge the TIA output moves by V(E)(1 - (Cp - Cc + Cinj/k)/Cf), where
-Cp - Cc is the residual of the AC run and Cinj the trim charge, an eighth inverter that steps into
-N with the DAC. The sequencer reads the quantizer level at the end of each PAT-high half and of the
-low half after it, and sums the differences over two PAT periods: a positive or zero sum means Cc
-is still too small and keeps the bit under test.
+of the DAC span. After each edge the TIA output moves by V(E)(1 - (Cp - Cc + Cinj (1 - k)/k)/Cf),
+where Cp - Cc is the residual of the AC run and Cinj the trim charge, an eighth inverter that steps
+into N with the DAC. The sequencer registers the quantizer level at its input and reads it at the end
+of each PAT-high half and of the low half after it, one clock later, and sums each over two PAT
+periods: a high sum at or above the low sum means Cc is still too small and keeps the bit under
+test, unless every read sat at code 0. Far above the crossing the TIA output leaves the
+quantizer's range downwards in both halves, so an all-zero record clears the bit.
 
 Sequence
 ~~~~~~~~
@@ -26,8 +28,9 @@ Sequence
    E keeps floating, so the element's ringing is not restarted).
 2. Pre-roll of 14 PAT periods: the ringing that the start of PAT sets off in the element decays.
 3. For each bit from the MSB, with the bit set in the code under test: Cf is released at PAT phase
-   6 (the middle of a low half), two PAT periods are read, and the bit is cleared if their sum of
-   differences is negative. Cf is then shorted until the next release.
+   6 (the middle of a low half), two PAT periods are read (the last read at phase 1), and one
+   clock later the bit is cleared if the sum of differences is negative or every read was 0. Cf
+   is then shorted from phase 3 until the next release.
 4. After the LSB, the code found is lowered by one LSB (saturating at 0), so Cc stays below Cp,
    and TRIM falls. The code drives CC0 to CC5 until the next search.
 
@@ -63,8 +66,10 @@ rows' ``at``) and mismatch sample:
   corner's own supply and temperature.
 
 ``benches/measure/trim.py`` reads the search back from the waveforms, one sample just before each
-rising clock edge, as the sequencer sees it; it checks the codes under test against a successive
-approximation on the decisions it read, and checks the result against the code the logic holds.
+rising clock edge, as the sequencer sees it: a read at an edge takes the level sampled one edge
+earlier, as the input register does, and both edges must fall while Cf is released. It checks the
+codes under test against a successive approximation with the sequencer's rule (a negative sum or
+an all-zero record clears the bit) and checks the result against the code the logic holds.
 The search keeps the code at the flip and tests the code above it, so the record holds both;
 their difference per period is the figure ``quantizer_lsb_per_cc_lsb`` (rows trim_slope and
 trim_slope_mismatch, at least 4). The bench prints ``cc_code``, ``residual_ff`` and that figure,
@@ -74,36 +79,58 @@ corner, 27 C, nominal supply and Cp 1.0.
 Results
 -------
 
-Trim bench, extracted bridge, schematic bias, VGA and quantizer, drive as above (12 fF of trim
-charge). The search ran at 27 C and 1.8 V; the residual is the AC run's at the corner.
+Trim bench, extracted bridge, schematic bias, VGA and quantizer, drive as above. The search ran at
+27 C and 1.8 V at the corner's process; the residual is the AC run's at the corner. CPU time is one
+search and its residual on this machine, shared with other runs (ngspice's user time).
 
-======= ===== ==== ============= ================================ =====================
-Corner  Cp    Code Residual (fF) Decisions (code: differences)    LSBs per Cc LSB
-======= ===== ==== ============= ================================ =====================
-tt      x1.0  20   246.6         32: -4 -4, 16: +2 +2, 24: -4 -4, 4.0
-                                 20: 0 0, 22: -2 -2, 21: +2 +2
-tt      x0.7  62   not measured  every code: 0 0 (kept)           not measured
-======= ===== ==== ============= ================================ =====================
+======= ===== ==== ============= =============== ==========
+Corner  Cp    Code Residual (fF) LSBs per Cc LSB CPU (min)
+======= ===== ==== ============= =============== ==========
+tt      x0.7  10   268.9         4.0             10.8
+tt      x1.0  18   340.3         2.5             10.8
+tt      x1.3  42   -381.6        3.5             10.8
+ss_cold x0.7  8    290.7         3.5             10.6
+ss_cold x1.0  16   313.2         4.5             10.6
+ss_cold x1.3  34   -253.4        5.0             10.6
+ff_hot  x0.7  14   263.9         6.5             8.9
+ff_hot  x1.0  34   -153.4        3.5             10.2
+ff_hot  x1.3  50   -299.7        3.5             8.9
+======= ===== ==== ============= =============== ==========
 
-At Cp 0.7 every difference read zero at the rails, so every bit was kept and the bench failed the
-run (codes 63 and 64 not both tested). The burst bench's search at tt, Cp 1.0 found code 20 again.
-The other corners, Cp 1.3 and the mismatch samples have not been run on this drive. One search
-takes 7.5 to 8.5 minutes of one core, against the 4 minutes sought.
+Mismatch samples at tt, Cp 1.0 (trim bench, extracted bridge): all three found code 18, as the
+nominal run did, with 353.9, 343.2 and 344.0 fF of residual and 1.0, 3.5 and 3.0 LSBs per Cc LSB
+(code 19 read 0 0 in sample 1, beside code 20's -1 -1).
 
-The detector's flip at Cp 1.0 lies between codes 21 and 22, at about 177 fF of residual, not near
-the 25 fF that the residual target needs (the search leaves the flip plus 50 to 100 fF), so the
-residual misses the locked 150 fF. The design notes (Trim search) record the attempts.
+With 58 fF of trim charge (5.2 um, withdrawn) the same bench at tt gave code 14 (74.8 fF) at Cp
+0.7, code 32 (-376.6 fF) at Cp 1.0 and code 46 (-575.8 fF) at Cp 1.3, 7.8 CPU-minutes a search.
+
+Every Cp 1.3 search leaves Cc above Cp, and at Cp 0.7 and 1.0 the residual lies above 150 fF, so
+cc_residual and cc_residual_target are missed everywhere with 12 fF. The flip moves by about
+700 fF from Cp 0.7 to 1.3 at tt, and the trim charge shifts it without closing that spread (design
+notes, Trim search). A search takes about twice the 5 CPU-minutes sought. The fixed-code deck of
+``design/trim_flip.py``, the same circuit with the logic's outputs as PWL sources, takes about 14
+timepoints per ns against the bench's 23, which points at the logic's bridges. The pre-roll and
+the largest step were left as they were: a shorter pre-roll or a larger step cannot be checked
+against decisions that already move with the time at which a code is tested.
+
+The bursts take the code of their own search (process corner, 27 C, nominal supply, Cp 1.0). At
+tt (burst bench, extracted bridge) the search gave code 18 (340.3 fF): tone -8.95 dBFS, no clocks
+at the rails, largest other line -25.1 dBFS near 10 MHz, 1.04 mW, 19 CPU-minutes for search and
+burst. At ss_cold it gave code 16 (313.2 fF): tone -8.83 dBFS, no clocks at the rails, but the
+largest other line reads -19.8 dBFS near 10 MHz, 0.2 dB over its -20 dBFS limit; the earlier
+ss_cold burst, with Cc nearest 100 fF of residual, stayed at -27 dBFS or below. At ff_hot the
+search leaves Cc 153 fF above Cp, where the loop has no margin.
 
 Design failures
 ---------------
 
 Zero read at the rails
    Far from the flip the TIA output steps by several times V(E), and the VGA output sits at one
-   rail at both ends of a PAT period, so the difference reads zero and the bit is kept whatever
-   its sign. At 12 dB this happened at code 16 and 20 (Cp 1.0), at 18 dB at every code of the
-   Cp 0.7 search after the first release, which ended at code 62. The drive therefore stays at
-   12 dB; a detector with a smaller step far from the flip (a smaller span for the first bits) is
-   the open fix.
+   rail at both ends of a PAT period, so the difference reads zero. At 18 dB this happened at
+   every code of the Cp 0.7 search after the first release, which kept every bit and ended at
+   code 62. The sequencer now clears a bit whose every read sat at code 0 (far above the crossing
+   the output leaves the range downwards); the Cp 0.7 search at tt then ends at code 10. A zero
+   difference at the top rail still keeps the bit.
 
 Element ringing after a short pre-roll
    With a pre-roll of 4 PAT periods, the ringing that the start of PAT sets off in the element
@@ -112,9 +139,12 @@ Element ringing after a short pre-roll
    periods.
 
 Crossing far from the prediction on the drawn core
-   The charge balance predicts the flip at Cp - Cc = Cf - Cinj/k, about 12 fF with 12 fF of trim
-   charge; the drawn core reads about 177 fF at tt, Cp 1.0. A trim charge of 59 fF, sized from a
-   coupling of the full-swing PAT and select lines into N, moved the flip the other way, to about
-   -420 fF (code 33 kept, 34 cleared), which the charge balance does not explain either; it was
-   withdrawn before its DRC and LVS run. The detector's transfer on the drawn core needs its own
-   AC model before the trim charge is resized.
+   The charge balance predicts the flip at Cp - Cc = Cf - Cinj (1 - k) / k, between about -15 and
+   +10 fF over Cp with 12 fF of trim charge and its 7 fF of wiring. On the drawn core at tt the flip
+   lies near 240 fF at Cp 0.7, near 250 to 300 fF at Cp 1.0 and near -455 fF at Cp 1.3, and more
+   trim charge lowers it by more than 10 fF per fF at Cp 1.0 instead of 2.9. The TIA settles in
+   about a half period at 25 MHz and its E and N inputs do not reach the output alike, so the
+   sampled difference is not the settled balance. At half the PAT rate the flips close up to about
+   156, 120 and below -100 fF (design notes, Trim search, attempt 7). No trim-charge size puts all
+   three within the 100 fF that the locked window allows; the cause is the detector, and its fix is
+   open.

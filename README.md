@@ -65,7 +65,7 @@ schematics with estimated wire loads. Model figures are from the calibrated loop
 | vga_gain_mismatch | the same, worst of 20 samples at tt (dB) | 1.5 or less | 0.41 | | | schematic |
 | vga_stability | worst phase margin of the four settings (deg) | 45 or more | 67.0 | 63.7 | 71.2 | schematic |
 | bias_startup | settling after a supply ramp (us) | 5 or less | 1.00 | 1.01 | 0.97 | schematic |
-| cc_residual, cc_residual_mismatch | Cp - Cc after the trim search, Cp 1.0 (fF) | 0 to 150 | 246.6 (missed) | not run | not run | transistors, extracted bridge |
+| cc_residual, cc_residual_mismatch | Cp - Cc after the trim search, Cp 1.0 (fF); Cp 0.7 and 1.3 in `doc/notes/trim.rst` | 0 to 150 | 340.3 (missed) | 313.2 (missed) | -153.4 (missed) | transistors, extracted bridge |
 | snr, snr_mismatch | in-band SNR, -6 dBFS, 6 dB (dB) | 40 or more | not built; loop calculation 37.1 | 33.8 | 37.6 | model |
 | agreement, logic and flow rows | | | not built | | | |
 | vga_bandwidth_18db (project) | VGA -3 dB at 18 dB (MHz) | 35 or more | 32.5 (missed) | 24.6 (missed) | 41.1 | schematic |
@@ -79,7 +79,7 @@ schematics with estimated wire loads. Model figures are from the calibrated loop
 
 The burst benches take the Cc code from the trim search (the control logic in ngspice through
 d_cosim, `doc/notes/trim.rst`) at their own process corner, 27 C and the nominal supply, Cp 1.0;
-`make cosim` builds the logic's library first. The search adds about 8 minutes; a burst takes
+`make cosim` builds the logic's library first. The search adds about 8 to 11 minutes; a burst takes
 8 to 10 minutes on one core of this machine with eight runs side by side, so `make burst` takes about
 10 minutes.
 
