@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Burst bench: the trim search, then 5 MHz bursts on every TGC step, whole modulator on transistors."""
+"""Burst bench: 5 MHz bursts on every TGC step, whole modulator on transistors, and the loop model."""
 import argparse
 import os
 import sys
@@ -10,7 +10,7 @@ import numpy as np
 
 import model
 import modulator
-import trim
+from measure.bridge import code_for, residual
 from measure.power import average_power
 from measure.tone import code_to_signal, dbfs, largest_line, rail_share, thermometer_code, tone_amplitude
 from measure.waveform import MeasurementError, read_wrdata, sample
@@ -24,6 +24,9 @@ BURST_START = 0.2e-6
 BURST_LENGTH = 1.5e-6
 FIT_LENGTH = 0.6e-6
 LEVELS = 8
+# Cc for the bursts: the code nearest 100 fF of residual, in the upper half of the trim's 25 to 125 fF
+RESIDUAL_TARGET = 100e-15
+PROBE_CODES = (22, 32)
 SOURCES = {"vdd": "vdd", "vrefp": "refp", "vrefn": "refn", "vqp": "qp", "vqn": "qn"}
 
 
@@ -63,13 +66,19 @@ wrdata burst.dat {saves}
 """
 
 
-def trimmed_code(folder):
-    """Cc code from the trim search at this corner's process, 27 C and the nominal supply, Cp 1.0,
-    and the residual it leaves at the corner's own supply and temperature."""
-    work = folder / "trim"
-    work.mkdir(exist_ok=True)
-    code, _, _ = trim.search(work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], 1.0)
-    return code, trim.held_residual(work, models(), 1.0, code)
+def stand_in_code(folder):
+    """Cc code whose bridge residual lies nearest the target at this corner, from two AC runs.
+
+    This stands in for the trim search, whose code leaves 260 to 340 fF at Cp 1.0 (trim bench).
+    """
+    found = []
+    for code in PROBE_CODES:
+        work = folder / f"residual_{code}"
+        work.mkdir(exist_ok=True)
+        deck = modulator.residual_deck(models(), 1.0, code)
+        modulator.run_ngspice(work, "residual.sp", deck)
+        found.append(residual(*modulator.read_residual(work), 1e6))
+    return code_for(RESIDUAL_TARGET, PROBE_CODES[0], found[0], PROBE_CODES[1], found[1])
 
 
 def sampled_codes(table):
@@ -118,7 +127,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     cases = CASES[:1] if args.only_first else CASES
     try:
-        code, expected = trimmed_code(folder)
+        code, expected = stand_in_code(folder)
         with ThreadPoolExecutor(JOBS) as pool:
             runs = [pool.submit(run_burst, folder / (name.rstrip("_") or "step6"), code, gain, level)
                     for name, gain, level in cases]
