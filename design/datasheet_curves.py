@@ -86,7 +86,7 @@ def main():
             print(f"step {step} dB, {level} dBFS: snr_db = {points[-1]:.2f}")
         axis.plot(np.array(LEVELS_DBFS) - step, points, marker="o", markersize=3, label=f"{step} dB setting")
     axis.axhline(0, color="grey", linewidth=0.5)
-    axis.set_xlabel("input level (dB below the 0 dB setting's full scale)")
+    axis.set_xlabel("input level (dB relative to the 0 dB setting's full scale)")
     axis.set_ylabel("in-band SNR (dB)")
     axis.set_title(f"Loop model at {args.corner}, Cp 1.0, noise estimated from .noise", fontsize=9)
     axis.legend(fontsize=8)

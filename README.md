@@ -31,6 +31,13 @@ Devices were sized from gm/ID tables that `design/gmid.py` makes from ngspice sw
 devices (`design/gmid/`, generated). The bridge core is drawn by `layout/gouvel_bridge.py` (gdstk,
 built by `make layout`, never committed) and every bench simulates it extracted.
 
+The control logic is SystemVerilog in `rtl/`: `gouvel_control` decodes the TGC step into the
+VGA's selects and runs the Cc trim search (`gouvel_trim_sequencer`). The trim and burst benches
+run it inside ngspice through d_cosim, compiled by Verilator (`make cosim`), and `flow/run.sh`
+takes it through the stock OpenROAD flow on sky130hd. `model/` holds the real-number
+SystemVerilog model of the loop (element, bridge, TIA, VGA, quantizer, DAC), which
+`benches/model.py` runs in Icarus with parameters from block simulations at the same corner.
+
 ## Ports of gouvel
 
 | Port | Kind | Use |
@@ -92,20 +99,27 @@ the loop at the corners), which is why the ss_cold bursts carry a line near 10 M
 Two commands do everything on a fresh machine with the tools below.
 
 ```
-make burst                 # the typical-corner burst: prints tone_dbfs and power_mw, writes doc/burst_tt.png
-bash .ci/run               # installs the Python packages, runs the tests and signs off (calls make check)
+make burst                 # the typical-corner bursts: prints tone_dbfs, power_mw, agreement_db, writes doc/burst_tt.png
+bash .ci/run               # installs what is missing, runs the tests and signs off (calls make check)
 ```
 
-`make burst` draws the bridge, runs the burst bench at tt and plots the output code and its
-spectrum. `make check` runs the pytest suite of the measurement code, draws the bridge and then
-runs `signoff run` on `signoff/gouvel.toml` and on `signoff/gouvel_bridge.toml` (the drawn core
-alone: DRC, LVS, extraction, its area and a planted layout fault).
+`make burst` draws the bridge, builds the control logic for d_cosim, and runs the burst bench at
+tt: the trim search on the transistors, then the five bursts (6 dB at -6 dBFS, 0, 12 and 18 dB,
+and -30 dBFS at 6 dB) side by side and the loop model on the 6 dB stimulus, and plots the 6 dB
+output code and its spectrum. It takes about 25 minutes on a loaded machine (about 55
+CPU-minutes). `make check` runs the pytest suite of the measurement code, draws the bridge, builds
+the control logic and then runs `signoff run` on `signoff/gouvel.toml` and on
+`signoff/gouvel_bridge.toml` (the drawn core alone: DRC, LVS, extraction, its area and a planted
+layout fault).
 
 Design runs, whose results are kept in `doc/design_notes.rst`: `make calibration` (AC runs of the
 whole modulator at every corner, step, Cp and residual, about 25 CPU-minutes) and `make loop` (the
 calibrated stability table, bursts and SNR), `python3 design/crossings.py` (the short benches at the
 crossings of the ranges), `make headroom`, `make dac-settling`, `make balance`,
-`make quantizer-check`, `make layout-picture` and `make gmid`.
+`make quantizer-check`, `make layout-picture` and `make gmid`. `make logic` and `make flow` run
+the control logic's benches and flow alone. The datasheet's curves come from
+`design/datasheet_curves.py` (the loop model at tt), `design/plot_residual.py` and
+`design/datasheet_table.py` (the results table, from the values of the signoff runs).
 
 ## Tools
 
@@ -116,6 +130,9 @@ crossings of the ranges), `make headroom`, `make dac-settling`, `make balance`,
 | sky130A under `PDK_ROOT` | device models |
 | `signoff` | the project's sign-off; required |
 | Python 3 with numpy, scipy, matplotlib, gdstk, pytest | measurement, design scripts and tests (installed by `.ci/run`) |
+| Icarus Verilog 13 | the loop model and the control logic's benches |
+| Verilator 5.046, through `ngspice vlnggen` | the control logic inside ngspice (d_cosim) |
+| Yosys, OpenROAD and OpenROAD-flow-scripts under `FLOW_HOME` | the control logic's flow on sky130hd |
 
 `signoff` judges the benches against the locked limits in `signoff/gouvel.limits.toml` at the
 three corners and with mismatch samples. Only a last line of `SIGNOFF PASS` is signed off;
@@ -126,4 +143,8 @@ three corners and with mismatch samples. Only a last line of `SIGNOFF PASS` is s
 - `doc/design_notes.rst`: the calibrated loop, its attempts and table, SNR, crossings, design runs
   and the design failures met.
 - `doc/design_review.rst`: the review findings and what covers each.
-- `doc/notes/`: one note per block; the bridge's includes the layout (`doc/bridge_layout.png`).
+- `doc/datasheet.rst`: the macro for its users: ports, operating conditions, the trim and TGC
+  procedures, every row at each corner and the main curves.
+- `doc/notes/`: one note per block; the bridge's includes the layout (`doc/bridge_layout.png`);
+  `model.rst`, `trim.rst` and `control.rst` cover the loop model, the trim search and the control
+  logic.
