@@ -156,8 +156,8 @@ at tt, ss_cold and ff_hot. Each moves the figure by about its scatter between se
 costs the loop's stability. After three recorded attempts the SNR of a loop that is stable at the
 trim's residuals stays below the specification's 40 dB: 37.6 dB at best (ff_hot) and 33.8 dB at
 ss_cold, the worst corner. At ss_cold the loop sits near its stability edge, whose NTF peak lifts
-the noise at the band's upper edge. The snr row belongs to the SystemVerilog model, which is not
-built yet; its pending row carries these figures.
+the noise at the band's upper edge. The snr row belongs to the SystemVerilog model (Loop model
+below), which gives 35.7, 35.2 and 35.5 dB at the three corners.
 
 Offsets and comparators
 -----------------------
@@ -336,6 +336,37 @@ figure is the 58 fF search at Cp 0.7 (74.8 fF); at Cp 1.0 the best is 246.6 fF (
 spread shrinks with a slower PAT (attempt 7), which points at the TIA's dynamics at 25 MHz: it
 settles in about a half period, and its E and N inputs do not reach the output alike. The open
 fix is a detector that reads settled steps, not another trim-charge size.
+
+Loop model
+----------
+
+The real-number SystemVerilog model (``model/``, ``doc/notes/model.rst``) takes every parameter
+from block runs at its own corner and sample (``benches/model.py``, bench model): the TIA's
+transimpedance and its follower path from AC runs of the extracted bridge at two Cc codes, Cref
+from V(E) at two Cp values, the VGA's complex gain at each step, the VGA's offset after RST with the
+quantizer clocked, the seven thresholds from a clocked staircase, the DAC delay, and the TIA's
+noise from .noise. It finds its Cc code by running the control logic's search on itself.
+
+Its first runs read 32.6 dB at tt and 27.2 dB at ss_cold, where the calibrated calculation gives
+37.1 and 33.8 dB, although the calculation run on the model's own transfers came within 0.4 dB of
+that. The difference was the DC level at the quantizer input: the loop has no DC feedback, so the
+charge that RST leaves on E and the VGA's offset after RST (8.5 mV at 6 dB and 17.4 mV at 18 dB at
+tt) hold the mean code near 3.3 to 3.8, which AC runs cannot see. With that offset from a clocked
+block run, the model gives 35.7, 35.2 and 35.5 dB (model bench, one run a corner), the burst's
+tone within 0.45 to 0.9 dB of the transistors', and transfers to the quantizer input within 15%
+of the whole-modulator AC runs from 1 to 20 MHz. The model's loop rails at 18 dB with Cp 0.7 at
+ss_cold (14.3% of clocks), where the calculation also finds its least margin; no transistor burst
+runs at Cp 0.7.
+
+Control logic
+-------------
+
+``gouvel_control`` (``doc/notes/control.rst``) decodes the TGC step and runs the trim search. Its
+self-checking bench runs the search on the loop model at five Cp values and checks it against a
+reference search on the levels the logic read; the reset test finds no unknown output. Through the
+stock OpenROAD flow on sky130hd it routes with no violation and meets 200 MHz with 0.377 ns of
+setup slack at the slow corner and 0.190 ns of hold slack at the fast one (5% derate), after the
+level was registered at the input and the decision given a clock of its own.
 
 Transistor results
 ------------------

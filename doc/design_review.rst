@@ -6,7 +6,8 @@ specification, the locked limits and the plan, and nothing else. They worked eac
 hand and with small behavioural models. A second reading of the plan added cases S1 to S4.
 The first transistor build was then read as a designer would, and run outside CI in cases that
 no bench covered; that second round gave T1 to T6, and a reading of the revised plan gave P1 to
-P5. This table keeps each finding with the run or test that covers it. Figures name their run
+P5. Building the loop model, the trim search on the transistors and the control logic gave M1 to
+M5. This table keeps each finding with the run or test that covers it. Figures name their run
 and whether they come from the model (the calibrated loop calculation), the schematic or an
 extracted layout.
 
@@ -200,3 +201,43 @@ extracted layout.
      - Bursts at every step and corner are counted; the burst's time step is bounded at 100 ps.
      - Wall time of ``.ci/run`` on a clean clone: the spec group of the last full run took 21 minutes on 8 cores; each
        landing records its clean-clone time.
+   * - M1
+     - On the drawn core the trim detector's flip moves by about 700 fF from Cp 0.7 to 1.3 (240 to
+       -455 fF at tt with 12 fF of trim charge), against a window of 150 fF: the TIA, a charge
+       amplifier on Cf with about 3 pF at N, does not settle within a 20 ns half period of PAT.
+     - serious
+     - None yet. The trim charge moves every flip but not the spread; half-rate PAT narrows it to
+       about 250 fF. A detector that reads settled steps is the open fix.
+     - Trim bench (transistors, bridge extracted): rows cc_residual, cc_residual_mismatch and
+       cc_residual_target missed and listed, with eight attempts in the design notes. The bursts
+       keep the Cc code nearest 100 fF from AC runs of the bridge.
+   * - M2
+     - A first trial far above the crossing puts the TIA output below the quantizer's range in both
+       halves; the difference reads zero, a zero keeps the bit, and the search climbs to code 62
+       (Cc about 0.9 pF above Cp at Cp 0.7).
+     - fatal
+     - The sequencer clears a bit whose every read sat at code 0.
+     - Logic bench on the loop model: 0 failures at Cp 0.7 to 1.3. Trim bench at tt, Cp 0.7: code 10
+       (code 62 before).
+   * - M3
+     - The offset bench runs with the clock stopped, so it misses the offset that the VGA keeps after
+       RST with the quantizer clocked (8.5 mV at 6 dB and 17.4 mV at 18 dB at tt).
+     - serious
+     - None yet; listed as offset_bench_clock. The loop model takes this offset from a clocked run.
+     - Model bench, VGA run after RST (schematic).
+   * - M4
+     - The loop model first read 3 to 8 dB below the calibrated calculation: the loop has no DC
+       feedback, and the charge left on E by RST held the mean code at 3.3, which the AC calibration
+       cannot see.
+     - serious
+     - The model takes the VGA's offset after RST and the thresholds from clocked block runs at the
+       corner.
+     - Model bench: 35.7, 35.2 and 35.5 dB at tt, ss_cold and ff_hot against the calculation's 37.1,
+       33.8 and 37.6; burst agreement row.
+   * - M5
+     - The control logic missed 200 MHz at the slow corner (ss, -40 C, 1.60 V) by 7.6 ns: count,
+       difference, decision and back-off lay in one path.
+     - serious
+     - Level registered at the input, decision in a clock of its own, backed-off codes formed in
+       registers ahead of it.
+     - Flow rows slack_slow and slack_fast (routed, 5% derate).

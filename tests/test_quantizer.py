@@ -122,6 +122,17 @@ def test_band_threshold_takes_a_clean_trip_across_a_coarse_step():
     assert width == pytest.approx(10e-3, rel=1e-3)
 
 
+def test_band_threshold_takes_a_flicker_across_coarse_steps():
+    time, clock = clock_wave(40)
+    edges = quantizer.clock_edges(time, clock, VDD / 2)
+    # 10 mV a clock: high at 0.96, low again at 0.97, high from 0.98; the band is 0.95 to 0.98
+    ramp = 0.9 + 10e-3 * (time - edges[0]) / PERIOD
+    output = step_wave(time, [edges[6] + 400e-12, edges[7] + 400e-12, edges[8] + 400e-12], [0.0, VDD, 0.0, VDD])
+    found, width = quantizer.threshold_band(time, ramp, output, edges, VDD / 2, 0.2e-9, 8e-3)
+    assert found == pytest.approx(0.965, abs=1e-6)
+    assert width == pytest.approx(30e-3, rel=1e-3)
+
+
 def test_band_threshold_refuses_an_output_that_never_trips():
     time, ramp, _, edges = ramp_case(0.95)
     with pytest.raises(ValueError, match="never changes"):

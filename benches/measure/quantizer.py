@@ -75,7 +75,8 @@ def threshold_band(time, ramp, output, edges, level, margin, widest):
 
     A ramp that rises slowly in fine steps can meet a comparator whose decision near its threshold
     depends on the previous decisions' kickback; a band wider than widest is refused as hysteresis,
-    unless the decisions change once (a clean trip across one step of any size).
+    unless the decisions change once (a clean trip across one step of any size) or the band holds a
+    step of more than half of widest, where the ramp's own resolution, not the comparator, sets it.
     """
     time, (ramp, output) = _check(time, ramp, output)
     states = decisions(time, output, edges, level, margin)
@@ -90,7 +91,9 @@ def threshold_band(time, ramp, output, edges, level, margin, widest):
         raise ValueError("the ramp does not start below and end above the threshold")
     low = sampled[min(first_high - 1, last_low)]
     high = sampled[max(first_high, last_low + 1)]
-    if last_low > first_high and high - low > widest:
+    lowest, highest = min(first_high - 1, last_low), max(first_high, last_low + 1)
+    coarse = np.max(np.diff(sampled[lowest:highest + 1])) > 0.5 * widest
+    if last_low > first_high and high - low > widest and not coarse:
         raise ValueError(f"decisions change over {1e3 * (high - low):.1f} mV of the ramp, more than "
                          f"{1e3 * widest:.1f} mV (hysteresis)")
     return 0.5 * (low + high), float(high - low)
