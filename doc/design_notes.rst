@@ -371,16 +371,21 @@ level was registered at the input and the decision given a clock of its own.
 Transistor results
 ------------------
 
-One ``signoff run signoff/gouvel.toml`` gives the figures in the README's table, with the bridge
-extracted. The bursts of that run took the Cc code nearest 100 fF at their own corner (100.8, 121.3 and
-114.6 fF at tt, ss_cold and ff_hot); they now take the code of the trim search. At tt and ss_cold every burst at 0, 6, 12 and 18 dB stays off
+The signoff run of ``.ci/run`` gives the figures in the datasheet, with the bridge extracted. The
+burst bench takes the Cc code nearest 100 fF at its own corner from two AC runs of the bridge
+(100.8, 121.3 and 114.6 fF at tt, ss_cold and ff_hot). With the trim search's code instead (code
+18, 340.3 fF at tt; code 16, 313.2 fF at ss_cold) the tt bursts at 12 and 18 dB carried lines of
+-17.9 and -18.1 dBFS and the 18 dB burst sat on the rails in 15% of clocks, and the ss_cold 6 dB
+burst's line rose to -19.8 dBFS; the bench keeps the stand-in until the search meets cc_residual.
+The five bursts of a corner run side by side after one pair of AC runs, and the loop model runs on
+the 6 dB burst's stimulus (agreement 0.45, 0.13 and 0.64 dB). At tt and ss_cold every burst at 0, 6, 12 and 18 dB stays off
 the rails with its largest other line at -27 dBFS or below; the ss_cold lines near 10 MHz of the
 first build are gone. At ff_hot the 12 and 18 dB bursts carry a line near 10 MHz (-15.0 and
 -13.3 dBFS) and the 18 dB burst sits on the rails in 29% of clocks; the 6 dB burst there passes its
 line row by 0.1 dB (-20.1 dBFS near 10 MHz), and its code dips to 1 below each negative peak. The -30 dBFS burst reads
 2.0 dB high at tt, 0.7 dB low at ss_cold and 3.9 dB low at ff_hot, and at ss_cold carries a line at
 -16.6 dBFS near 8.5 MHz, an idle pattern of the codes 3 and 4. Power while converting is 1.04 mW at
-tt. Each burst runs 8 to 10 minutes on one core of this machine with eight runs side by side.
+tt. Each burst runs 5 to 8 minutes on one core of this machine with the others side by side.
 
 Design failures
 ---------------

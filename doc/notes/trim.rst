@@ -6,9 +6,9 @@ Design
 
 The trim search sets the Cc code so that the replica arm cancels most of the element's parallel
 capacitance Cp. It runs in the control logic (``rtl/gouvel_trim_sequencer.sv``, inside
-``rtl/gouvel_control.sv``) against the transistors of the whole macro: in the trim bench and in
-every burst, ngspice runs the SystemVerilog through its d_cosim model, compiled by Verilator
-(``make cosim`` builds ``build/gouvel_control.so`` with ``ngspice vlnggen``).
+``rtl/gouvel_control.sv``) against the transistors of the whole macro: in the trim bench, ngspice
+runs the SystemVerilog through its d_cosim model, compiled by Verilator (``make cosim`` builds
+``build/gouvel_control.so`` with ``ngspice vlnggen``).
 
 With TRIM high the loop is open: Rf's series switch opens, so the TIA is a charge amplifier on Cf,
 and PAT drives all seven DAC inverters with a square wave of 8 clocks (25 MHz), far above the
@@ -73,8 +73,9 @@ an all-zero record clears the bit) and checks the result against the code the lo
 The search keeps the code at the flip and tests the code above it, so the record holds both;
 their difference per period is the figure ``quantizer_lsb_per_cc_lsb`` (rows trim_slope and
 trim_slope_mismatch, at least 4). The bench prints ``cc_code``, ``residual_ff`` and that figure,
-and one comment line for each decision. The burst bench calls the same search at its own process
-corner, 27 C, nominal supply and Cp 1.0.
+and one comment line for each decision. ``trim.search`` can also serve the burst bench, at the
+burst's own process corner, 27 C, nominal supply and Cp 1.0; the bench does not use it while the
+search misses cc_residual (below).
 
 Results
 -------
@@ -113,13 +114,14 @@ timepoints per ns against the bench's 23, which points at the logic's bridges. T
 the largest step were left as they were: a shorter pre-roll or a larger step cannot be checked
 against decisions that already move with the time at which a code is tested.
 
-The bursts take the code of their own search (process corner, 27 C, nominal supply, Cp 1.0). At
-tt (burst bench, extracted bridge) the search gave code 18 (340.3 fF): tone -8.95 dBFS, no clocks
+With the code of their own search (process corner, 27 C, nominal supply, Cp 1.0) the bursts
+degrade. At tt (burst bench, extracted bridge) the search gave code 18 (340.3 fF): tone -8.95 dBFS, no clocks
 at the rails, largest other line -25.1 dBFS near 10 MHz, 1.04 mW, 19 CPU-minutes for search and
 burst. At ss_cold it gave code 16 (313.2 fF): tone -8.83 dBFS, no clocks at the rails, but the
 largest other line reads -19.8 dBFS near 10 MHz, 0.2 dB over its -20 dBFS limit; the earlier
 ss_cold burst, with Cc nearest 100 fF of residual, stayed at -27 dBFS or below. At ff_hot the
-search leaves Cc 153 fF above Cp, where the loop has no margin.
+search leaves Cc 153 fF above Cp, where the loop has no margin. The burst bench therefore keeps
+the Cc code nearest 100 fF of residual from two AC runs of the bridge.
 
 Design failures
 ---------------

@@ -1,0 +1,166 @@
+Gouvel receive macro datasheet
+==============================
+
+Gouvel converts the echo current of one PZT element of a 3D ultrasound probe into a 3-bit code at
+200 MHz. It is a continuous-time band-pass delta-sigma ADC in SKY130 whose only loop filter is the
+element's own motional resonance near 5 MHz. The DAC feeds back to the element's electrode E
+through Cref, and a replica arm of Cref and a trimmed capacitor Cc on the TIA's inverting input N
+cancels the element's parallel capacitance Cp, so that the TIA senses the motional current alone.
+A VGA scales the TIA output into a flash quantizer of seven StrongARM comparators, whose
+thermometer code drives the DAC directly. Time-gain control (TGC) lowers the DAC span and raises
+the VGA gain in equal 6 dB steps, so the input full scale falls by 6 dB a step while the loop gain
+holds. A trim search in the control logic sets Cc just below Cp.
+
+The analog blocks are hand-written SPICE on the kit's devices; the bridge core (TIA, Rf, Cf,
+switches, both Cref arms, the Cc array and the DAC) is drawn and every figure that involves it is
+taken on its extraction. The control logic is synthesisable SystemVerilog, routed through the
+kit's stock OpenROAD flow on sky130hd.
+
+Block diagram
+-------------
+
+::
+
+      VREFP VREFN                                           VQP  VQN
+         |   |                                               |    |
+      +--v---v--+   DB<6:0>                                +-v----v------------+
+   +->|   DAC   |<-----------------------------------------| quantizer         |<-- CLK
+   |  | 7 inv.  |<-- TRIM, PAT                             | 7 StrongARM + SR  |--> D<6:0> --+
+   |  +-+-----+-+                                          | ladder, VCM tap   |             |
+   |    |Cref |Cref (replica)          Rf || Cf            +--^-------------+--+             |
+   |  E +     + N --------------+---/\/\/\---+                |             | VCM            |
+   |  ELEC    +--[Cc array]     +-(-)  TIA   +-----> VGA -----+             |                |
+   |  element     CC<5:0>         (+)        OTA   0..18 dB <---------------+                |
+   +--+                                            G<3:0>                                    |
+                                                     ^                                       |
+      control logic: TGC decode, trim sequencer --> G<3:0>, TRIM, PAT, TRIM_RESET, CC<5:0> <-+
+
+Ports
+-----
+
+Analog macro ``gouvel`` (``circuits/gouvel.spice``):
+
+============== ========= =====================================================================
+Port           Kind      Use
+============== ========= =====================================================================
+VDD, VSS       supply    1.62 to 1.98 V
+ELEC           analog    element electrode (node E)
+CLK            input     200 MHz sampling clock
+RST            input     E to VCM, TIA and VGA at unity gain, VGA offset stored, quantizer at code 4
+G0 to G3       input     one-hot VGA setting: 0, 6, 12, 18 dB
+CC0 to CC5     input     Cc code, binary, 50 fF a step
+TRIM, PAT      input     trim mode: Rf opened, every DAC inverter driven by PAT
+TRIM_RESET     input     Cf shorted alone, E left floating
+VREFP, VREFN   reference DAC levels, S0 / 2^k apart about 0.8 V on TGC step k (S0 = 0.28 V)
+VQP, VQN       reference quantizer ladder ends, 1.2 and 0.8 V
+D0 to D6       output    thermometer code, Dk high when the quantizer input is above tap k
+============== ========= =====================================================================
+
+Control logic ``gouvel_control`` (``rtl/``):
+
+============== ========= =====================================================================
+Port           Direction Use
+============== ========= =====================================================================
+clock          input     the 200 MHz sampling clock
+reset_n        input     asynchronous reset, active low: G0 selected, code 0, no search
+tgc_step       input     TGC step 0 to 3, taken at each clock
+trim_start     input     a rising edge starts a search
+thermometer    input     D0 to D6
+gain           output    G0 to G3, registered; the trim step while a search runs
+trim           output    TRIM, high for the whole search
+trim_reset     output    TRIM_RESET
+pattern        output    PAT, 8 clocks a period during the search
+cc_code        output    CC0 to CC5
+trim_done      output    high from the end of a search until the next start
+============== ========= =====================================================================
+
+Operating conditions
+--------------------
+
+================================ =========================================================
+Item                             Value
+================================ =========================================================
+Supply                           1.62 to 1.98 V
+Temperature                      -20 to 85 C
+Clock                            200 MHz, from a 50 ohm source with 100 ps edges
+Element                          Butterworth-Van Dyke: Rm 8.2 kohm, Lm 1.305 mH, Cm 0.776 pF,
+                                 Cp 1.53 pF (0.7 to 1.3 times), series resonance 5 MHz, Q 5
+Band                             3.125 to 6.875 MHz
+DAC references on TGC step k     VREFP and VREFN at 0.8 V plus and minus 0.14 V / 2^k
+Quantizer references             VQP 1.2 V, VQN 0.8 V, each through 10 ohm or less
+Full scale (0 dBFS)              source amplitude (VREFP - VREFN) / 2 x Cref / (Cref + Cp),
+                                 44 mV on the 0 dB step with the nominal element
+================================ =========================================================
+
+Using the macro
+---------------
+
+Trim. After power-up, with RST high, the host applies the trim span (VREFP and VREFN 0.14 V apart
+about 0.8 V), raises trim_start and releases RST 10 ns later, while TRIM_RESET is still high, so
+that E floats from VCM. The logic raises TRIM and TRIM_RESET, selects the 12 dB step of the VGA
+and starts PAT. After a pre-roll of 14 PAT periods, in which the element's ringing decays, the
+logic tries each Cc bit from the MSB: it releases Cf at a fixed PAT phase, reads the code at the
+end of each half period for two periods, and keeps the bit unless the low half reads higher than
+the high half, or every read sat at code 0. It then backs off one LSB, so that Cc stays below Cp,
+lowers TRIM and raises trim_done. The search takes 260 clocks (1.3 us), and the code is held
+until the next search. The code is meant to be found once at 27 C and held over supply and
+temperature.
+
+The search does not yet leave Cp - Cc inside 0 to 150 fF (rows cc_residual below). Its detector's
+flip moves by about 700 fF from Cp 0.7 to 1.3, because the TIA, working as a charge amplifier on
+Cf with about 3 pF at N, does not settle within a 20 ns half period of PAT. At Cp 1.0 it leaves
+313 to 340 fF at tt and ss_cold, and at Cp 1.3 and at ff_hot with Cp 1.0 it leaves Cc above Cp.
+Until a detector that reads settled steps is built, the code it finds is not fit for use; the
+burst figures below are taken with the Cc code nearest 100 fF of residual, found from two AC runs
+of the bridge at each corner.
+
+TGC. The host sets tgc_step and the DAC references of the step together: step k selects G(k)
+(gain 2^k) and a DAC span of 0.28 V / 2^k. RST is raised for 150 ns before each line, which
+stores the VGA's offset with E at VCM and sets the quantizer to code 4; the correction is held
+through the line.
+
+Results
+-------
+
+Every row of the specification and of the project, from the ``signoff run`` of each
+configuration that ``.ci/run`` made on a clean clone of revision b7e4cc5. The bridge is extracted
+(capacitance only) wherever it takes part; the bias, VGA
+and quantizer are schematics with estimated wire loads. Model figures come from the
+SystemVerilog loop model, whose parameters are taken at the same corner from block runs on the
+same netlists, and whose noise is an estimate from .noise. Where a row has several values at a
+corner (Cp scales or mismatch samples) the one nearest its limit is shown.
+
+.. include:: datasheet_results.rst
+
+Curves
+------
+
+.. figure:: burst_tt.png
+
+   Output code and spectrum of the -6 dBFS burst at 6 dB, tt, transistors with the bridge
+   extracted (``make burst``).
+
+.. figure:: datasheet_spectrum.png
+
+   Output spectrum of the loop model at tt, 16384 clocks at -6 dBFS, 6 dB setting
+   (``design/datasheet_curves.py``).
+
+.. figure:: datasheet_snr.png
+
+   In-band SNR of the loop model against input level on each TGC step, tt
+   (``design/datasheet_curves.py``, 8192 clocks a point).
+
+The SNR does not fall steadily with the input level. Below about -20 dBFS on each step the loop
+falls into idle patterns, and on the 0 dB step the code stands still below -30 dBFS: the loop has
+no DC feedback, so the charge left on E at the end of RST and the VGA's offset hold the quantizer
+input on one side of a threshold. The -30 dBFS burst on transistors shows the same behaviour
+(row burst_small).
+
+.. figure:: datasheet_residual.png
+
+   Cp - Cc left by the trim search at each corner and Cp (``design/plot_residual.py`` from the
+   trim bench's values).
+
+.. figure:: bridge_layout.png
+
+   The drawn bridge core (``make layout-picture``).
