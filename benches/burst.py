@@ -91,8 +91,18 @@ def sampled_codes(table):
 
 # every burst after the one search: (name, TGC step in dB, level in dBFS); the first is the row's own
 CASES = (("", 6, -6.0), ("step0_", 0, -6.0), ("step12_", 12, -6.0), ("step18_", 18, -6.0), ("small_", 6, -30.0))
-# the bursts run side by side: each ngspice run keeps one thread
-JOBS = len(CASES)
+
+
+def jobs():
+    """Runs at once: the cores that signoff gives the command, which it passes as OMP_NUM_THREADS.
+
+    Each ngspice run and the model keep one thread, so under signoff, which runs the corners side by
+    side on one core each, the bursts of one corner run one after the other.
+    """
+    text = os.environ.get("OMP_NUM_THREADS", "1")
+    if not text.isdigit() or int(text) < 1:
+        raise MeasurementError(f"OMP_NUM_THREADS is {text!r}, not a count of cores")
+    return int(text)
 
 
 def run_burst(folder, code, gain_db, level_dbfs):
@@ -128,13 +138,15 @@ def main():
     cases = CASES[:1] if args.only_first else CASES
     try:
         code, expected = stand_in_code(folder)
-        with ThreadPoolExecutor(JOBS) as pool:
+        with ThreadPoolExecutor(jobs()) as pool:
             runs = [pool.submit(run_burst, folder / (name.rstrip("_") or "step6"), code, gain, level)
                     for name, gain, level in cases]
             if args.model:
-                model_tone = model.model_burst_tone(folder, code, 6, -6.0, TONE_HZ, BURST_START, BURST_LENGTH,
-                                                    FIT_LENGTH)
+                model_run = pool.submit(model.model_burst_tone, folder, code, 6, -6.0, TONE_HZ, BURST_START,
+                                        BURST_LENGTH, FIT_LENGTH)
             results = [run.result() for run in runs]
+            if args.model:
+                model_tone = model_run.result()
     except (MeasurementError, RuntimeError) as error:
         sys.exit(f"burst: {error}")
     print(f"cc_code = {code}")

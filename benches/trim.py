@@ -27,6 +27,9 @@ START = 20e-9
 LOGIC_DELAY = "200p"
 LOGIC_EDGE = "100p"
 READ_BEFORE_EDGE = 0.3e-9
+# ngspice cuts trtol from 7 to 1 in any deck that holds an XSPICE device, which nearly doubles the
+# timepoints; xtrtol keeps the default 7 that every analog deck of the macro runs with
+TRUNCATION_TOLERANCE = 7
 OUTPUTS = ["g3", "g2", "g1", "g0", "trim", "trst", "pat"] + [f"cc{k}" for k in range(CC_BITS - 1, -1, -1)] + ["done"]
 
 
@@ -92,6 +95,7 @@ xdut vdd 0 elec clk rst g0 g1 g2 g3 cc0 cc1 cc2 cc3 cc4 cc5 trim pat trst
 {chr(10).join(f"cd{k} d{k} 0 5f" for k in range(LEVELS - 1))}
 .control
 set num_threads=1
+set xtrtol={TRUNCATION_TOLERANCE}
 set wr_singlescale
 set wr_vecnames
 option klu
