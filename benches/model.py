@@ -142,13 +142,12 @@ def vga_deck():
 
 
 def noise_deck():
-    control = (ROOT / "benches/tia_noise.sp").read_text().split("iin 0 n dc 0 ac 1", 1)[1]
+    """The TIA noise bench's deck, its options (gmin) and analysis included; KLU stays off for .noise."""
+    analysis = (ROOT / "benches/tia_noise.sp").read_text().split("iin 0 n dc 0 ac 1", 1)[1]
     return f"""TIA input current noise
 {models()}
-* more Newton iterations for the mismatch samples' operating points; KLU stays off for .noise
-.options itl1=1000
 {setup_text("tia_setup.spice")}
-iin 0 n dc 0 ac 1{control}"""
+iin 0 n dc 0 ac 1{analysis}"""
 
 
 # quantizer staircase: 1 mV a clock within 12 mV of each ideal threshold, larger steps between

@@ -242,3 +242,15 @@ Failures met
 * In mismatch sample 1 at tt the TIA noise deck again lost its operating point (gmin and source
   stepping failed, then the transient fallback), and the bench stopped as it must. More gmin and
   source steps, or a 1 Gohm hold on the VGA's H node, did not help; KLU finds it but breaks ``.noise``.
+* That failure had one cause: the TIA's PMOS gates (pseudo-resistors to vbp), the VGA's gates and its
+  hold node H (open while RST is low) reach their levels only through leakage near the default gmin of
+  1 pS. Gmin stepping ends with 1 pS from every node to ground, which holds them 0.4 to 0.7 V off (at
+  tt the TIA's gates at 0.63 V against 1.33 V, H at 0.43 V against 1.0 V), and Newton at times fails
+  to take that shunt away. Run alone with signoff's tt header, the noise deck lost its operating
+  point in one or two of samples 1 to 100, on either of two extractions of the bridge. Both noise decks
+  now set gmin to 1e-10 in ``benches/tia_noise.sp`` (the model bench takes its options with its
+  analysis; the former itl1=1000 is gone), so the junction conductances swamp that leakage: the
+  nominal draw and samples 1 to 100 at tt, and the nominal and samples 1 to 20 at ss_cold and ff_hot,
+  all converge, and the 5 MHz noise moves by 0.05 % at most where the former deck converged. The model
+  bench at tt (``--samples 2``, extracted bridge) then gives sample 1 snr_db 33.58 and 0.671 pA/rtHz
+  (sample 2 31.94 dB, nominal 34.65 dB).
