@@ -10,7 +10,7 @@ import numpy as np
 
 import model
 import modulator
-from measure.bridge import code_for, residual
+import trim
 from measure.power import average_power
 from measure.tone import code_to_signal, dbfs, largest_line, rail_share, thermometer_code, tone_amplitude
 from measure.waveform import MeasurementError, read_wrdata, sample
@@ -24,9 +24,6 @@ BURST_START = 0.2e-6
 BURST_LENGTH = 1.5e-6
 FIT_LENGTH = 0.6e-6
 LEVELS = 8
-# Cc for the bursts: the code nearest 100 fF of residual, in the upper half of the trim's 25 to 125 fF
-RESIDUAL_TARGET = 100e-15
-PROBE_CODES = (22, 32)
 SOURCES = {"vdd": "vdd", "vrefp": "refp", "vrefn": "refn", "vqp": "qp", "vqn": "qn"}
 
 
@@ -64,21 +61,6 @@ wrdata burst.dat {saves}
 .endc
 .end
 """
-
-
-def stand_in_code(folder):
-    """Cc code whose bridge residual lies nearest the target at this corner, from two AC runs.
-
-    This stands in for the trim search, whose code leaves 260 to 340 fF at Cp 1.0 (trim bench).
-    """
-    found = []
-    for code in PROBE_CODES:
-        work = folder / f"residual_{code}"
-        work.mkdir(exist_ok=True)
-        deck = modulator.residual_deck(models(), 1.0, code)
-        modulator.run_ngspice(work, "residual.sp", deck)
-        found.append(residual(*modulator.read_residual(work), 1e6))
-    return code_for(RESIDUAL_TARGET, PROBE_CODES[0], found[0], PROBE_CODES[1], found[1])
 
 
 def sampled_codes(table):
@@ -137,7 +119,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     cases = CASES[:1] if args.only_first else CASES
     try:
-        code, expected = stand_in_code(folder)
+        # the bench's own trim search at this process corner, 27 C and the nominal supply, Cp 1.0
+        (folder / "trim").mkdir(exist_ok=True)
+        code, _, _ = trim.search(folder / "trim", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], 1.0)
+        expected = trim.held_residual(folder, models(), 1.0, code)
         with ThreadPoolExecutor(jobs()) as pool:
             runs = [pool.submit(run_burst, folder / (name.rstrip("_") or "step6"), code, gain, level)
                     for name, gain, level in cases]

@@ -11,6 +11,7 @@ module control_reset;
     logic [3:0] gain;
     logic       trim;
     logic       trim_reset;
+    logic       trim_zero;
     logic       pattern;
     logic [5:0] cc_code;
     logic       trim_done;
@@ -20,14 +21,14 @@ module control_reset;
     always #2.5 clock = ~clock;
 
     // one flag per output port
-    logic [5:0] unknown = '0;
-    string names[6] = '{"gain", "trim", "trim_reset", "pattern", "cc_code", "trim_done"};
+    logic [6:0] unknown = '0;
+    string names[7] = '{"gain", "trim", "trim_reset", "trim_zero", "pattern", "cc_code", "trim_done"};
 
     task automatic check(input string when);
-        logic [5:0] now;
-        now = {$isunknown(trim_done), $isunknown(cc_code), $isunknown(pattern),
+        logic [6:0] now;
+        now = {$isunknown(trim_done), $isunknown(cc_code), $isunknown(pattern), $isunknown(trim_zero),
                $isunknown(trim_reset), $isunknown(trim), $isunknown(gain)};
-        for (int k = 0; k < 6; k++)
+        for (int k = 0; k < 7; k++)
             if (now[k] && !unknown[k])
                 $display("unknown: %s %s at %0t", names[k], when, $realtime);
         unknown |= now;

@@ -48,7 +48,7 @@ vin in_s 0 pwl(0 {LOW} {up} {LOW} {up + 0.1e-9} {HIGH} {down} {HIGH} {down + 0.1
 rin in_s vq 1k
 
 {modulator.element()}
-xbias vdd 0 ib_bridge ib_vga gouvel_bias
+xbias vdd 0 ib_bridge ib_vga 0 gouvel_bias
 * the VGA's bias current goes to a PMOS diode like the VGA's own
 xmvga ib_vga ib_vga vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbridge vdd 0 elec tia vcm rst low low low {modulator.code_bits(CODE)} refp refn
@@ -61,6 +61,7 @@ cw_vq vq 0 15f
 cw_vcm vcm 0 20f
 {links}
 {loads}
+.options klu
 
 .control
 set num_threads=1

@@ -219,6 +219,7 @@ vin in_source 0 {ramp_source()}
 rin in_source in 1k
 xq vdd 0 clk in vqp vqn vcm {outputs} {complements} rst gouvel_quantizer
 {loads}
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -539,13 +540,17 @@ def main():
                                   SETTLE_CLOCKS + SNR_CLOCKS, SNR_LEVEL_DBFS, TONE_HZ)
             dr_job = pool.submit(loop_codes, folder, loop_program, parameters, "dynamic_range", 18, codes[1.0],
                                  SETTLE_CLOCKS + DR_CLOCKS, DR_LEVEL_DBFS, TONE_HZ)
+            # the 6 dB run at Cp 1.0 has the SNR run's stimulus, code and seed, so its codes are that run's first
             gating = {(step, cp): pool.submit(loop_codes, folder, loop_program, parameters,
                                               f"gating_{step}db_cp{cp}", step, codes[cp], GATING_CLOCKS,
                                               SNR_LEVEL_DBFS, TONE_HZ, cp)
-                      for step in STEPS_DB for cp in CP_SCALES}
-            snr = snr_of(snr_job.result()[1])
+                      for step in STEPS_DB for cp in CP_SCALES if (step, cp) != (6, 1.0)}
+            snr_codes = snr_job.result()[1]
+            snr = snr_of(snr_codes)
             dr_snr = snr_of(dr_job.result()[1])
-            rails = {key: 100 * rail_share(job.result()[1], LEVELS) for key, job in gating.items()}
+            rails = {(step, cp): 100 * rail_share(snr_codes[:GATING_CLOCKS] if (step, cp) == (6, 1.0)
+                                                  else gating[step, cp].result()[1], LEVELS)
+                     for step in STEPS_DB for cp in CP_SCALES}
         dr = dynamic_range(20 * math.log10(constants.span(0) / constants.span(18)), DR_LEVEL_DBFS, dr_snr)
         (worst_step, worst_cp), worst_rails = worst(rails)
     except (MeasurementError, RuntimeError, ValueError) as error:

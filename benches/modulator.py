@@ -53,18 +53,13 @@ def code_bits(code):
     return " ".join("high" if code >> bit & 1 else "low" for bit in range(6))
 
 
-def top(clock_node, reset, gain_db, code, trim="low", pattern="low", trim_reset="low"):
+def top(clock_node, reset, gain_db, code, trim="low", pattern="low", trim_reset="low", trim_zero="low"):
     """The macro, its outputs loaded by the DAC select gates they would drive."""
     loads = "\n".join(f"cd{k} d{k} 0 5f" for k in range(7))
-    return f"""xdut vdd 0 elec {clock_node} {reset} {GAIN_BITS[gain_db]} {code_bits(code)} {trim} {pattern} {trim_reset}
+    return f"""xdut vdd 0 elec {clock_node} {reset} {GAIN_BITS[gain_db]} {code_bits(code)} {trim} {pattern} {trim_reset} {trim_zero}
 + refp refn qp qn d0 d1 d2 d3 d4 d5 d6 gouvel
 {loads}
 """
-
-
-def static_trim_charge(span):
-    """Hold the trim-charge inverter's output, which sits on VREFP outside trim, so it does not follow an AC drive."""
-    return f"vtrim_charge xdut.xbridge.dinj 0 {REFERENCE_CENTRE + span / 2}"
 
 
 def residual_deck(models, cp_scale, code, gain_db=6, span=SPAN):
@@ -73,7 +68,7 @@ def residual_deck(models, cp_scale, code, gain_db=6, span=SPAN):
     The latch outputs DB are held low by sources, so the reset and trim state is not needed.
     The second sweep drives a current into N for the TIA's transimpedance.
     """
-    holds = "\n".join(f"vhold{k} xdut.db{k} 0 0" for k in range(7)) + "\n" + static_trim_charge(span)
+    holds = "\n".join(f"vhold{k} xdut.db{k} 0 0" for k in range(7))
     return f"""* bridge residual at Cp x{cp_scale}, code {code}
 {models}
 {references(span, refp_ac="ac 1")}

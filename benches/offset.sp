@@ -22,10 +22,10 @@ rm e m1 {element_rm}
 lm m1 m2 {element_lm}
 cm m2 0 {element_cm}
 
-xbias vdd 0 ib_bridge ib_vga gouvel_bias
+xbias vdd 0 ib_bridge ib_vga 0 gouvel_bias
 xbridge vdd 0 e tia vcm rst low low low high low high high high low refp refn
 + db0 db1 db2 db3 db4 db5 db6 ib_bridge n tia gouvel_bridge
-xvga vdd 0 tia vq vcm rst low low low high ib_vga gouvel_vga
+xvga vdd 0 tia vq vcm rst low low low low high ib_vga gouvel_vga
 xquantizer vdd 0 clk vq vqp vqn vcm d0 d1 d2 d3 d4 d5 d6 db0 db1 db2 db3 db4 db5 db6 rst gouvel_quantizer
 
 * wires between blocks, as in the top netlist

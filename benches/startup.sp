@@ -4,7 +4,7 @@
 vsupply supply 0 dc {vdd} pwl(0 0 1u {vdd})
 rsupply supply vdd 1
 
-xbias vdd 0 ib_bridge ib_vga gouvel_bias
+xbias vdd 0 ib_bridge ib_vga 0 gouvel_bias
 
 * consumer diodes, measured through 0 V sources
 vbridge vdd source_bridge 0

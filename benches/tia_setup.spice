@@ -19,11 +19,11 @@ cm m2 0 {element_cm}
 lhold e vcm_s 1k
 .nodeset v(tia)=1.0
 
-xbias vdd 0 ib_bridge ib_vga gouvel_bias
+xbias vdd 0 ib_bridge ib_vga 0 gouvel_bias
 xbridge vdd 0 e tia vcm low low low low high low high high high low refp refn
 + low low low low high high high ib_bridge n fb gouvel_bridge
 * the OTA output and the feedback network meet through a 0 V source, where tia_loop injects
 vjoin fb tia dc 0
-xvga vdd 0 tia vq vcm low low high low low ib_vga gouvel_vga
+xvga vdd 0 tia vq vcm low low low high low low ib_vga gouvel_vga
 * quantizer input estimate as the VGA's load
 cq vq 0 500f

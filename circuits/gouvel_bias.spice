@@ -1,5 +1,5 @@
 * gouvel_bias: constant-gm reference on res_high_po with start-up, two cascoded 10 uA sinks
-.subckt gouvel_bias VDD VSS IB_BRIDGE IB_VGA
+.subckt gouvel_bias VDD VSS IB_BRIDGE IB_VGA TRIM
 
 * core NMOS, lvt for the ss_cold stack
 * xm1 runs 10 uA at gm/ID 15 (L 1, VGS 0.58 V); its cascode xm5 at gm/ID 18 holds its VDS equal to the sinks'
@@ -29,6 +29,14 @@ xm7 vc vc VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=6 ad=0.15 as=0.15 pd=1.58 
 * copies of xm1 and xm5; the cascode (A0 80) keeps each current flat within 0.3% from 0.6 to 1.4 V
 xm8 nb vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm9 IB_BRIDGE vc nb VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* trim boost
+* In trim the TIA integrates on Cf alone, in a loop whose feedback factor is about 1/50, and it must
+* settle against the element's motional current between two reads; a second bridge sink, switched
+* in by TRIM, doubles every bridge current and halves that time. A third was tried and leaves the
+* TIA's output stage out of its range. Power in trim is free.
+xm8t nbt vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm9t ibt vc nbt VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm15 IB_BRIDGE TRIM ibt VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm10 nv vn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm11 IB_VGA vc nv VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

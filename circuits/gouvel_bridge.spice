@@ -103,8 +103,10 @@ xswn_p N rstb FB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 * trim reset: shorts Cf alone, so E keeps floating and the element's ringing is not restarted
 xtrb_p trim_resetb TRIM_RESET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtrb_n trim_resetb TRIM_RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xswt_n N TRIM_RESET FB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xswt_p N trim_resetb FB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 1.5 kohm: N's 2 to 3.5 pF must follow E within a few ns before each release; at 1 um the switch
+* left N 10 mV behind at ss, which the TIA's noise gain of 50 turned into a drift of its output in trim
+xswt_n N TRIM_RESET FB VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.32
+xswt_p N trim_resetb FB VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=7.16 ps=14.32
 
 * Cc array, binary, 50 fF to 3.15 pF
 xcc0 N cb0 CC0 VSS gouvel_bridge_ccbit units=1
@@ -123,15 +125,13 @@ xd4 db4 PAT TRIM trimb E N VREFP VREFN VDD VSS gouvel_bridge_dacbit
 xd5 db5 PAT TRIM trimb E N VREFP VREFN VDD VSS gouvel_bridge_dacbit
 xd6 db6 PAT TRIM trimb E N VREFP VREFN VDD VSS gouvel_bridge_dacbit
 
-* trim charge: in trim an eighth inverter steps with the DAC into 12 fF on N, moving the crossing near Cp = Cc
-xpatg_p patg_b PAT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpatg_p2 patg_b TRIM VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpatg_n1 patg_b PAT patg_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpatg_n2 patg_m TRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpatg_ip patg patg_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpatg_in patg patg_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xpatg_i patg dinj VREFP VREFN VSS gouvel_bridge_dacunit
-xcinj dinj N sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 mult=1
+* trim capacitor
+* In trim the detector flips where Cp - Cc equals the feedback capacitance, less the element's
+* motional lag (about 25 fF at tt); one MIM on N, grounded in trim alone, moves that flip to Cp = Cc
+* and tracks Cf over the MIM corners. Outside trim its bottom plate floats. It replaces a trim charge
+* from PAT, whose share of the flip grew with Cp.
+xct N ct sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2 mult=1
+xst ct TRIM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference decoupling
 xdecp VREFP VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1

@@ -1,5 +1,5 @@
 * gouvel_vga: cascoded current-reuse OTA in a non-inverting amplifier, 0 to 18 dB on a res_high_po string
-.subckt gouvel_vga VDD VSS IN OUT VCM RST G0 G1 G2 G3 IBIAS
+.subckt gouvel_vga VDD VSS IN OUT VCM RST TRIM_ZERO G0 G1 G2 G3 IBIAS
 
 * bias mirrors
 * the PMOS diode takes the bias block's 10 uA sink at gm/ID 12, so IBIAS sits near VDD - 0.75 V at
@@ -82,7 +82,7 @@ xmxb d2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48
 * hold switch
 * A gate on the output side, then a PMOS whose middle node is tied to VCM while open. That PMOS sits in
 * a well on VCM, so its junctions and channel see only H - VCM and leak a few fA at 85 C.
-xsh1n OUT RST hm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsh1n OUT reset hm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsh1p OUT rstb hm VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsh2 hm rstb h VCM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsh3 hm rstd VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -136,14 +136,20 @@ xsp3 t3 s3b n VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.5
 
 * reset select
 * RST opens the loop by putting N on VCM, the string foot
-xsnr VCM RST n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnr VCM reset n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xspr VCM rstb n VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * select decode
 * Minimum-length static logic, sized only to switch the gates within a few ns. RSTD follows RSTB one gate
 * later, so the middle of the hold switch reaches VCM only after H is cut off.
+* RSTB = NOR(RST, TRIM_ZERO): in trim the correction also takes the TIA's level at the end of a low half,
+* after Cf's release has settled, so the quantizer reads the TIA's steps about VCM and not its DC level.
 xlirn rstb RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xlirp rstb RST VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xlitn rstb TRIM_ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xlirp rstm RST VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.18 ps=5.18
+xlitp rstb TRIM_ZERO rstm VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.18 ps=5.18
+xlesn reset rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xlesp reset rstb VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xlidn rstd rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xlidp rstd rstb VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 * S0B = NAND(G0, RSTB)

@@ -27,7 +27,7 @@ vdbs dbs 0 pwl(0 {{vdd}} {EDGE} {{vdd}} {EDGE + 100e-12} 0)
 {sources}
 {modulator.element()}
 lhold elec vcm 1k
-xbias vdd 0 ib_bridge ib_vga gouvel_bias
+xbias vdd 0 ib_bridge ib_vga 0 gouvel_bias
 vvga vdd ib_vga 0
 xbridge vdd 0 elec tia vcm low low low low high low high high high low refp refn {inputs} ib_bridge n tia gouvel_bridge
 .control

@@ -49,7 +49,7 @@ def transfer_deck(corner, cp_scale, step_db, code, extra, motional=True):
     transfer is taken against their mean, so nothing that merely couples to a reference wire counts.
     """
     span = modulator.constants.span(step_db)
-    holds = "\n".join(f"vhold{k} xdut.db{k} 0 0" for k in range(7)) + "\n" + modulator.static_trim_charge(span)
+    holds = "\n".join(f"vhold{k} xdut.db{k} 0 0" for k in range(7))
     drives = "\n".join(f"idac{k} 0 {dac_node(k)} dc 0 ac 1" for k in range(7))
     mean = "(" + " + ".join(f"v({dac_node(k)})" for k in range(7)) + ") / 7"
     return f"""* loop transfer at {corner}, Cp x{cp_scale}, {step_db} dB, code {code}

@@ -32,32 +32,39 @@ LOGIC_EDGE = 0.1e-9
 READ_BEFORE_EDGE = 0.3e-9
 
 
-def schedule(codes, preroll, half=HALF):
+def schedule(codes, preroll, half=HALF, release=None, settle=0, mid_start=False):
     """TRIM_RESET, PAT and the code for every clock cycle after the start edge, as the sequencer sets them.
 
     Cf is released in the middle of a low half (phase 6 of 8), the last low read falls at phase 1,
     the decision at phase 2, and Cf is shorted again from phase 3.
     """
     period = 2 * half
-    release = period - half // 2
-    trst, pat, code = [], [], []
+    release = period - half // 2 if release is None else release
+    trst, zero, pat, code = [], [], [], []
     cycle = 0
+    if mid_start:
+        # one cycle with TRIM low, the DAC at the quantizer's reset code, then a first half of half length
+        trst, zero, pat, code, cycle = [True], [True], [False], [codes[0]], half // 2
 
-    def run(n, reset, value):
+    def run(n, reset, value, settling=0):
         nonlocal cycle
-        for _ in range(n):
+        for m in range(n):
             trst.append(reset)
+            zero.append(reset or m < settling)
             pat.append(cycle % period < half)
             code.append(value)
             cycle += 1
 
     for j, value in enumerate(codes):
         # shorted until the release at phase 6 (after the pre-roll for the first code)
-        run(period * preroll + release if j == 0 else release - 3, True, value)
+        run(period * preroll + (release - cycle) % period if j == 0 else release - 3, True, value)
         # two periods from the release to the last low read at phase 1, then the decide clock
-        run(period - release + period * PERIODS_PER_BIT + 3, False, value)
+        # the VGA's correction takes the TIA's level through the settle periods
+        run(period - release + period * (settle + PERIODS_PER_BIT) + 3, False, value, period * settle)
         # the next code appears with the short at phase 3
-    return np.array(trst), np.array(pat), np.array(code)
+    trim = np.ones(len(trst), bool)
+    trim[0] = not mid_start
+    return trim, np.array(trst), np.array(zero), np.array(pat), np.array(code)
 
 
 def pwl(name, values, vdd):
@@ -72,24 +79,28 @@ def pwl(name, values, vdd):
     return f"v{name} {name}_s 0 pwl({text})\nr{name} {name}_s {name} 100"
 
 
-def deck(header, cp_scale, codes, preroll, span, gain_db, max_step, half=HALF):
-    trst, pat, code = schedule(codes, preroll, half)
+def deck(header, cp_scale, codes, preroll, span, gain_db, max_step, half=HALF, motional=True, release=None, settle=0,
+         mid_start=False):
+    trim, trst, zero, pat, code = schedule(codes, preroll, half, release, settle, mid_start)
     vdd = 1.8
-    lines = [pwl("trst", list(trst) + [True], vdd), pwl("pat", list(pat) + [False], vdd)]
+    lines = [pwl("trst", list(trst) + [True], vdd), pwl("pat", list(pat) + [False], vdd),
+             pwl("trim", list(trim) + [True], vdd), pwl("zero", list(zero) + [True], vdd)]
+    # RST falls half a clock before TRIM rises, while the quantizer still holds its reset code
+    reset_end = (modulator.FIRST_EDGE + (START_EDGE + 0.5) * modulator.CLOCK_PERIOD if mid_start else RESET_END)
     for bit in range(6):
         lines.append(pwl(f"cc{bit}", [bool(c >> bit & 1) for c in code] + [bool(code[-1] >> bit & 1)], vdd))
     stop = modulator.FIRST_EDGE + (START_EDGE + len(trst) + 1) * modulator.CLOCK_PERIOD
-    saves = "v(vdd) " + " ".join(f"v(d{k})" for k in range(7)) + " v(xdut.tia) v(xdut.vq)"
+    saves = "v(vdd) " + " ".join(f"v(d{k})" for k in range(7)) + " v(xdut.tia) v(xdut.vq) v(elec) v(xdut.n) v(pat)"
     gains = modulator.GAIN_BITS[gain_db]
     return f"""* trim flip at Cp x{cp_scale}, codes {codes}
 {header}
 {modulator.references(span)}
 {modulator.clock()}
-vrst rst_s 0 pwl(0 {{vdd}} {RESET_END} {{vdd}} {RESET_END + 0.1e-9} 0)
+vrst rst_s 0 pwl(0 {{vdd}} {reset_end} {{vdd}} {reset_end + 0.1e-9} 0)
 rrst rst_s rst 100
-{modulator.element(cp_scale)}
+{modulator.element(cp_scale, motional)}
 {chr(10).join(lines)}
-xdut vdd 0 elec clk rst {gains} cc0 cc1 cc2 cc3 cc4 cc5 high pat trst
+xdut vdd 0 elec clk rst {gains} cc0 cc1 cc2 cc3 cc4 cc5 trim pat trst zero
 + refp refn qp qn d0 d1 d2 d3 d4 d5 d6 gouvel
 {chr(10).join(f"cd{k} d{k} 0 5f" for k in range(7))}
 .control
@@ -103,17 +114,28 @@ tran 20p {stop} 0 {max_step}
 wrdata flip.dat {saves}
 .endc
 .end
-""", (trst, pat, code)
+""", (trim, trst, pat, code)
 
 
-def variant(cinj_side, folder):
-    """The extracted bridge with the trim-charge MIM of the given side, wiring as drawn."""
+def variant(side, folder):
+    """The extracted bridge with the trim capacitor of the given side, wiring as drawn."""
     text = (corner.EXTRACTED / "gouvel_bridge.spice").read_text()
-    text, n = re.subn(r"^(X\S+ dinj N sky130_fd_pr__cap_mim_m3_1) l=\S+ w=\S+",
-                      rf"\1 l={cinj_side} w={cinj_side}", text, flags=re.M)
+    text, n = re.subn(r"^(X\S+ N ct sky130_fd_pr__cap_mim_m3_1) l=\S+ w=\S+",
+                      rf"\1 l={side} w={side}", text, flags=re.M)
     if n != 1:
-        raise SystemExit("no single trim-charge MIM in the extracted bridge")
+        raise SystemExit("no single trim capacitor in the extracted bridge")
     path = Path(folder) / "gouvel_bridge.spice"
+    path.write_text(text)
+    return path
+
+
+def bias_variant(scale, folder):
+    """The bias cell with its bridge sink scaled, for the TIA's current in trim."""
+    text = (corner.ROOT / "circuits/gouvel_bias.spice").read_text()
+    text, n = re.subn(r"^(xm[89] .*)$", rf"\1 m={scale}", text, flags=re.M)
+    if n != 2:
+        raise SystemExit("no bridge sink in the bias cell")
+    path = Path(folder) / "gouvel_bias.spice"
     path.write_text(text)
     return path
 
@@ -125,22 +147,29 @@ def nominal(text):
 
 
 def run(args, cp_scale, work):
-    if args.cinj:
-        corner.REPLACED["gouvel_bridge"] = variant(args.cinj, work)
-    header = nominal(corner.header(args.corner, extracted=("gouvel_bridge",)))
-    text, (trst, pat, code) = deck(header, cp_scale, args.codes, args.preroll, args.span, args.gain, args.max_step,
-                                   args.half)
+    if args.ctrim:
+        corner.REPLACED["gouvel_bridge"] = variant(args.ctrim, work)
+    if args.bridge:
+        corner.REPLACED["gouvel_bridge"] = Path(args.bridge).resolve()
+    if args.bias_scale:
+        corner.REPLACED["gouvel_bias"] = bias_variant(args.bias_scale, work)
+    drawn = () if args.schematic else ("gouvel_bridge",)
+    header = nominal(corner.header(args.corner, extracted=drawn))
+    text, (trim, trst, pat, code) = deck(header, cp_scale, args.codes, args.preroll, args.span, args.gain, args.max_step,
+                                   args.half, not args.no_motional, args.release, args.settle, args.mid_start)
     modulator.run_ngspice(work, "flip.sp", text)
     table = read_wrdata(Path(work, "flip.dat"), ["time", "v(vdd)", "v(xdut.tia)"] + [f"v(d{k})" for k in range(7)])
     # sample e is taken just before the edge that ends cycle e - 1 of the schedule
     edges = modulator.FIRST_EDGE + (START_EDGE + np.arange(1, len(trst) + 1)) * modulator.CLOCK_PERIOD - READ_BEFORE_EDGE
     bits = np.array([sample(table["time"], table[f"v(d{k})"], edges) for k in range(7)])
     level = thermometer_code(bits, table["v(vdd)"].mean() / 2)
-    found = measure.decisions(np.ones(len(trst), bool), trst, pat, code, level)
+    found = measure.decisions(trim, trst, pat, code, level, args.settle)
     # the TIA output at the same reads, before the VGA and the quantizer can clip it
     tia = sample(table["time"], table["v(xdut.tia)"], edges - modulator.CLOCK_PERIOD)
-    steps = measure.decisions(np.ones(len(trst), bool), trst, pat, code, np.round(tia * 1e3).astype(int))
-    residual_header = corner.header(args.corner, extracted=("gouvel_bridge",))
+    steps = measure.decisions(trim, trst, pat, code, np.round(tia * 1e3).astype(int), args.settle)
+    # the bias variant stands for a trim-only current, so the residual takes the cell as designed
+    corner.REPLACED.pop("gouvel_bias", None)
+    residual_header = corner.header(args.corner, extracted=drawn)
     results = []
     for d, s in zip(found, steps):
         with tempfile.TemporaryDirectory() as ac:
@@ -154,12 +183,19 @@ def main():
     parser.add_argument("--corner", default="tt", choices=list(corner.ALL_CORNERS))
     parser.add_argument("--cp", type=float, nargs="+", default=[1.0])
     parser.add_argument("--codes", type=int, nargs="+", required=True)
-    parser.add_argument("--cinj", type=float, default=None, help="side of the trim-charge MIM in um")
+    parser.add_argument("--ctrim", type=float, default=None, help="side of the trim capacitor's MIM in um")
     parser.add_argument("--preroll", type=int, default=14, help="pre-roll in PAT periods")
     parser.add_argument("--half", type=int, default=HALF, help="clocks per PAT half period")
     parser.add_argument("--span", type=float, default=0.14)
     parser.add_argument("--gain", type=int, default=12, choices=[0, 6, 12, 18])
     parser.add_argument("--max-step", default="100p")
+    parser.add_argument("--release", type=int, default=None, help="PAT phase of the release, clocks from its rise")
+    parser.add_argument("--mid-start", action="store_true", help="PAT from the DAC's reset code, first half of half length")
+    parser.add_argument("--settle", type=int, default=0, help="PAT periods after each release that are not read")
+    parser.add_argument("--bridge", default=None, help="a variant netlist of the bridge in place of its extraction")
+    parser.add_argument("--bias-scale", type=int, default=None, help="the bridge's bias current scaled")
+    parser.add_argument("--schematic", action="store_true", help="the bridge's schematic, not its extraction")
+    parser.add_argument("--no-motional", action="store_true", help="the element's Cp alone")
     parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--keep", default=None, help="folder for the runs")
     args = parser.parse_args()
@@ -174,7 +210,7 @@ def main():
 
     with ThreadPoolExecutor(args.workers) as pool:
         outcomes = list(pool.map(one, args.cp))
-    print(f"Trim flip at {args.corner} (27 C, 1.8 V), extracted bridge, Cinj side {args.cinj or 'as drawn'} um, "
+    print(f"Trim flip at {args.corner} (27 C, 1.8 V), extracted bridge, trim capacitor side {args.ctrim or 'as drawn'} um, "
           f"span {args.span} V, {args.gain} dB, PAT half period {args.half} clocks, pre-roll {args.preroll}")
     for cp_scale, results in zip(args.cp, outcomes):
         print(f"Cp x{cp_scale}")

@@ -9,7 +9,7 @@ CC_BITS = [1, 2, 4, 8, 16, 32]
 CREF_UNITS = 2       # per arm and bit
 DAC_BITS = 7
 CF = 4.6
-CINJ = 2.3
+CTRIM = 3.2
 CCOUPLE = 14.0
 CDECOUPLE = 22.0
 RF_W, RF_L, RF_STRIPS = 0.5, 36.9, 4
@@ -47,16 +47,9 @@ DEVICES = {
     "xswe_p": ("p", 1, 0.15, 1, "E", "rstb", "VCM"),
     "xswn_n": ("n", 1, 0.15, 1, "N", "RST", "FB"),
     "xswn_p": ("p", 1, 0.15, 1, "N", "rstb", "FB"),
-    "xswt_n": ("n", 1, 0.15, 1, "N", "TRIM_RESET", "FB"),
-    "xswt_p": ("p", 1, 0.15, 1, "N", "trim_resetb", "FB"),
-    "xpatg_p": ("p", 1, 0.15, 1, "patg_b", "PAT", "VDD"),
-    "xpatg_p2": ("p", 1, 0.15, 1, "patg_b", "TRIM", "VDD"),
-    "xpatg_n1": ("n", 1, 0.15, 1, "patg_b", "PAT", "patg_m"),
-    "xpatg_n2": ("n", 1, 0.15, 1, "patg_m", "TRIM", "VSS"),
-    "xpatg_ip": ("p", 1, 0.15, 1, "patg", "patg_b", "VDD"),
-    "xpatg_in": ("n", 0.5, 0.15, 1, "patg", "patg_b", "VSS"),
-    "xpatg_i.xp": ("plvt", 8, 0.35, 2, "dinj", "patg", "VREFP"),
-    "xpatg_i.xn": ("nlvt", 6, 0.15, 2, "dinj", "patg", "VREFN"),
+    "xswt_n": ("n", 6, 0.15, 2, "N", "TRIM_RESET", "FB"),
+    "xst": ("n", 1, 0.15, 1, "ct", "TRIM", "VSS"),
+    "xswt_p": ("p", 6, 0.15, 2, "N", "trim_resetb", "FB"),
 }
 for bit, units in enumerate(CC_BITS):
     DEVICES[f"xcc{bit}.xs"] = ("n", units, 0.15, max(1, units // 4), f"cb{bit}", f"CC{bit}", "VSS")
@@ -78,12 +71,12 @@ PAIRS = {
 # rows from the bottom: (kind, [(tap net, [devices])]); each group of a p row has its own n-well
 ROWS = [
     ("n", [("VSS", [f"xcc{b}.xs" for b in range(6)] + ["xswf_n", "xswe_n", "xswn_n", "xswt_n", "xrstb_n",
-                                                         "xtrimb_n", "xtrb_n", "xpatg_n1", "xpatg_n2", "xpatg_in"])]),
-    ("p", [("VDD", ["xswf_p", "xswe_p", "xswn_p", "xswt_p", "xrstb_p", "xtrimb_p", "xtrb_p", "xpatg_p",
-                    "xpatg_p2", "xpatg_ip"] + [f"xd{b}.xtp{k}" for b in range(DAC_BITS) for k in (1, 2)])]),
+                                                         "xtrimb_n", "xtrb_n", "xst"])]),
+    ("p", [("VDD", ["xswf_p", "xswe_p", "xswn_p", "xswt_p", "xrstb_p", "xtrimb_p", "xtrb_p"]
+            + [f"xd{b}.xtp{k}" for b in range(DAC_BITS) for k in (1, 2)])]),
     ("n", [("VSS", [f"xd{b}.xtn{k}" for b in range(DAC_BITS) for k in (1, 2)]
-            + [f"xd{b}.xn" for b in range(DAC_BITS)] + ["xpatg_i.xn"])]),
-    ("p", [("VREFP", [f"xd{b}.xp" for b in range(DAC_BITS)] + ["xpatg_i.xp"])]),
+            + [f"xd{b}.xn" for b in range(DAC_BITS)])]),
+    ("p", [("VREFP", [f"xd{b}.xp" for b in range(DAC_BITS)])]),
     ("n", [("VSS", ["xmn12", "xmnt", "xmnc1", "xmnc2", "xnb", "xnbp", "xncp", "xncn"])]),
     ("p", [("VDD", ["xmp12", "xmpc1", "xmpc2", "xpref", "xpmir", "xpbp", "xpcp", "xpcn"]),
            ("pr1", ["xpr1a", "xpr1b"]), ("pr2", ["xpr2a", "xpr2b"])]),
@@ -96,7 +89,7 @@ MIMS = [
     ("xcp1", CCOUPLE, "E", "gp1"),
     ("xcp2", CCOUPLE, "N", "gp2"),
     ("xcf", CF, "N", "FB"),
-    ("xcinj", CINJ, "dinj", "N"),
+    ("xct", CTRIM, "N", "ct"),
 ]
 
 PORTS = ["VDD", "VSS", "E", "OUT", "VCM", "RST", "TRIM", "PAT", "TRIM_RESET"] + [f"CC{b}" for b in range(6)] \
@@ -273,18 +266,33 @@ def device_width(name):
 
 
 # ---------------------------------------------------------------- rows
+# An off Cc bit's bottom plate floats on its MIM and carries any charge coupled into it to N, and so does
+# the trim capacitor's outside trim. The select and PAT lines swing the full supply at every code change
+# and every PAT edge, so a spine of one of them beside a bottom-plate spine moved the trim's flip with
+# the code (10 fF into the MSB's plate in the first drawing). The bottom-plate spines therefore take
+# the first columns, between VSS and N, and the column after N stays free.
+QUIET_SPINES = ("VSS",) + tuple(f"cb{bit}" for bit in range(len(CC_BITS))) + ("ct", "N")
 # FB takes the TIA output back to Cf and Rf, E is its other input and gp1, gp2 the AC-coupled PMOS gates; a select or DB line beside
-# either kicks the TIA output at every code change, so their tracks and spines keep a free place beside them
+# either kicks the TIA output at every code change, so their tracks and spines keep a free place beside them.
+# The tracks of the select and PAT lines cross these spines; a charge on one PMOS gate alone is an input
+# offset that the TIA's noise gain of about 50 in trim multiplies, so gp1 and gp2 span the same rows.
 SHIELDED = ("E", "FB", "gp1", "gp2")
 
 
 class Channel:
     def __init__(self, y0, pins):
         self.y0, self.pins = y0, pins
-        self.nets = sorted({pin.net for pin in pins}, key=lambda net: (net not in SHIELDED, net == "N", net))
+        quiet = QUIET_SPINES[1:]
+        self.nets = sorted({pin.net for pin in pins},
+                           key=lambda net: (net not in SHIELDED, net not in quiet, quiet.index(net) if net in quiet else 0,
+                                            net))
         self.slots = [None] if self.nets and self.nets[0] in SHIELDED else []
         for net in self.nets:
+            if net in quiet and self.slots[-1:] not in ([None], []) and self.slots[-1] not in quiet:
+                self.slots.append(None)
             self.slots += [net, None] if net in SHIELDED else [net]
+            if net in quiet and net == [n for n in self.nets if n in quiet][-1]:
+                self.slots.append(None)
         self.height = len(self.slots) * TRACK + 0.3
 
     def track(self, net):
@@ -498,8 +506,11 @@ def spine_columns(channels, sites):
         counts[net] = counts.get(net, 0) + 1
         spans.setdefault(net, []).append(y)
     nets = [net for net in counts if counts[net] > 1 or net in PORTS]
-    intervals = sorted((min(spans[net]) - 0.45, max(spans[net]) + 0.45, net) for net in nets if net not in SHIELDED)
-    column_ends, column_of = [], {}
+    column_of = {net: k for k, net in enumerate(QUIET_SPINES)}
+    intervals = sorted((min(spans[net]) - 0.45, max(spans[net]) + 0.45, net) for net in nets
+                       if net not in SHIELDED and net not in column_of)
+    # the column after N stays free
+    column_ends = [float("inf")] * (len(QUIET_SPINES) + 1)
     for low, high, net in intervals:
         for k, end in enumerate(column_ends):
             if end + 0.35 <= low:
@@ -514,7 +525,12 @@ def spine_columns(channels, sites):
         if net in nets:
             column_of[net] = count + 1
             count += 2
-    return column_of, count, {net: (min(spans[net]), max(spans[net])) for net in nets}
+    extent = {net: (min(spans[net]), max(spans[net])) for net in nets}
+    # the PMOS gates' spines span the same rows, so every track that crosses one crosses the other
+    low = min(extent[net][0] for net in ("gp1", "gp2"))
+    high = max(extent[net][1] for net in ("gp1", "gp2"))
+    extent.update({net: (low, high) for net in ("gp1", "gp2")})
+    return column_of, count, extent
 
 
 def main(path):

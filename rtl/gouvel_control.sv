@@ -5,8 +5,8 @@
 
 module gouvel_control #(
     parameter int PERIODS_PER_BIT = 2,
-    parameter int PREROLL_PERIODS = 14,
-    parameter logic [1:0] TRIM_STEP = 2'd2
+    parameter int PREROLL_PERIODS = 4,
+    parameter logic [1:0] TRIM_STEP = 2'd3
 ) (
     input  logic       clock,
     input  logic       reset_n,
@@ -16,6 +16,7 @@ module gouvel_control #(
     output logic [3:0] gain,
     output logic       trim,
     output logic       trim_reset,
+    output logic       trim_zero,
     output logic       pattern,
     output logic [5:0] cc_code,
     output logic       trim_done
@@ -33,6 +34,7 @@ module gouvel_control #(
         .thermometer(thermometer),
         .trim(trim),
         .trim_reset(trim_reset),
+        .trim_zero(trim_zero),
         .pattern(pattern),
         .code(cc_code),
         .done(trim_done)

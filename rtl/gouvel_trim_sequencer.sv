@@ -1,18 +1,24 @@
 // Cc trim search. With TRIM asserted the loop is open and the TIA integrates on Cf, PAT drives the
-// seven DAC units with a square wave of 2*HALF_PERIOD clocks, and TRIM_RESET empties Cf before each
-// bit, released at a fixed PAT phase while E floats. The sequencer reads the quantizer code at the end
-// of each high half and of the low half after it, sums each over PERIODS_PER_BIT periods, and keeps
-// the bit under test unless the low sum exceeds the high sum or every read sat at code 0, from the MSB
-// down. It then backs off one LSB, saturating at zero, so that Cc stays below Cp.
+// seven DAC units with a square wave of 2*HALF_PERIOD clocks whose first half is half as long, so that
+// a DAC left at its mid code starts the element's motional current at its own phase, and TRIM_RESET
+// empties Cf before each bit, released at a fixed PAT phase while E floats. After SETTLE_PERIODS
+// periods the sequencer reads the quantizer code at the end of each high half and of the low half
+// after it, sums each over PERIODS_PER_BIT periods, and keeps the bit under test unless the low sum
+// exceeds the high sum or every read sat at code 0, from the MSB down. It then backs off one LSB,
+// saturating at zero, so that Cc stays below Cp.
 `timescale 1ns / 1ps
 
 module gouvel_trim_sequencer #(
     parameter int BITS = 6,
     parameter int HALF_PERIOD = 4,
     parameter int PERIODS_PER_BIT = 2,
-    parameter int PREROLL_PERIODS = 14,
-    // PAT phase, in clocks from its rising edge, at which Cf is released
-    parameter int RELEASE_PHASE = 6,
+    parameter int PREROLL_PERIODS = 4,
+    // PAT phase, in clocks from its rising edge, at which Cf is released: the end of the low half,
+    // so that N has settled through the short before the TIA integrates on Cf
+    parameter int RELEASE_PHASE = 7,
+    // periods after the release that are not read: the TIA, in a loop of about 1/50 feedback,
+    // settles from the release with about 17 ns at 27 C
+    parameter int SETTLE_PERIODS = 1,
     // clocks from the comparators' decision to a valid thermometer code at the input, 1 or more
     parameter int LATENCY = 1
 ) (
@@ -22,6 +28,8 @@ module gouvel_trim_sequencer #(
     input  logic [6:0]      thermometer,
     output logic            trim,
     output logic            trim_reset,
+    // the VGA's offset correction: through each short and the settle periods after it
+    output logic            trim_zero,
     output logic            pattern,
     output logic [BITS-1:0] code,
     output logic            done
@@ -32,7 +40,7 @@ module gouvel_trim_sequencer #(
     // the level register at the input adds one clock to LATENCY
     localparam int HIGH_READ = (HALF_PERIOD + LATENCY) % PERIOD;
     localparam int LOW_READ = LATENCY % PERIOD;
-    localparam int COUNT_BITS = $clog2(PREROLL_PERIODS + PERIODS_PER_BIT + 1) + 1;
+    localparam int COUNT_BITS = $clog2(PREROLL_PERIODS + SETTLE_PERIODS + PERIODS_PER_BIT + 1) + 1;
     localparam int SUM_BITS = $clog2(7 * PERIODS_PER_BIT + 1);
     localparam int INDEX_BITS = $clog2(BITS);
 
@@ -51,6 +59,7 @@ module gouvel_trim_sequencer #(
     logic [SUM_BITS-1:0]   low_sum;
     logic                  first_bit;
     logic                  keep;
+    logic [COUNT_BITS-1:0] settled;
     logic [BITS-1:0]       decided;
     logic [BITS-1:0]       trial;
     logic [BITS-1:0]       code_less;
@@ -66,6 +75,7 @@ module gouvel_trim_sequencer #(
     assign pattern = (state != IDLE) && (phase < PHASE_BITS'(HALF_PERIOD));
     assign trim = (state != IDLE);
     assign trim_reset = (state == EMPTY);
+    assign trim_zero = (state == EMPTY) || (state == MEASURE && settled < COUNT_BITS'(SETTLE_PERIODS));
     assign first_bit = (bit_index == INDEX_BITS'(BITS - 1));
 
     // A zero difference keeps the bit, except when every read of the bit sat at code 0: far above
@@ -79,6 +89,7 @@ module gouvel_trim_sequencer #(
             start_last <= 1'b0;
             phase <= '0;
             periods <= '0;
+            settled <= '0;
             bit_index <= '0;
             kept <= '0;
             code <= '0;
@@ -101,6 +112,9 @@ module gouvel_trim_sequencer #(
             kept_less <= (kept == '0) ? '0 : kept - 1'b1;
 
             phase <= (state == IDLE || phase == PHASE_BITS'(PERIOD - 1)) ? '0 : phase + 1'b1;
+            // the first high half is half as long
+            if (state == IDLE && start && !start_last)
+                phase <= PHASE_BITS'(HALF_PERIOD / 2);
 
             case (state)
                 IDLE: begin
@@ -121,22 +135,27 @@ module gouvel_trim_sequencer #(
                     if (phase == PHASE_BITS'(RELEASE_PHASE - 1) && (!first_bit || periods >= COUNT_BITS'(PREROLL_PERIODS))) begin
                         state <= MEASURE;
                         periods <= '0;
+                        settled <= '0;
                         high_seen <= 1'b0;
                         high_sum <= '0;
                         low_sum <= '0;
                     end
                 end
 
-                // end of a high half, then end of the low half after it
+                // end of a high half, then end of the low half after it, once settled
                 MEASURE: begin
+                    if (phase == PHASE_BITS'(RELEASE_PHASE - 1) && settled < COUNT_BITS'(SETTLE_PERIODS))
+                        settled <= settled + 1'b1;
                     if (phase == PHASE_BITS'(HIGH_READ)) begin
-                        high_sum <= high_sum + SUM_BITS'(level);
+                        if (periods >= COUNT_BITS'(SETTLE_PERIODS))
+                            high_sum <= high_sum + SUM_BITS'(level);
                         high_seen <= 1'b1;
                     end
                     if (phase == PHASE_BITS'(LOW_READ) && high_seen) begin
-                        low_sum <= low_sum + SUM_BITS'(level);
+                        if (periods >= COUNT_BITS'(SETTLE_PERIODS))
+                            low_sum <= low_sum + SUM_BITS'(level);
                         high_seen <= 1'b0;
-                        if (periods == COUNT_BITS'(PERIODS_PER_BIT - 1))
+                        if (periods == COUNT_BITS'(SETTLE_PERIODS + PERIODS_PER_BIT - 1))
                             state <= DECIDE;
                         else
                             periods <= periods + 1'b1;

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from measure.bridge import code_for, residual
+from measure.bridge import residual
 from measure.waveform import MeasurementError
 
 FREQUENCY = 1e6
@@ -31,26 +31,3 @@ def test_residual_refuses_undriven_element():
     with pytest.raises(MeasurementError):
         residual(0.0, 0.1, ZT, FREQUENCY)
 
-
-def test_code_nearest_target():
-    # 46 fF per code, zero residual at code 29
-    code, value = code_for(75e-15, 22, 322e-15, 32, -138e-15)
-    assert code == 27
-    assert value == pytest.approx(92e-15)
-
-
-def test_code_same_either_order():
-    forward = code_for(75e-15, 22, 322e-15, 32, -138e-15)
-    backward = code_for(75e-15, 32, -138e-15, 22, 322e-15)
-    assert forward[0] == backward[0]
-    assert forward[1] == pytest.approx(backward[1])
-
-
-def test_rising_residual_is_refused():
-    with pytest.raises(MeasurementError):
-        code_for(75e-15, 22, -100e-15, 32, 300e-15)
-
-
-def test_code_outside_array_is_refused():
-    with pytest.raises(MeasurementError):
-        code_for(75e-15, 22, 3e-12, 32, 2.5e-12)

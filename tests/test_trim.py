@@ -168,3 +168,44 @@ def test_header_without_temperature_fails(tmp_path):
     garbled.write_text((CASES / "header_ss_cold.spice").read_text().replace(".temp -20\n", ""))
     with pytest.raises(MeasurementError):
         trim.nominal_header(garbled, tmp_path)
+
+
+def test_settle_periods_are_not_read():
+    # three periods a bit, the first of which is the settle period after the release
+    arrays, _ = record(crossing=40.2, periods=3)
+    whole = measure.decisions(*arrays)
+    settled = measure.decisions(*arrays, settle=1)
+    assert [d.code for d in settled] == [d.code for d in whole]
+    assert all(len(d.differences) == 2 for d in settled)
+    assert settled[0].highs == whole[0].highs[1:]
+    assert settled[0].lows == whole[0].lows[1:]
+
+
+def test_settle_of_every_period_leaves_no_decision():
+    arrays, _ = record(crossing=40.2, periods=2)
+    with pytest.raises(MeasurementError):
+        measure.decisions(*arrays, settle=2)
+
+
+def test_negative_settle_is_refused():
+    arrays, _ = record(crossing=40.2)
+    with pytest.raises(MeasurementError):
+        measure.decisions(*arrays, settle=-1)
+
+
+def test_settle_skips_the_first_period_not_the_last():
+    # one decision of three periods with a different level in each half, so each read is known
+    pat = [int(c % 8 < 4) for c in range(2 + 3 * 8 + 2)]
+    trst = [1, 1] + [0] * (len(pat) - 2)
+    level = []
+    for e in range(len(pat)):
+        # the level at an edge shows the cycle two edges before: 1, 2, 3 for the highs, 5, 6, 7 for the lows
+        period = max(e - 2, 0) // 8
+        level.append(1 + period if pat[max(e - 2, 0)] else 5 + period)
+    arrays = [np.array(a) for a in ([1] * len(pat), trst, pat, [9] * len(pat), level)]
+    whole = measure.decisions(*arrays)[0]
+    settled = measure.decisions(*arrays, settle=1)[0]
+    assert len(whole.highs) == 3
+    assert settled.highs == whole.highs[1:]
+    assert settled.lows == whole.lows[1:]
+    assert settled.highs != whole.highs[:2]

@@ -1,4 +1,4 @@
-"""Bridge residual Cp - Cc from small-signal runs, and the Cc code that reaches a target."""
+"""Bridge residual Cp - Cc from small-signal runs."""
 import math
 
 from .waveform import MeasurementError
@@ -15,15 +15,3 @@ def residual(v_element, v_output, transimpedance, frequency):
     omega = 2 * math.pi * frequency
     return ((v_element - v_output) / (transimpedance * 1j * omega * v_element)).real
 
-
-def code_for(target, code_a, residual_a, code_b, residual_b, largest=63):
-    """Cc code whose residual, on the line through two measured codes, lies nearest the target."""
-    if code_a == code_b:
-        raise MeasurementError("two different codes are needed")
-    slope = (residual_b - residual_a) / (code_b - code_a)
-    if slope >= 0:
-        raise MeasurementError("the residual must fall as the Cc code rises")
-    code = round(code_a + (target - residual_a) / slope)
-    if not 0 <= code <= largest:
-        raise MeasurementError(f"code {code} for the target is outside 0..{largest}")
-    return code, residual_a + slope * (code - code_a)

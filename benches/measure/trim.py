@@ -34,7 +34,7 @@ class Decision:
         return self.total / len(self.differences)
 
 
-def decisions(trim, trim_reset, pattern, code, level):
+def decisions(trim, trim_reset, pattern, code, level, settle=0):
     """The search's decisions from levels taken just before each rising clock edge.
 
     Each argument holds one value per edge, sampled just before it: the logic outputs TRIM,
@@ -43,8 +43,11 @@ def decisions(trim, trim_reset, pattern, code, level):
     The sequencer registers the level at its input, so it reads at an edge the level sampled one
     edge earlier: the read at the edge after the first edge of a PAT-low half gives the end of
     the high half, the read at the edge after the first edge of the next high half gives the end
-    of the low half. Both edges must fall while TRIM is high and TRIM_RESET low.
+    of the low half. Both edges must fall while TRIM is high and TRIM_RESET low. The first settle
+    periods after each release are not read.
     """
+    if settle < 0:
+        raise MeasurementError("the settle periods cannot be negative")
     arrays = [np.asarray(a) for a in (trim, trim_reset, pattern, code, level)]
     if len({a.shape for a in arrays}) != 1 or arrays[0].ndim != 1 or arrays[0].size < 3:
         raise MeasurementError("the trim samples must be five 1-D arrays of one length")
@@ -52,13 +55,14 @@ def decisions(trim, trim_reset, pattern, code, level):
     found = []
     high = None
     measuring = False
+    skipped = 0
     for e in range(2, trim.size):
         active = bool(trim[e]) and not trim_reset[e]
         if not active:
             measuring, high = False, None
             continue
         if not measuring:
-            measuring = True
+            measuring, skipped = True, 0
             found.append(Decision(int(code[e])))
         if code[e] != found[-1].code:
             raise MeasurementError(f"the Cc code changed from {found[-1].code} to {code[e]} within a decision")
@@ -67,8 +71,11 @@ def decisions(trim, trim_reset, pattern, code, level):
         if pattern[e - 2] and not pattern[e - 1]:
             high = int(level[e - 1])
         elif high is not None and not pattern[e - 2] and pattern[e - 1]:
-            found[-1].highs.append(high)
-            found[-1].lows.append(int(level[e - 1]))
+            if skipped < settle:
+                skipped += 1
+            else:
+                found[-1].highs.append(high)
+                found[-1].lows.append(int(level[e - 1]))
             high = None
     found = [d for d in found if d.highs]
     if not found:
