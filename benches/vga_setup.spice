@@ -27,7 +27,7 @@ vg3 g3 0 0
 xbias vdd 0 ib_bridge ib_vga 0 gouvel_bias
 * the bridge's bias sink needs a load: a PMOS diode like the bridge's own
 xmbridge ib_bridge ib_bridge vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xvga vdd 0 in out vcm rst low g0 g1 g2 g3 ib_vga gouvel_vga
+xvga vdd 0 in out vcm rst 0 g0 g1 g2 g3 ib_vga gouvel_vga
 * The offset correction is held on the VGA's node H between resets, which no DC solution can find. The
 * decks set this source so that the output sits at VCM; through 1 Gohm it pins H at DC alone.
 vhold hold_s 0 1.0

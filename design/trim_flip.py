@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """The trim detector's flip: fixed Cc codes in the sequencer's own timing, extracted bridge (design run).
 
-One transient per Cp holds Cf shorted through the pre-roll, then tests each code of the list as one
-bit of the search does (release at PAT phase 6, two PAT periods, one clock to decide, Cf shorted
-until the next release). The differences are read as the sequencer reads them; the residual of each
-code comes from the bridge's AC run.
+One transient per Cp starts PAT from the DAC's reset code, holds Cf shorted through the pre-roll,
+then tests each code of the list as one bit of the search does (release at PAT phase 7, one settle
+period, two PAT periods read, one clock to decide, Cf shorted until the next release; TRIM_ZERO
+through each short and settle period). The differences are read as the sequencer reads them, and
+from the TIA output at the same instants; the residual of each code comes from the bridge's AC run.
+The variant options (trim capacitor, bias current, netlist) serve the design notes' attempts.
 """
 import argparse
 import re
@@ -33,10 +35,12 @@ READ_BEFORE_EDGE = 0.3e-9
 
 
 def schedule(codes, preroll, half=HALF, release=None, settle=0, mid_start=False):
-    """TRIM_RESET, PAT and the code for every clock cycle after the start edge, as the sequencer sets them.
+    """TRIM, TRIM_RESET, TRIM_ZERO, PAT and the code for every clock cycle after the start edge, as the
+    sequencer sets them.
 
-    Cf is released in the middle of a low half (phase 6 of 8), the last low read falls at phase 1,
-    the decision at phase 2, and Cf is shorted again from phase 3.
+    Cf is released at the release phase (phase 6 of 8 by default, the middle of a low half), the last
+    low read falls at phase 1, the decision at phase 2, and Cf is shorted again from phase 3.
+    TRIM_ZERO stays high through the settle periods after each release.
     """
     period = 2 * half
     release = period - half // 2 if release is None else release
@@ -80,8 +84,10 @@ def pwl(name, values, vdd):
 
 
 def deck(header, cp_scale, codes, preroll, span, gain_db, max_step, half=HALF, motional=True, release=None, settle=0,
-         mid_start=False):
+         mid_start=False, vga_zero=True):
     trim, trst, zero, pat, code = schedule(codes, preroll, half, release, settle, mid_start)
+    if not vga_zero:
+        zero = np.zeros(len(zero), bool)
     vdd = 1.8
     lines = [pwl("trst", list(trst) + [True], vdd), pwl("pat", list(pat) + [False], vdd),
              pwl("trim", list(trim) + [True], vdd), pwl("zero", list(zero) + [True], vdd)]
@@ -156,7 +162,7 @@ def run(args, cp_scale, work):
     drawn = () if args.schematic else ("gouvel_bridge",)
     header = nominal(corner.header(args.corner, extracted=drawn))
     text, (trim, trst, pat, code) = deck(header, cp_scale, args.codes, args.preroll, args.span, args.gain, args.max_step,
-                                   args.half, not args.no_motional, args.release, args.settle, args.mid_start)
+                                   args.half, not args.no_motional, args.release, args.settle, args.mid_start, args.vga_zero)
     modulator.run_ngspice(work, "flip.sp", text)
     table = read_wrdata(Path(work, "flip.dat"), ["time", "v(vdd)", "v(xdut.tia)"] + [f"v(d{k})" for k in range(7)])
     # sample e is taken just before the edge that ends cycle e - 1 of the schedule
@@ -184,14 +190,17 @@ def main():
     parser.add_argument("--cp", type=float, nargs="+", default=[1.0])
     parser.add_argument("--codes", type=int, nargs="+", required=True)
     parser.add_argument("--ctrim", type=float, default=None, help="side of the trim capacitor's MIM in um")
-    parser.add_argument("--preroll", type=int, default=14, help="pre-roll in PAT periods")
+    parser.add_argument("--preroll", type=int, default=4, help="pre-roll in PAT periods")
     parser.add_argument("--half", type=int, default=HALF, help="clocks per PAT half period")
-    parser.add_argument("--span", type=float, default=0.14)
-    parser.add_argument("--gain", type=int, default=12, choices=[0, 6, 12, 18])
+    parser.add_argument("--span", type=float, default=0.56)
+    parser.add_argument("--gain", type=int, default=18, choices=[0, 6, 12, 18])
     parser.add_argument("--max-step", default="100p")
-    parser.add_argument("--release", type=int, default=None, help="PAT phase of the release, clocks from its rise")
-    parser.add_argument("--mid-start", action="store_true", help="PAT from the DAC's reset code, first half of half length")
-    parser.add_argument("--settle", type=int, default=0, help="PAT periods after each release that are not read")
+    parser.add_argument("--release", type=int, default=7, help="PAT phase of the release, clocks from its rise")
+    parser.add_argument("--mid-start", action=argparse.BooleanOptionalAction, default=True,
+                        help="PAT from the DAC's reset code, first half of half length")
+    parser.add_argument("--vga-zero", action=argparse.BooleanOptionalAction, default=True,
+                        help="TRIM_ZERO through each short and settle period")
+    parser.add_argument("--settle", type=int, default=1, help="PAT periods after each release that are not read")
     parser.add_argument("--bridge", default=None, help="a variant netlist of the bridge in place of its extraction")
     parser.add_argument("--bias-scale", type=int, default=None, help="the bridge's bias current scaled")
     parser.add_argument("--schematic", action="store_true", help="the bridge's schematic, not its extraction")

@@ -26,8 +26,9 @@ corner, a TGC step, a Cp scale and a residual, and makes three AC sweeps to the 
 - from a current into N (the TIA's noise).
 
 The residual is set by the Cc code at or below the target and a small bench capacitor on N for
-the rest. E's DC is held by a 1 kH choke, far below the band; the trim-charge inverter's output
-is held, since it sits still outside trim. ``design/loop_scaling.py`` fits the three responses
+the rest. E's DC is held by a 1 kH choke, far below the band. These runs were made with the
+trim-charge inverter of the first drawing held still; the trim capacitor that replaced it floats
+outside trim, as in every burst. ``design/loop_scaling.py`` fits the three responses
 with shared poles (vector fitting, order 14 to 18, within 1% below 300 MHz) and writes them as one
 state-space model. The DAC is a zero-order hold that steps at the delay measured by the delay bench
 (``benches/delay.py``: the quantizer input steps past the end taps at falling clock edges, so the
@@ -324,18 +325,19 @@ per run.
    trim assume the 8-clock PAT.
 8. The search with the new rule and 12 fF (trim bench, tt): code 10, 268.9 fF at Cp 0.7; code 18,
    340.3 fF at Cp 1.0 (code 20 now reads 0 -1 and is cleared); code 42, -381.6 fF at Cp 1.3
-   (flip between codes 43 and 44, near -455 fF). This is the drive kept.
+   (flip between codes 43 and 44, near -455 fF). This was the first detector's last drive.
 
-The rows cc_residual, cc_residual_mismatch and cc_residual_target are out of reach with this
-detector: after the recorded attempts the flip moves by about 700 fF from Cp 0.7 to 1.3 at tt
-(240 fF to -455 fF with 12 fF of trim charge, 10 fF to -620 fF with 58 fF), while the search
-leaves the flip plus 50 to 100 fF and the window is 150 fF wide. The trim charge shifts every
-flip but hardly changes that spread; more trim charge lowers the flip at Cp 1.0 faster than the
-charge balance's (1 - k) / k (more than 10 fF per fF between 12 and 58 fF, against 2.9). The best
-figure is the 58 fF search at Cp 0.7 (74.8 fF); at Cp 1.0 the best is 246.6 fF (attempt 1). The
-spread shrinks with a slower PAT (attempt 7), which points at the TIA's dynamics at 25 MHz: it
-settles in about a half period, and its E and N inputs do not reach the output alike. The open
-fix is a detector that reads settled steps, not another trim-charge size.
+These eight attempts kept the first detector. Its replacement reads settled steps; its own nine
+attempts, the flip runs at every corner and Cp and the searches are in ``doc/notes/trim.rst``. In
+short, the flip had moved with Cp for three reasons, each found in the extraction or in fixed-code
+runs: a full-swing line beside the MSB's floating bottom plate (up to 180 fF with the MSB's state),
+select and PAT tracks across the TIA's input spines (a fixed charge per edge, 42 to 61 fF V over the
+span), and a trim charge from PAT, which moves the flip by Cinj (1 - k)/k and so with Cp. After the
+redraw, a trim capacitor on N in place of the trim charge, twice the bridge current in trim, a
+0.56 V span, the VGA's offset capture and a wider Cf reset switch, the flips lie between -13 and
++45 fF over every corner and Cp, and the nine searches leave 39.7 to 115.0 fF, inside the locked
+0 to 150 fF. The element's motional current, which the TIA lags, still puts 25 to 30 fF into each
+flip at tt.
 
 Loop model
 ----------

@@ -7,7 +7,7 @@ hand and with small behavioural models. A second reading of the plan added cases
 The first transistor build was then read as a designer would, and run outside CI in cases that
 no bench covered; that second round gave T1 to T6, and a reading of the revised plan gave P1 to
 P5. Building the loop model, the trim search on the transistors and the control logic gave M1 to
-M5. This table keeps each finding with the run or test that covers it. Figures name their run
+M5, and a third review of that build gave U1 to U9 and V1 to V5. This table keeps each finding with the run or test that covers it. Figures name their run
 and whether they come from the model (the calibrated loop calculation), the schematic or an
 extracted layout.
 
@@ -206,11 +206,8 @@ extracted layout.
        -455 fF at tt with 12 fF of trim charge), against a window of 150 fF: the TIA, a charge
        amplifier on Cf with about 3 pF at N, does not settle within a 20 ns half period of PAT.
      - serious
-     - None yet. The trim charge moves every flip but not the spread; half-rate PAT narrows it to
-       about 250 fF. A detector that reads settled steps is the open fix.
-     - Trim bench (transistors, bridge extracted): rows cc_residual, cc_residual_mismatch and
-       cc_residual_target missed and listed, with eight attempts in the design notes. The bursts
-       keep the Cc code nearest 100 fF from AC runs of the bridge.
+     - A detector that reads settled steps (U1).
+     - As U1.
    * - M2
      - A first trial far above the crossing puts the TIA output below the quantizer's range in both
        halves; the difference reads zero, a zero keeps the bit, and the search climbs to code 62
@@ -241,3 +238,93 @@ extracted layout.
      - Level registered at the input, decision in a clock of its own, backed-off codes formed in
        registers ahead of it.
      - Flow rows slack_slow and slack_fast (routed, 5% derate).
+   * - U1
+     - The trim's flip moves about 700 fF with Cp on the drawn core, because the reads are not
+       settled.
+     - fatal
+     - A new detector (trim note): the bottom-plate spines kept from full-swing lines, the PMOS
+       gate spines matched, a trim capacitor on N in place of the trim charge, twice the bridge
+       current and the VGA's offset capture in trim, PAT from the mid code with a first half of
+       half length, release at the end of a low half and one settle period, 0.56 V span, a 6 um
+       Cf reset switch.
+     - Flip runs (``design/trim_flip.py``, extracted core) at tt, ss_cold and ff_hot, Cp 0.7, 1.0
+       and 1.3: flips between -13 and +45 fF; the element's lag puts 25 to 30 fF into each flip at
+       tt, and at Cp 1.3 a further 40 fF follows the capacitance at N, more than the 15 fF planned
+       (listed as trim_flip_error). Searches: 39.7 to 115.0 fF of
+       residual in all nine cases (cc_residual); mismatch samples in cc_residual_mismatch.
+   * - U2
+     - The model's trim disagrees with the transistors'.
+     - serious
+     - The model carries the trim detector and the TIA's paths in trim, fitted at the corner.
+     - Row trim_model_agreement in the trim bench, which runs both searches.
+   * - U3
+     - The 18 dB step at ff_hot jumps across all codes.
+     - fatal
+     - Open: the coupling of code, select and clock lines into E, N and FB on the drawn core.
+     - Rows burst_18db_rails, burst_12db_line and burst_18db_line at ff_hot, listed.
+   * - U4
+     - Small echoes read 2 to 4 dB off.
+     - serious
+     - Open (V4).
+     - Rows burst_small and burst_small_line, listed.
+   * - U5
+     - CI does not fit a 2-core machine.
+     - serious
+     - The trim search keeps ngspice's trtol at 7 in its XSPICE deck (about 14 against 23 timepoints
+       per ns), a search of 1.2 us, KLU in the model bench's quantizer and delay decks and one
+       Icarus run fewer, the bursts within the cores signoff gives the bench.
+     - ``time bash .ci/run`` on a clean clone, in the README; ci_time while above 200 CPU-minutes.
+   * - U6
+     - The SNR row is out of reach in this architecture.
+     - serious
+     - snr and snr_mismatch carry out_of_reach with the recorded attempts.
+     - Rows snr and snr_mismatch printed unmet with their figures.
+   * - U7
+     - A met row went back to pending (vga_bandwidth_18db).
+     - serious
+     - Open: the VGA's bandwidth at 18 dB.
+     - Row vga_bandwidth_18db, listed.
+   * - U8
+     - A mismatch sample gives no value: the TIA noise deck loses its operating point.
+     - serious
+     - The TIA noise decks run at gmin 1e-10: the pseudo-resistor gates and the VGA's hold node
+       reach their levels through leakage near the default 1 pS (model note).
+     - Noise deck alone, tt, nominal and samples 1 to 100 on two extractions, ss_cold and ff_hot
+       samples 1 to 20: no failure, 5 MHz noise within 0.05% of the default deck; row
+       snr_mismatch with ten values.
+   * - U9
+     - The offset bench runs unclocked.
+     - serious
+     - Open.
+     - Row offset_quantizer_input; offset_bench_clock, listed.
+   * - V1
+     - A target of 75 to 125 fF cannot hold the trim's errors: the search leaves a band one LSB
+       wide above the flip, and the crossing moves with k and the MIM corner.
+     - serious
+     - The trim capacitor moves the flip by its own size at every Cp and tracks Cf over the MIM
+       corners; it is sized for flips near +20 fF, which puts the band near the middle of 0 to
+       150 fF.
+     - cc_residual met in all nine cases (39.7 to 115.0 fF); cc_residual_target holds in four of
+       nine and stays listed with its figures.
+   * - V2
+     - The settled read misses 25 fF with the levers named.
+     - serious
+     - Twice the bridge current in trim, the settle period and the mid-code start; three and four
+       times the current leave the TIA's output out of range.
+     - Flip runs with and without the element's motional arm at tt (trim note): the lag is 25 to
+       30 fF; listed as trim_flip_error.
+   * - V3
+     - E is missing from the coupling rule, and the calibration cannot see coupling.
+     - serious
+     - Open.
+     - Listed with U3.
+   * - V4
+     - Rm's noise cannot dither the allowed offset.
+     - serious
+     - Open.
+     - Listed with U4.
+   * - V5
+     - The CPU table does not close.
+     - serious
+     - Per-run figures measured (README, CI time); savings as U5.
+     - ``time bash .ci/run`` on a clean clone; ci_time while above 200 CPU-minutes.

@@ -47,6 +47,19 @@ def test_read_wrdata_case():
     assert table["v(d0)"].tolist() == [0.0, 1.8, 1.8]
 
 
+def test_read_wrdata_repeated_time_keeps_the_later_row():
+    # two timepoints closer than the printed digits: the second row of the pair is the later point
+    table = read_wrdata(CASES / "wrdata_repeated_time.dat", ["time", "v(d0)"])
+    assert table["time"].tolist() == [0.0, 1e-9, 2e-9]
+    assert table["v(d0)"].tolist() == [0.0, 1.2, 1.8]
+    assert sample(table["time"], table["v(d0)"], [1.5e-9]).tolist() == pytest.approx([1.5])
+
+
+def test_read_wrdata_time_going_back_fails():
+    with pytest.raises(MeasurementError):
+        read_wrdata(CASES / "wrdata_time_back.dat", ["time", "v(d0)"])
+
+
 def test_read_wrdata_missing_vector_fails():
     with pytest.raises(MeasurementError):
         read_wrdata(CASES / "wrdata_two_vectors.dat", ["time", "v(d1)"])

@@ -29,6 +29,13 @@ def read_wrdata(path, columns):
         raise MeasurementError(f"{path}: {len(names)} names but rows of another width")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: non-finite values")
+    if names[0].lower() == "time" and len(data) > 1:
+        step = np.diff(data[:, 0])
+        if np.any(step < 0):
+            raise MeasurementError(f"{path}: time decreases")
+        # ngspice can accept two timepoints closer than the eight digits that wrdata prints; the
+        # earlier of two rows with the same printed time is dropped
+        data = data[np.append(step > 0, True)]
     table = {name.lower(): data[:, i] for i, name in enumerate(names)}
     missing = [c for c in columns if c.lower() not in table]
     if missing:

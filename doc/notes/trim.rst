@@ -13,28 +13,45 @@ runs the SystemVerilog through its d_cosim model, compiled by Verilator (``make 
 With TRIM high the loop is open: Rf's series switch opens, so the TIA is a charge amplifier on Cf,
 and PAT drives all seven DAC inverters with a square wave of 8 clocks (25 MHz), far above the
 element's resonance. E floats, so each PAT edge moves it by a share k = Cref / (Cref + Cp + wiring)
-of the DAC span. After each edge the TIA output moves by V(E)(1 - (Cp - Cc + Cinj (1 - k)/k)/Cf),
-where Cp - Cc is the residual of the AC run and Cinj the trim charge, an eighth inverter that steps
-into N with the DAC. The sequencer registers the quantizer level at its input and reads it at the end
-of each PAT-high half and of the low half after it, one clock later, and sums each over two PAT
-periods: a high sum at or above the low sum means Cc is still too small and keeps the bit under
-test, unless every read sat at code 0. Far above the crossing the TIA output leaves the
-quantizer's range downwards in both halves, so an all-zero record clears the bit.
+of the DAC span. After each edge the settled TIA output moves by V(E)(1 - (Cp - Cc - Ct)/Cf), where
+Cp - Cc is the residual of the AC run and Ct the trim capacitor, a MIM on N whose bottom plate is
+grounded in trim alone. The detector therefore flips where Cp - Cc is Cf - Ct, less the errors
+below, and Ct is sized so that the flip lies near zero. Both are MIM, so the flip follows the MIM
+corner only through their difference.
+
+Four parts of the macro change in trim so that the reads are settled:
+
+- the bias block switches in a second bridge sink (``gouvel_bias``, TRIM), which doubles every
+  bridge current and halves the TIA's settling time in a loop whose feedback factor is about 1/50;
+- the VGA's offset correction runs while the sequencer's TRIM_ZERO is high, through each short of
+  Cf and one PAT period after it, so the quantizer reads the TIA's steps about VCM rather than the
+  element's DC level;
+- Cf's reset switch is 6 um wide, so N follows E within a few ns before each release;
+- the DAC span in trim is 0.56 V, twice the 0 dB step's, so that the charge that the full-swing
+  select and PAT lines couple into the TIA's inputs weighs little against the step at E.
+
+The sequencer registers the quantizer level at its input and reads it at the end of each PAT-high
+half and of the low half after it, one clock later, and sums each over two PAT periods: a high sum
+at or above the low sum means Cc is still too small and keeps the bit under test, unless every read
+sat at code 0.
 
 Sequence
 ~~~~~~~~
 
-1. A rising trim_start starts the search with TRIM high and TRIM_RESET high (Cf shorted alone;
-   E keeps floating, so the element's ringing is not restarted).
-2. Pre-roll of 14 PAT periods: the ringing that the start of PAT sets off in the element decays.
-3. For each bit from the MSB, with the bit set in the code under test: Cf is released at PAT phase
-   6 (the middle of a low half), two PAT periods are read (the last read at phase 1), and one
-   clock later the bit is cleared if the sum of differences is negative or every read was 0. Cf
-   is then shorted from phase 3 until the next release.
-4. After the LSB, the code found is lowered by one LSB (saturating at 0), so Cc stays below Cp,
+1. RST holds E at VCM and the quantizer at code 4, the DAC's mid code. It falls half a clock before
+   the control logic raises TRIM on the clock after trim_start.
+2. PAT starts high for half a half period (2 clocks), then runs at 4 clocks a half: the element's
+   motional current starts at its own phase, so the start leaves almost no ringing.
+3. Pre-roll of 4 PAT periods with TRIM_RESET high (Cf shorted alone) and TRIM_ZERO high.
+4. For each bit from the MSB, with the bit set in the code under test: Cf is released at PAT phase
+   7 (the end of a low half), one PAT period settles with TRIM_ZERO still high, two periods are
+   read (the last read at phase 1), and one clock later the bit is cleared if the sum of
+   differences is negative or every read was 0. Cf is then shorted from phase 3 until the next
+   release.
+5. After the LSB, the code found is lowered by one LSB (saturating at 0), so Cc stays below Cp,
    and TRIM falls. The code drives CC0 to CC5 until the next search.
 
-A search takes 14 + 6 x 3 periods plus the first release, 1.35 us at 200 MHz.
+A search takes 240 clocks, 1.2 us at 200 MHz.
 
 Drive
 ~~~~~
@@ -42,12 +59,13 @@ Drive
 ============================= ========================= ==========================================
 Item                          Value                     Set by
 ============================= ========================= ==========================================
-DAC span in trim              0.14 V                    the bench's references (``TRIM_SPAN``)
-VGA step in trim              12 dB                     ``TRIM_STEP`` of gouvel_control
-Trim charge Cinj              12 fF of MIM (2.3 um)     circuits/gouvel_bridge.spice, layout
-Periods per bit               2                         ``PERIODS_PER_BIT``
-Pre-roll                      14 PAT periods            ``PREROLL_PERIODS``
-Release phase                 6 clocks after PAT rises  ``RELEASE_PHASE`` of the sequencer
+DAC span in trim              0.56 V                    the references (``TRIM_SPAN`` of the bench)
+VGA step in trim              18 dB                     ``TRIM_STEP`` of gouvel_control
+Trim capacitor Ct             3.2 um MIM, about 23 fF   circuits/gouvel_bridge.spice, layout
+Bridge current in trim        twice                     gouvel_bias
+Periods per bit               2, after 1 settle period  ``PERIODS_PER_BIT``, ``SETTLE_PERIODS``
+Pre-roll                      4 PAT periods             ``PREROLL_PERIODS``
+Release phase                 7 clocks after PAT rises  ``RELEASE_PHASE`` of the sequencer
 Latency                       1 clock                   ``LATENCY`` of the sequencer
 ============================= ========================= ==========================================
 
@@ -59,94 +77,141 @@ rows' ``at``) and mismatch sample:
 
 - the search on the whole macro, extracted bridge, at the corner's process and mismatch sample but
   27 C and 1.8 V (the corner's header with its temperature and supply lines replaced). The logic
-  inputs come through adc_bridge models and its outputs drive TRIM, PAT, TRIM_RESET, CC0 to CC5
-  and G0 to G3 through dac_bridge models with 100 ps edges and 100 ohm, after 200 ps of
+  inputs come through adc_bridge models and its outputs drive TRIM, PAT, TRIM_RESET, TRIM_ZERO,
+  CC0 to CC5 and G0 to G3 through dac_bridge models with 100 ps edges and 100 ohm, after 200 ps of
   clock-to-output delay;
 - the residual Cp - Cc of the code found, from the AC run of ``modulator.residual_deck`` at the
   corner's own supply and temperature.
 
 ``benches/measure/trim.py`` reads the search back from the waveforms, one sample just before each
 rising clock edge, as the sequencer sees it: a read at an edge takes the level sampled one edge
-earlier, as the input register does, and both edges must fall while Cf is released. It checks the
-codes under test against a successive approximation with the sequencer's rule (a negative sum or
-an all-zero record clears the bit) and checks the result against the code the logic holds.
-The search keeps the code at the flip and tests the code above it, so the record holds both;
-their difference per period is the figure ``quantizer_lsb_per_cc_lsb`` (rows trim_slope and
-trim_slope_mismatch, at least 4). The bench prints ``cc_code``, ``residual_ff`` and that figure,
-and one comment line for each decision. ``trim.search`` can also serve the burst bench, at the
-burst's own process corner, 27 C, nominal supply and Cp 1.0; the bench does not use it while the
-search misses cc_residual (below).
+earlier, as the input register does, both edges must fall while Cf is released, and the settle
+period after each release is not read. It checks the codes under test against a successive
+approximation with the sequencer's rule and checks the result against the code the logic holds.
+The search keeps the code at the flip and tests the code above it, so the record holds both; their
+difference per period is the figure ``quantizer_lsb_per_cc_lsb`` (rows trim_slope and
+trim_slope_mismatch, at least 4). The burst bench runs the same search (``trim.search``) at its own
+process corner, 27 C, nominal supply and Cp 1.0, and converts with the code found.
+
+Flip runs
+---------
+
+``design/trim_flip.py`` runs the macro with the sequencer's timing from PWL sources, one Cc code
+after another, and reads the TIA output at the sequencer's read instants, where neither the VGA nor
+the quantizer can clip it. The flip is where that difference crosses zero, from the two codes on
+either side, in terms of the AC run's residual. Each attempt below is a set of such runs on the
+extracted core at tt, 27 C and 1.8 V unless it says otherwise; "no motional arm" leaves the
+element's Cp alone, so the run shows the settled charge balance without the element's current.
+
+1. As first drawn (12 fF of trim charge from PAT, 0.14 V span, 12 dB, release at phase 6, no settle
+   period, pre-roll 14): the flip lies near +245 fF at Cp 1.0 and above +200 fF at Cp 0.7, and at
+   Cp 1.3 the difference stays positive down to -60 fF. Without the motional arm: +210, +215 and
+   about -280 fF. On the schematic bridge at 0.42 V: about -10 fF at Cp 0.7 and -5 fF at Cp 1.3.
+2. The extraction showed why: the trim-charge inverter's input (full swing, in phase with PAT) ran
+   beside the MSB's bottom-plate spine (10 fF), and a select line beside the LSB's (3.8 fF). An off
+   bit's bottom plate floats on its MIM and passes that charge to N, so the flip moved with the
+   MSB's state by about 180 fF. The bottom-plate spines now take the first columns between VSS and
+   N with a free column after N, and no full-swing line couples into them. Without the motional
+   arm at 0.42 V: -85, -115 and -159 fF at Cp 0.7, 1.0 and 1.3.
+3. What remained scaled as 1/span and grew with Cp: the select and PAT tracks cross the spines of
+   E, N and the TIA's AC-coupled PMOS gates (2.2 fF into gp1 against 1.3 fF into gp2), a fixed
+   charge per PAT edge that the TIA's noise gain multiplies. Over spans of 0.14, 0.28 and 0.42 V
+   that term is 42 to 61 fF V. The gp1 and gp2 spines now span the same rows; at 0.56 V, release
+   at phase 7 and one settle period, no motional arm: -105, -108 and -117 fF.
+4. Release at phase 7 and one settle period against release at phase 6 (0.42 V, no motional
+   arm): -105, -134 and -169 fF against -85, -115 and -159 fF; the slope per fF of residual is a
+   third steeper, so the reads are closer to settled. Kept.
+5. A 50 fF trim capacitor on N in place of the trim charge (variant netlist): without the motional
+   arm -1, +3 and +2 fF, a spread of 4 fF, since the capacitor moves the flip by its own size at
+   every Cp, where the trim charge moved it by Cinj (1 - k)/k. With the motional arm +72, +68 and
+   +65 fF: the TIA, with a settling time of about 17 ns at 27 C, lags the parabolic bow that the
+   motional current's triangle puts on E, which its noise gain of 50 multiplies.
+6. PAT from the mid code with a first half of half length: +57, +60 and +58 fF with a pre-roll of
+   14 periods, +64, +69 and +62 fF with 4. The lag is steady, not ringing; the start leaves a few
+   fF. Kept, with the pre-roll of 4.
+7. Twice, three times and four times the bridge current in trim (variant bias): twice gives +23,
+   +31 and +26 fF; three and four times leave the TIA's output out of range (every difference
+   positive from +107 to -74 fF of residual). Twice is built into ``gouvel_bias``.
+8. A second 50 fF feedback capacitor in trim with a 100 fF trim capacitor (variant netlist, bias
+   twice): the element's lag stays at 25 to 44 fF and the spread without it grows to 24 fF. Not
+   adopted.
+9. As built (bias twice, 23 fF trim capacitor, VGA's offset capture through the short, 18 dB): the
+   flips below. At ss_cold, Cp 1.3 the quantizer read code 7 in both halves at a code whose TIA
+   difference was -126 mV: with a 1 um Cf reset switch, N trailed E by about 10 mV at each release
+   and the TIA's output then drifted by about 150 mV. The switch is now 6 um and the VGA's capture
+   runs through the settle period; the same code reads 0 against 1 and 2.
+
+Flips as built, with the motional arm (``python3 design/trim_flip.py --corner C --cp S --codes ...``,
+defaults as built; TIA read, AC residual in fF, interpolated between the codes either side):
+
+======= ============ ============ ============
+Corner  Cp x0.7      Cp x1.0      Cp x1.3
+======= ============ ============ ============
+tt      +31          +19          -13
+ss_cold +41          +35          +21
+ff_hot  +45          +29          +3
+======= ============ ============ ============
+
+Without the motional arm at tt (same runs, ``--no-motional``) the flips are +6, -11 and -43 fF, so
+the element's lag puts 25 to 30 fF into each flip. With TRIM_ZERO held low they are +8 and -52 fF at
+Cp 0.7 and 1.3, so the VGA's capture does not move them. The flips therefore miss the 15 fF that the
+plan asks of the settled charge balance: by the element's lag at every Cp, and at Cp 1.3 by a
+further 40 fF that grows with the capacitance at N and that the variant runs of attempts 5 and 7
+did not show. Their spread over every corner and Cp is 58 fF, which the search's band of one to two
+Cc LSBs above the flip still holds inside 0 to 150 fF.
 
 Results
 -------
 
-Trim bench, extracted bridge, schematic bias, VGA and quantizer, drive as above. The search ran at
-27 C and 1.8 V at the corner's process; the residual is the AC run's at the corner. CPU time is one
-search and its residual on this machine, shared with other runs (ngspice's user time).
+Search at each corner's process, 27 C and 1.8 V, extracted bridge, schematic bias, VGA and
+quantizer; residual from the AC run at the corner's own supply and temperature (search runs of
+``benches/trim.py``'s ``search`` and ``held_residual`` outside signoff, one thread each, about
+2.2 CPU-minutes a search and its residual):
 
-======= ===== ==== ============= =============== ==========
-Corner  Cp    Code Residual (fF) LSBs per Cc LSB CPU (min)
-======= ===== ==== ============= =============== ==========
-tt      x0.7  10   268.9         4.0             10.8
-tt      x1.0  18   340.3         2.5             10.8
-tt      x1.3  42   -381.6        3.5             10.8
-ss_cold x0.7  8    290.7         3.5             10.6
-ss_cold x1.0  16   313.2         4.5             10.6
-ss_cold x1.3  34   -253.4        5.0             10.6
-ff_hot  x0.7  14   263.9         6.5             8.9
-ff_hot  x1.0  34   -153.4        3.5             10.2
-ff_hot  x1.3  50   -299.7        3.5             8.9
-======= ===== ==== ============= =============== ==========
+======= ===== ==== ============= ===============
+Corner  Cp    Code Residual (fF) LSBs per Cc LSB
+======= ===== ==== ============= ===============
+tt      x0.7  14   114.5         6.0
+tt      x1.0  24   62.6          6.5
+tt      x1.3  33   61.3          1.0
+ss_cold x0.7  12   92.0          1.5
+ss_cold x1.0  20   55.7          2.0
+ss_cold x1.3  30   39.7          6.0
+ff_hot  x0.7  16   115.0         3.0
+ff_hot  x1.0  30   71.6          7.0
+ff_hot  x1.3  39   101.6         1.0
+======= ===== ==== ============= ===============
 
-Mismatch samples at tt, Cp 1.0 (trim bench, extracted bridge): all three found code 18, as the
-nominal run did, with 353.9, 343.2 and 344.0 fF of residual and 1.0, 3.5 and 3.0 LSBs per Cc LSB
-(code 19 read 0 0 in sample 1, beside code 20's -1 -1).
-
-With 58 fF of trim charge (5.2 um, withdrawn) the same bench at tt gave code 14 (74.8 fF) at Cp
-0.7, code 32 (-376.6 fF) at Cp 1.0 and code 46 (-575.8 fF) at Cp 1.3, 7.8 CPU-minutes a search.
-
-Every Cp 1.3 search leaves Cc above Cp, and at Cp 0.7 and 1.0 the residual lies above 150 fF, so
-cc_residual and cc_residual_target are missed everywhere with 12 fF. The flip moves by about
-700 fF from Cp 0.7 to 1.3 at tt, and the trim charge shifts it without closing that spread (design
-notes, Trim search). A search takes about twice the 5 CPU-minutes sought. The fixed-code deck of
-``design/trim_flip.py``, the same circuit with the logic's outputs as PWL sources, takes about 14
-timepoints per ns against the bench's 23, which points at the logic's bridges. The pre-roll and
-the largest step were left as they were: a shorter pre-roll or a larger step cannot be checked
-against decisions that already move with the time at which a code is tested.
-
-With the code of their own search (process corner, 27 C, nominal supply, Cp 1.0) the bursts
-degrade. At tt (burst bench, extracted bridge) the search gave code 18 (340.3 fF): tone -8.95 dBFS, no clocks
-at the rails, largest other line -25.1 dBFS near 10 MHz, 1.04 mW, 19 CPU-minutes for search and
-burst. At ss_cold it gave code 16 (313.2 fF): tone -8.83 dBFS, no clocks at the rails, but the
-largest other line reads -19.8 dBFS near 10 MHz, 0.2 dB over its -20 dBFS limit; the earlier
-ss_cold burst, with Cc nearest 100 fF of residual, stayed at -27 dBFS or below. At ff_hot the
-search leaves Cc 153 fF above Cp, where the loop has no margin. The burst bench therefore keeps
-the Cc code nearest 100 fF of residual from two AC runs of the bridge.
+Every case lies inside the locked 0 to 150 fF. The project row cc_residual_target (75 to 125 fF)
+holds in four cases of nine: the band that the search leaves is one Cc LSB wide and the flips
+spread over 58 fF. The levels per Cc LSB reach 4 in four cases of nine: near the flip the low read
+sits at code 7 and only the high read moves, so two neighbouring codes can differ by a single
+level.
 
 Design failures
 ---------------
 
 Zero read at the rails
-   Far from the flip the TIA output steps by several times V(E), and the VGA output sits at one
-   rail at both ends of a PAT period, so the difference reads zero. At 18 dB this happened at
-   every code of the Cp 0.7 search after the first release, which kept every bit and ended at
-   code 62. The sequencer now clears a bit whose every read sat at code 0 (far above the crossing
-   the output leaves the range downwards); the Cp 0.7 search at tt then ends at code 10. A zero
-   difference at the top rail still keeps the bit.
+   Far from the flip the VGA output sat at one rail at both ends of a PAT period, so the
+   difference read zero, and at 18 dB every code of a Cp 0.7 search kept its bit. The sequencer
+   clears a bit whose every read sat at code 0 (far above the crossing the output leaves the range
+   downwards).
 
-Element ringing after a short pre-roll
-   With a pre-roll of 4 PAT periods, the ringing that the start of PAT sets off in the element
-   (Q 5, 0.32 us) moved the quantizer level by up to 5 levels within a half period at 18 dB and
-   turned the decisions (Cp 1.3: code 38, 157.6 fF of Cc above Cp). The pre-roll is back at 14
-   periods.
+Full-swing lines beside floating plates
+   The first drawing ran the trim-charge inverter's input beside the MSB's bottom-plate spine and
+   a select line beside the LSB's. An off bit's plate carries that charge to N, so the flip moved
+   with the code under test by up to 180 fF. Fix: bottom-plate spines between VSS and N, with no
+   switching neighbour (attempt 2).
 
-Crossing far from the prediction on the drawn core
-   The charge balance predicts the flip at Cp - Cc = Cf - Cinj (1 - k) / k, between about -15 and
-   +10 fF over Cp with 12 fF of trim charge and its 7 fF of wiring. On the drawn core at tt the flip
-   lies near 240 fF at Cp 0.7, near 250 to 300 fF at Cp 1.0 and near -455 fF at Cp 1.3, and more
-   trim charge lowers it by more than 10 fF per fF at Cp 1.0 instead of 2.9. The TIA settles in
-   about a half period at 25 MHz and its E and N inputs do not reach the output alike, so the
-   sampled difference is not the settled balance. At half the PAT rate the flips close up to about
-   156, 120 and below -100 fF (design notes, Trim search, attempt 7). No trim-charge size puts all
-   three within the 100 fF that the locked window allows; the cause is the detector, and its fix is
-   open.
+Trim charge that grew with Cp
+   A charge from PAT into N moves the flip by Cinj (1 - k)/k, which grows with Cp. Fix: a trim
+   capacitor on N, which moves it by its own size (attempt 5).
+
+TIA slower than the element's bow
+   The TIA, a charge amplifier with a feedback factor near 1/50, lagged the bow that the motional
+   current puts on E. Fix: twice the bridge current in trim (attempt 7); about 25 fF of lag
+   remains.
+
+Release before N had settled
+   A 1 um Cf reset switch left N behind E at the release, and the TIA drifted by 150 mV through
+   the reads. Fix: a 6 um switch and the VGA's capture through the settle period (attempt 9).
