@@ -1,17 +1,24 @@
-// Self-checking bench of the control logic around the loop model at one Cp (+cp_scale= to the model).
-// It first probes the model's trim difference at every Cc code with its own drive and takes the
-// right code from the search rule: the highest code whose difference is not negative, less one,
-// saturating at 0. It then resets the model and lets the control logic search. The code found must
-// equal a reference search run on the levels that the logic read, lie within one code of the rule
-// (the model's element keeps some charge from the codes tried before, so a difference near zero can
-// change sign), and leave Cc at or below Cp; every TGC step and the trim step must select their gain.
+// Self-checking bench of the control logic around the loop model at one Cp (+cp_scale= to the model,
+// which runs on the trim references). It first probes the model's trim difference at every Cc code
+// with its own drive, timed as the sequencer: RST falls half a clock before TRIM rises, the first PAT
+// high half is half as long, Cf is released at phase 7 of each PAT period, and the first period after
+// a release is not read while TRIM_ZERO holds the VGA's correction. It takes the right code from the search rule: the highest code whose
+// difference is not negative, less one, saturating at 0. It then resets the model and lets the
+// control logic search. The code found must equal a reference search run on the levels that the
+// logic read, lie within one code of the rule (the model's element keeps some charge from the codes
+// tried before, so a difference near zero can change sign), and leave Cc at or below Cp; every TGC
+// step and the trim step must select their gain.
 `timescale 1ns / 1ps
 
 module control_trim;
 
     localparam int PERIODS_PER_BIT = 2;
-    localparam int PREROLL_PERIODS = 14;
-    localparam logic [1:0] TRIM_STEP = 2'd2;
+    localparam int PREROLL_PERIODS = 4;
+    localparam logic [1:0] TRIM_STEP = 2'd3;
+    // the sequencer's own timing, which gouvel_control does not pass through
+    localparam int HALF_PERIOD = 4;
+    localparam int RELEASE_PHASE = 7;
+    localparam int SETTLE_PERIODS = 1;
     localparam int CODES = 64;
     // clocks of a search, with margin, before it counts as hung
     localparam int SEARCH_LIMIT = 2000;
@@ -27,6 +34,7 @@ module control_trim;
     logic [3:0] gain;
     logic       trim;
     logic       trim_reset;
+    logic       trim_zero;
     logic       pattern;
     logic [5:0] cc_code;
     logic       trim_done;
@@ -41,11 +49,12 @@ module control_trim;
     logic       probing = 1'b0;
     logic       probe_trim = 1'b0;
     logic       probe_trim_reset = 1'b0;
+    logic       probe_trim_zero = 1'b0;
     logic [5:0] probe_code = '0;
     logic [2:0] probe_phase = '0;
     logic       probe_pattern;
 
-    assign probe_pattern = probe_trim && (probe_phase < 3'd4);
+    assign probe_pattern = probe_trim && (probe_phase < 3'(HALF_PERIOD));
 
     gouvel_loop_model model (
         .clock(clock),
@@ -53,6 +62,7 @@ module control_trim;
         .gain(probing ? 4'b0001 << TRIM_STEP : gain),
         .trim(probing ? probe_trim : trim),
         .trim_reset(probing ? probe_trim_reset : trim_reset),
+        .trim_zero(probing ? probe_trim_zero : trim_zero),
         .pattern(probing ? probe_pattern : pattern),
         .cc_code(probing ? probe_code : cc_code),
         .thermometer(thermometer)
@@ -67,7 +77,8 @@ module control_trim;
     always_ff @(posedge clock) begin
         level_at[edges] <= 4'($countones(thermometer));
         edges <= edges + 1;
-        probe_phase <= probe_trim ? probe_phase + 1'b1 : 3'd0;
+        // the first high half is half as long
+        probe_phase <= probe_trim ? probe_phase + 1'b1 : 3'(HALF_PERIOD / 2);
     end
 
     int failures = 0;
@@ -85,25 +96,35 @@ module control_trim;
     // trim difference at each code
     int difference [CODES];
 
+    // RST falls half a clock before the edge that raises TRIM, as on the trim bench
     task automatic probe_all();
         int high_edge [CODES][PERIODS_PER_BIT];
         int low_edge [CODES][PERIODS_PER_BIT];
         probing = 1'b1;
+        @(negedge clock) model_reset = 1'b0;
         @(posedge clock);
         probe_trim <= 1'b1;
         probe_trim_reset <= 1'b1;
+        probe_trim_zero <= 1'b1;
+        probe_code <= 6'd0;
         // pre-roll with Cf shorted
-        repeat (PREROLL_PERIODS) edge_ending(7);
-        // Cf emptied from the second clock of a period and released at its seventh; the quantizer's
-        // decision at the end of each half arrives one clock later
+        repeat (PREROLL_PERIODS) edge_ending(2 * HALF_PERIOD - 1);
+        // Cf released for the last clock of a low half, and the VGA's correction as many periods later
+        // as the settle periods; the quantizer's decision at the end of each half arrives one clock
+        // later; the next code comes with the short at phase 3, as after the sequencer's decision
         for (int c = 0; c < CODES; c++) begin
-            edge_ending(0);
-            probe_code <= 6'(c);
-            probe_trim_reset <= 1'b1;
-            edge_ending(5);
+            if (c > 0) begin
+                edge_ending(2);
+                probe_code <= 6'(c);
+                probe_trim_reset <= 1'b1;
+                probe_trim_zero <= 1'b1;
+            end
+            edge_ending(RELEASE_PHASE - 1);
             probe_trim_reset <= 1'b0;
+            repeat (SETTLE_PERIODS) edge_ending(RELEASE_PHASE - 1);
+            probe_trim_zero <= 1'b0;
             for (int k = 0; k < PERIODS_PER_BIT; k++) begin
-                edge_ending(4);
+                edge_ending(HALF_PERIOD);
                 high_edge[c][k] = edges;
                 edge_ending(0);
                 low_edge[c][k] = edges;
@@ -145,9 +166,11 @@ module control_trim;
     endtask
 
     // reference search on the levels the logic reads: at the end of the first clock after each PAT
-    // edge once Cf is released, high reads after falling edges and low reads after rising ones
+    // edge once Cf is released, high reads after falling edges and low reads after rising ones, the
+    // first SETTLE_PERIODS periods after each release left out
     logic       pattern_last = 1'b0;
     logic       high_pending = 1'b0;
+    int         high_read = 0;
     int         reads = 0;
     int         high_sum = 0;
     int         low_sum = 0;
@@ -170,14 +193,17 @@ module control_trim;
             measuring <= 1'b1;
         end
         if (measuring && pattern_last && !pattern) begin
-            high_sum = high_sum + int'($countones(thermometer));
+            high_read = int'($countones(thermometer));
             high_pending <= 1'b1;
         end
         if (measuring && !pattern_last && pattern && high_pending) begin
-            low_sum = low_sum + int'($countones(thermometer));
+            if (reads >= SETTLE_PERIODS) begin
+                high_sum = high_sum + high_read;
+                low_sum = low_sum + int'($countones(thermometer));
+            end
             high_pending <= 1'b0;
             reads = reads + 1;
-            if (reads == PERIODS_PER_BIT) begin
+            if (reads == SETTLE_PERIODS + PERIODS_PER_BIT) begin
                 if (high_sum >= low_sum && high_sum != 0)
                     reference_kept = reference_kept | (1 << reference_bit);
                 if (reference_bit == 0)
@@ -203,7 +229,6 @@ module control_trim;
 
         // reference: the difference at every code, then the search rule
         repeat (10) @(negedge clock);
-        model_reset = 1'b0;
         probe_all();
         // Far from the crossing both reads sit on one rail and the difference reads zero, so the
         // highest code not negative is taken below the first negative difference.
@@ -217,14 +242,16 @@ module control_trim;
                 $display("note: Cp scale %.2f: the difference rises from code %0d to %0d (%0d to %0d)",
                          cp_scale, c - 1, c, difference[c - 1], difference[c]);
 
-        // the control logic's search on a fresh model
+        // the control logic's search on a fresh model, RST falling with the start
         @(negedge clock);
         model_reset = 1'b1;
         repeat (10) @(negedge clock);
-        model_reset = 1'b0;
         reset_n = 1'b1;
         sweep_steps();
-        @(negedge clock) trim_start = 1'b1;
+        @(negedge clock) begin
+            trim_start = 1'b1;
+            model_reset = 1'b0;
+        end
         start_clock = edges;
         // the step input moves during the search and must not reach the gain
         @(negedge clock) trim_start = 1'b0;

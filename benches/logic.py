@@ -66,7 +66,7 @@ def main():
     failures = 0
     for scale in CP_SCALES:
         log = work / f"control_trim_cp{scale:.2f}.log"
-        text = run(["vvp", "-n", image, f"+parameters={PARAMETERS}", f"+cp_scale={scale}"], log)
+        text = run(["vvp", "-n", image, f"+parameters={PARAMETERS}", f"+cp_scale={scale}", "+trim_references"], log)
         for line in text.splitlines():
             if line.startswith(("failure:", "Cp scale", "note:")):
                 print(line)

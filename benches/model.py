@@ -15,6 +15,7 @@ import delay
 import modulator
 from measure import quantizer
 from measure.bridge import residual
+from measure.front_end import read_parameters
 from measure.response import fit_rational, value_at
 from measure.spectrum import dynamic_range, in_band_snr, worst
 from measure.tone import code_to_signal, dbfs, rail_share, tone_amplitude
@@ -24,6 +25,7 @@ from measure.waveform import MeasurementError, read_wrdata, require_operating_po
 
 ROOT = modulator.ROOT
 MODEL = ROOT / "model"
+NOMINAL_PARAMETERS = MODEL / "nominal_parameters.txt"
 LEVELS = constants.LEVELS
 STEPS_DB = (0, 6, 12, 18)
 PROBE_CODES = (22, 32)
@@ -50,7 +52,11 @@ JOBS = 1
 # the VGA's fit follows its AC run to here, twice its bandwidth at 0 dB
 VGA_FIT_HZ = 400e6
 # reference span of the transistor trim bench, used until benches/trim.py is on this branch
-TRIM_SPAN = 0.14
+TRIM_SPAN = 0.56
+# the bridge deck's DC hold across Cf: open outside trim, and in trim, where Rf is open, 100 Mohm, whose
+# corner with Cf lies near 33 kHz, below the sweeps
+TRIM_DC_OHM = 1e12
+TRIM_HOLD_OHM = 1e8
 
 
 def trim_span():
@@ -61,36 +67,40 @@ def trim_span():
     return TRIM_SPAN
 
 
-def models():
-    return "\n".join([f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"])
+def models(header=None):
+    """The corner's models and the cells; header stands for SIGNOFF_HEADER where given."""
+    return "\n".join([f".include {header or os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"])
 
 
 # block decks
 
-def bridge_deck(code):
-    """V(E) and the TIA output with E driven from VREFP, the transimpedance from N, and the TIA output for
-    the trim-charge inverter's output driven, over frequency."""
+def bridge_deck(code, header=None):
+    """V(E) and the TIA output with E driven from VREFP, and the transimpedance from N, over frequency; then
+    both again in trim."""
     span = constants.span(6)
     holds = "\n".join(f"vhold{k} xdut.db{k} 0 0" for k in range(7))
-    # the trim-charge inverter's output, on VREFP outside trim, held by a source that the last sweep drives
-    inject = f"vtrim_charge xdut.xbridge.dinj 0 {constants.REFERENCE_CENTRE + span / 2} ac 0"
     cp_line, cp_step_line = f"{constants.CP:.6e}", f"{constants.CP + CP_STEP:.6e}"
     return f"""bridge residual and transimpedance, code {code}
-{models()}
+{models(header)}
 .include {ROOT / 'circuits/gouvel.spice'}
 {modulator.references(span, refp_ac="ac 1")}
 {modulator.element(1.0, motional=False)}
 * a choke holds E's DC at VCM and is open at the test frequencies
 lhold elec xdut.vcm 1k
-{modulator.top("low", "low", 6, code)}
+{modulator.top("low", "low", 6, code, trim="trim")}
 {holds}
-{inject}
+vtrim trim 0 0
+* In trim Rf is open; this resistor, far above Cf's impedance in the sweeps, holds the TIA's DC level.
+rtrim_dc xdut.tia xdut.n {TRIM_DC_OHM:.0e}
 iin 0 xdut.n dc 0 ac 0
 .nodeset v(xdut.tia)=1.0
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+op
+let high = v(vdd)
+set high = "$&high"
 ac dec 20 100k 1g
 let e_re = real(v(elec))
 let e_im = imag(v(elec))
@@ -110,12 +120,23 @@ ac dec 20 100k 1g
 let z_re = -real(v(xdut.tia))
 let z_im = -imag(v(xdut.tia))
 wrdata transimpedance.dat z_re z_im
+* trim: twice the bridge's bias, the trim capacitor grounded, Rf open
+alter vtrim dc = $high
+alter rtrim_dc = {TRIM_HOLD_OHM:.0e}
 alter iin acmag=0
-alter vtrim_charge acmag=1
-ac lin 1 1meg 1meg
-let inject_re = real(v(xdut.tia))
-let inject_im = imag(v(xdut.tia))
-wrdata injection.dat inject_re inject_im
+alter vrefp acmag=1
+ac dec 20 100k 1g
+let e_re = real(v(elec))
+let e_im = imag(v(elec))
+let out_re = real(v(xdut.tia) / v(elec))
+let out_im = imag(v(xdut.tia) / v(elec))
+wrdata trim_residual.dat e_re e_im out_re out_im
+alter vrefp acmag=0
+alter iin acmag=1
+ac dec 20 100k 1g
+let z_re = -real(v(xdut.tia))
+let z_im = -imag(v(xdut.tia))
+wrdata trim_transimpedance.dat z_re z_im
 .endc
 .end
 """
@@ -127,7 +148,7 @@ def setup_text(name):
     return text.replace(".include benches/constants.spice", f".include {ROOT / 'benches/constants.spice'}")
 
 
-def vga_deck():
+def vga_deck(header=None):
     """The VGA bench's deck, writing the complex gain at each setting."""
     control = (ROOT / "benches/vga_ac.sp").read_text().split(".control", 1)[1]
     magnitude = "  let gain = mag(v(out)/v(in))\n  wrdata vga_ac_{$setting}.dat gain\n"
@@ -136,7 +157,7 @@ def vga_deck():
     control = control.replace(magnitude, "  let gain_re = real(v(out)/v(in))\n  let gain_im = imag(v(out)/v(in))\n"
                                          "  wrdata vga_ac_{$setting}.dat gain_re gain_im\n")
     return f"""VGA gain and bandwidth at each setting
-{models()}
+{models(header)}
 {setup_text("vga_setup.spice")}
 .control{control}"""
 
@@ -270,10 +291,10 @@ rrst rst_s rst 100
 * the TIA output at rest, at the ladder's centre
 vin in 0 {(constants.VQP + constants.VQN) / 2}
 {selects}
-xbias vdd 0 ib_bridge ib_vga gouvel_bias
+xbias vdd 0 ib_bridge ib_vga 0 gouvel_bias
 * the bridge's bias sink needs a load: a PMOS diode like the bridge's own
 xmbridge ib_bridge ib_bridge vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xvga vdd 0 in out vcm rst g0 g1 g2 g3 ib_vga gouvel_vga
+xvga vdd 0 in out vcm rst 0 g0 g1 g2 g3 ib_vga gouvel_vga
 * The hold node H has no DC solution of its own; through 1 Gohm this source only starts it, and RST
 * then sets it as in the macro.
 vhold hold_s 0 1.0
@@ -295,20 +316,25 @@ save vdd clk out vcm
 # block figures
 
 def bridge_sweeps(folder):
-    """V(E)/V(VREFP) at 1 MHz, the output per V(E) and the transimpedance over frequency, and the output
-    for the trim-charge inverter driven at 1 MHz."""
+    """V(E)/V(VREFP) at 1 MHz, the output per V(E) and the transimpedance over frequency, outside trim and
+    in trim."""
     e = read_wrdata(folder / "residual.dat", ["frequency", "e_re", "e_im", "out_re", "out_im"])
     z = read_wrdata(folder / "transimpedance.dat", ["frequency", "z_re", "z_im"])
-    injected = read_wrdata(folder / "injection.dat", ["frequency", "inject_re", "inject_im"])
     larger = read_wrdata(folder / "larger_cp.dat", ["frequency", "e_re", "e_im"])
+    trim_e = read_wrdata(folder / "trim_residual.dat", ["frequency", "e_re", "e_im", "out_re", "out_im"])
+    trim_z = read_wrdata(folder / "trim_transimpedance.dat", ["frequency", "z_re", "z_im"])
     at = int(np.argmin(np.abs(e["frequency"] - 1e6)))
-    if any(abs(f / 1e6 - 1) > 0.01 for f in (e["frequency"][at], injected["frequency"][0], larger["frequency"][0])):
+    trim_at = int(np.argmin(np.abs(trim_e["frequency"] - 1e6)))
+    if any(abs(f / 1e6 - 1) > 0.01 for f in (e["frequency"][at], larger["frequency"][0], trim_e["frequency"][trim_at])):
         raise MeasurementError(f"{folder}: the sweeps have no point at 1 MHz")
     return dict(ve=complex(e["e_re"][at], e["e_im"][at]), frequency=e["frequency"],
                 ve_larger_cp=complex(larger["e_re"][0], larger["e_im"][0]),
                 follower=e["out_re"] + 1j * e["out_im"], transimpedance_frequency=z["frequency"],
                 transimpedance=z["z_re"] + 1j * z["z_im"],
-                injected=complex(injected["inject_re"][0], injected["inject_im"][0]))
+                trim_ve=complex(trim_e["e_re"][trim_at], trim_e["e_im"][trim_at]),
+                trim_frequency=trim_e["frequency"], trim_follower=trim_e["out_re"] + 1j * trim_e["out_im"],
+                trim_transimpedance_frequency=trim_z["frequency"],
+                trim_transimpedance=trim_z["z_re"] + 1j * trim_z["z_im"])
 
 
 def bridge_residual(sweeps):
@@ -390,7 +416,32 @@ def block_runs(folder):
         for job in [pool.submit(modulator.run_ngspice, *deck) for deck in decks]:
             job.result()
 
-    sweeps = {code: bridge_sweeps(work[name]) for code, name in zip(PROBE_CODES, ("bridge_a", "bridge_b"))}
+    bridge, bridge_errors = bridge_parameters([work["bridge_a"], work["bridge_b"]])
+    delays = delay.measure(work["delay"])
+    thresholds, kickback, band = quantizer_figures(work["quantizer"])
+    vga, vga_error = vga_figures(work["vga"])
+    # the model's thresholds hold the kickback through 1 kohm; the VGA's offset is taken beyond it
+    require_operating_point(work["idle"])
+    offsets = {f"vga_offset{k}": idle_offset(work["idle"], step) - kickback for k, step in enumerate(STEPS_DB)}
+    corner = constants.CORNERS.get(os.environ.get("SIGNOFF_CORNER", "tt"), constants.CORNERS["tt"])
+    table = {
+        "element_branches": 1, "element_rm0": constants.RM, "element_lm0": constants.LM, "element_cm0": constants.CM,
+        "element_cp": constants.CP, "temperature": float(os.environ.get("SIGNOFF_TEMP", corner["temp"])) + 273.15,
+        **bridge,
+        "tia_noise": noise_figure(work["noise"]),
+        **vga, **offsets, **thresholds,
+        "quantizer_delay": QUANTIZER_DELAY,
+        **{f"dac_span{k}": constants.span(step) for k, step in enumerate(STEPS_DB)},
+        "dac_span_trim": trim_span(),
+        "dac_delay": delays["delay_ns"] * 1e-9,
+    }
+    return table, dict(**bridge_errors, vga=vga_error, kickback=kickback, band=band)
+
+
+def bridge_parameters(folders):
+    """Bridge and TIA figures outside trim and in trim, from the bridge runs at PROBE_CODES in folders, and
+    the largest errors of their fits."""
+    sweeps = {code: bridge_sweeps(Path(folder)) for code, folder in zip(PROBE_CODES, folders)}
     # the MIM corner scales Cref, Cf and the Cc unit alike; the unit comes from the bridge model's residual line
     unit = -(bridge_residual(sweeps[PROBE_CODES[1]]) - bridge_residual(sweeps[PROBE_CODES[0]])) \
         / (PROBE_CODES[1] - PROBE_CODES[0])
@@ -409,33 +460,50 @@ def block_runs(folder):
         [(code, s["frequency"], s["follower"]) for code, s in sweeps.items()], tia, cf, unit)
     residuals = dict(zip(sweeps, found))
     cc_step = (residuals[PROBE_CODES[0]] - residuals[PROBE_CODES[1]]) / (PROBE_CODES[1] - PROBE_CODES[0])
-    z_1mhz = transimpedance.transimpedance([1e6], tia["rf"], cf, tia["tia_node_zero"] + PROBE_CODES[0] * unit,
-                                           tia["tia_gain"], tia["tia_bandwidth"], tia["tia_pole"])[0]
-    # the inverter's output moves the charge C_inj v on N: the output is -Zt s C_inj v
-    trim_charge = (-first["injected"] / (z_1mhz * 2j * math.pi * 1e6)).real
-    if not 0 < trim_charge < 10 * CC_UNIT:
-        raise MeasurementError(f"trim charge capacitance {trim_charge * 1e15:.1f} fF is out of range")
-    delays = delay.measure(work["delay"])
-    thresholds, kickback, band = quantizer_figures(work["quantizer"])
-    vga, vga_error = vga_figures(work["vga"])
-    # the model's thresholds hold the kickback through 1 kohm; the VGA's offset is taken beyond it
-    require_operating_point(work["idle"])
-    offsets = {f"vga_offset{k}": idle_offset(work["idle"], step) - kickback for k, step in enumerate(STEPS_DB)}
-    corner = constants.CORNERS.get(os.environ.get("SIGNOFF_CORNER", "tt"), constants.CORNERS["tt"])
+    # Trim: the trim capacitor on N and twice the bias, so the TIA's inputs load E and N otherwise; the
+    # same fits with the same Cf and Cc unit. Rf's place holds the deck's DC resistor, which the model's
+    # trim leaves out.
+    trim_tia, trim_fit_error = fit([(code, s["trim_transimpedance_frequency"], s["trim_transimpedance"])
+                                    for code, s in sweeps.items()], cf, unit)
+    trim_input_pole, trim_found, trim_follower_error = transimpedance.fit_follower(
+        [(code, s["trim_frequency"], s["trim_follower"]) for code, s in sweeps.items()], trim_tia, cf, unit)
+    trim_cc_step = (trim_found[0] - trim_found[1]) / (PROBE_CODES[1] - PROBE_CODES[0])
+    if not 0.5 * unit < trim_cc_step < 1.5 * unit:
+        raise MeasurementError(f"Cc step in trim {trim_cc_step * 1e15:.1f} fF is far from {unit * 1e15:.1f} fF")
     table = {
-        "element_branches": 1, "element_rm0": constants.RM, "element_lm0": constants.LM, "element_cm0": constants.CM,
-        "element_cp": constants.CP, "temperature": float(os.environ.get("SIGNOFF_TEMP", corner["temp"])) + 273.15,
         "cref": cref, "node_capacitance": cref / first["ve"].real,
         "residual_zero": residuals[PROBE_CODES[0]] + PROBE_CODES[0] * cc_step, "cc_step": cc_step,
-        "cf": cf, "trim_charge": trim_charge, **tia, "tia_node_step": unit, "tia_input_pole": input_pole,
-        "tia_noise": noise_figure(work["noise"]),
-        **vga, **offsets, **thresholds,
-        "quantizer_delay": QUANTIZER_DELAY,
-        **{f"dac_span{k}": constants.span(step) for k, step in enumerate(STEPS_DB)},
-        "dac_span_trim": trim_span(),
-        "dac_delay": delays["delay_ns"] * 1e-9,
+        "cf": cf, **tia, "tia_node_step": unit, "tia_input_pole": input_pole,
+        "trim_node_capacitance": cref / first["trim_ve"].real,
+        "trim_residual_zero": trim_found[0] + PROBE_CODES[0] * trim_cc_step, "trim_cc_step": trim_cc_step,
+        "tia_trim_gain": trim_tia["tia_gain"], "tia_trim_bandwidth": trim_tia["tia_bandwidth"],
+        "tia_trim_pole": trim_tia["tia_pole"], "tia_trim_input_pole": trim_input_pole,
+        "tia_trim_node_zero": trim_tia["tia_node_zero"],
     }
-    return table, dict(fit=fit_error, follower=follower_error, vga=vga_error, kickback=kickback, band=band)
+    return table, dict(fit=fit_error, follower=follower_error, trim_fit=trim_fit_error,
+                       trim_follower=trim_follower_error, trim_hold=trim_tia["rf"])
+
+
+def trim_block_runs(folder, header=None):
+    """The block runs that the trim search on the model needs: the bridge at both probe codes, outside trim
+    and in trim, and the VGA. The search runs noiseless and decides on the difference of two reads about
+    the level that the VGA's correction took, so the other figures keep their values in
+    model/nominal_parameters.txt (ideal thresholds, no VGA offset, the design's DAC delay). header stands
+    for SIGNOFF_HEADER where given. Returns the parameter table and the fits' largest errors."""
+    folder = Path(folder)
+    work = {name: folder / name for name in ("bridge_a", "bridge_b", "vga")}
+    for path in work.values():
+        path.mkdir(parents=True, exist_ok=True)
+    modulator.run_ngspice(work["bridge_a"], "bridge.sp", bridge_deck(PROBE_CODES[0], header))
+    modulator.run_ngspice(work["bridge_b"], "bridge.sp", bridge_deck(PROBE_CODES[1], header))
+    modulator.run_ngspice(work["vga"], "run.sp", vga_deck(header))
+    bridge, errors = bridge_parameters([work["bridge_a"], work["bridge_b"]])
+    vga, vga_error = vga_figures(work["vga"])
+    table = read_parameters(NOMINAL_PARAMETERS)
+    table.update(bridge)
+    table.update(vga)
+    table["dac_span_trim"] = trim_span()
+    return table, dict(**errors, vga=vga_error)
 
 
 def write_parameters(path, table):
@@ -470,7 +538,8 @@ def run_vvp(program, arguments, log):
 def trim_code(folder, program, parameters, cp_scale):
     """Cc code from the control logic's trim search on the model, noiseless as the transistor trim."""
     log = Path(folder) / f"trim_cp{cp_scale}.log"
-    output = run_vvp(program, [f"+parameters={parameters}", f"+cp_scale={cp_scale}", "+noiseless"], log)
+    output = run_vvp(program, [f"+parameters={parameters}", f"+cp_scale={cp_scale}", "+noiseless", "+trim_references"],
+                     log)
     for line in output.splitlines():
         if line.startswith("cc_code = "):
             return int(line.split("=")[1])
@@ -566,7 +635,14 @@ def main():
     print(f"tia_node_zero_ff = {table['tia_node_zero'] * 1e15:.1f}")
     print(f"tia_fit_error_pct = {100 * fit_error['fit']:.2f}")
     print(f"follower_error_pct = {100 * fit_error['follower']:.2f}")
-    print(f"trim_charge_ff = {table['trim_charge'] * 1e15:.2f}")
+    print(f"trim_residual_zero_pf = {table['trim_residual_zero'] * 1e12:.4f}")
+    print(f"trim_cc_step_ff = {table['trim_cc_step'] * 1e15:.2f}")
+    print(f"tia_trim_gain = {table['tia_trim_gain']:.1f}")
+    print(f"tia_trim_bandwidth_mhz = {table['tia_trim_bandwidth'] / 1e6:.1f}")
+    print(f"tia_trim_pole_mhz = {table['tia_trim_pole'] / 1e6:.1f}")
+    print(f"tia_trim_input_pole_mhz = {table['tia_trim_input_pole'] / 1e6:.1f}")
+    print(f"tia_trim_fit_error_pct = {100 * fit_error['trim_fit']:.2f}")
+    print(f"trim_follower_error_pct = {100 * fit_error['trim_follower']:.2f}")
     print(f"cref_pf = {table['cref'] * 1e12:.4f}")
     print(f"node_capacitance_pf = {table['node_capacitance'] * 1e12:.4f}")
     print(f"vga_fit_error_pct = {100 * fit_error['vga']:.2f}")

@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
-"""Trim bench: the Cc search by the control logic on the transistors, then the residual it leaves."""
+"""Trim bench: the Cc search by the control logic on the transistors, then the residual it leaves, and the
+same search on the loop model."""
+import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
 import numpy as np
 
+import model
 import modulator
 from measure import trim as measure
 from measure.bridge import residual
@@ -15,14 +19,20 @@ from measure.waveform import MeasurementError, read_wrdata, sample
 
 LIBRARY = modulator.ROOT / "build/gouvel_control.so"
 CONTROL = modulator.ROOT / "rtl/gouvel_control.sv"
+SEQUENCER = modulator.ROOT / "rtl/gouvel_trim_sequencer.sv"
 NOMINAL = modulator.constants.CORNERS["tt"]
-# trim drive: DAC span; the VGA step is the control logic's TRIM_STEP
-TRIM_SPAN = 0.14
+# trim drive: DAC span, twice the 0 dB step's, so that the select lines' coupling weighs little against
+# the step at E; the VGA step is the control logic's TRIM_STEP
+TRIM_SPAN = 0.56
 CC_BITS = 6
 LEVELS = 8
 MAX_STEP = "100p"
-RESET_END = 30e-9
 START = 20e-9
+# the first edge after the start raises TRIM; RST falls half a clock before it, while the quantizer still
+# holds its reset code, so that E floats with the DAC at its mid code
+TRIM_EDGE = modulator.FIRST_EDGE + modulator.CLOCK_PERIOD * math.ceil((START - modulator.FIRST_EDGE)
+                                                                      / modulator.CLOCK_PERIOD)
+RESET_END = TRIM_EDGE - modulator.CLOCK_PERIOD / 2
 # logic outputs: clock to output, and the edges of the pad drivers
 LOGIC_DELAY = "200p"
 LOGIC_EDGE = "100p"
@@ -30,20 +40,21 @@ READ_BEFORE_EDGE = 0.3e-9
 # ngspice cuts trtol from 7 to 1 in any deck that holds an XSPICE device, which nearly doubles the
 # timepoints; xtrtol keeps the default 7 that every analog deck of the macro runs with
 TRUNCATION_TOLERANCE = 7
-OUTPUTS = ["g3", "g2", "g1", "g0", "trim", "trst", "pat"] + [f"cc{k}" for k in range(CC_BITS - 1, -1, -1)] + ["done"]
+OUTPUTS = ["g3", "g2", "g1", "g0", "trim", "trst", "zero", "pat"] + [f"cc{k}" for k in range(CC_BITS - 1, -1, -1)] + ["done"]
 
 
 def parameter(name):
-    """A parameter default of the control logic, so the bench runs as long as the search."""
-    found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", CONTROL.read_text())
-    if not found:
-        raise MeasurementError(f"{CONTROL}: no parameter {name}")
-    return int(found.group(1))
+    """A parameter default of the control logic, or of its sequencer, so the bench runs as the search."""
+    for source in (CONTROL, SEQUENCER):
+        found = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", source.read_text())
+        if found:
+            return int(found.group(1))
+    raise MeasurementError(f"{CONTROL} and {SEQUENCER}: no parameter {name}")
 
 
 def search_clocks():
     """Clocks from the start of the search to a settled result."""
-    periods_per_bit = parameter("PERIODS_PER_BIT")
+    periods_per_bit = parameter("PERIODS_PER_BIT") + parameter("SETTLE_PERIODS")
     # pre-roll and first release, then for each bit its periods, a period with Cf shorted, and margin
     return 8 * (parameter("PREROLL_PERIODS") + 1) + CC_BITS * 8 * (periods_per_bit + 1) + 8
 
@@ -90,7 +101,7 @@ acontrol [clock_d reset_n_d step1_d step0_d start_d {levels}] [{drivers}] contro
 adrive [{drivers}] [{pads}] drive
 .model drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise={LOGIC_EDGE} t_fall={LOGIC_EDGE})
 {resistors}
-xdut vdd 0 elec clk rst g0 g1 g2 g3 cc0 cc1 cc2 cc3 cc4 cc5 trim pat trst
+xdut vdd 0 elec clk rst g0 g1 g2 g3 cc0 cc1 cc2 cc3 cc4 cc5 trim pat trst zero
 + refp refn qp qn d0 d1 d2 d3 d4 d5 d6 gouvel
 {chr(10).join(f"cd{k} d{k} 0 5f" for k in range(LEVELS - 1))}
 .control
@@ -132,7 +143,7 @@ def search(folder, header, netlist, cp_scale):
     high, code, level = read_search(folder)
     if not high["done"][-1]:
         raise MeasurementError("the search had not finished at the end of the run")
-    found = measure.decisions(high["trim"], high["trst"], high["pat"], code, level)
+    found = measure.decisions(high["trim"], high["trst"], high["pat"], code, level, parameter("SETTLE_PERIODS"))
     kept, result = measure.replay(found)
     if result != code[-1]:
         raise MeasurementError(f"the logic holds code {code[-1]}, the decisions give {result}")
@@ -145,6 +156,27 @@ def held_residual(folder, models, cp_scale, code):
     work.mkdir(exist_ok=True)
     modulator.run_ngspice(work, "residual.sp", modulator.residual_deck(models, cp_scale, code))
     return residual(*modulator.read_residual(work), 1e6)
+
+
+def cpu_seconds():
+    """User and system time of this process and of its finished children."""
+    return sum(usage.ru_utime + usage.ru_stime for usage in
+               (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+
+def model_search(folder, header, cp_scale):
+    """The search on the loop model at the same corner, sample and Cp: the block runs that it needs, at
+    27 C and the nominal supply as the search on the transistors, then the control logic's search on the
+    model. Returns the code, the parameter table and the CPU seconds spent."""
+    start = cpu_seconds()
+    work = Path(folder) / "model"
+    work.mkdir(exist_ok=True)
+    table, _ = model.trim_block_runs(work, nominal_header(header, work))
+    parameters = work / "parameters.txt"
+    model.write_parameters(parameters, table)
+    program = model.compile_model(work, "gouvel_trim_bench")
+    code = model.trim_code(work, program, parameters, cp_scale)
+    return code, table, cpu_seconds() - start
 
 
 def models():
@@ -162,7 +194,8 @@ def main():
     try:
         code, found, per_code = search(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cp_scale)
         left = held_residual(folder, models(), cp_scale, code)
-    except (MeasurementError, RuntimeError) as error:
+        model_code, table, model_cpu = model_search(folder, os.environ["SIGNOFF_HEADER"], cp_scale)
+    except (MeasurementError, RuntimeError, ValueError) as error:
         sys.exit(f"trim: {error}")
     for decision in found:
         print(f"# code {decision.code:2d}: differences {decision.differences}, "
@@ -170,6 +203,12 @@ def main():
     print(f"cc_code = {code}")
     print(f"residual_ff = {left * 1e15:.1f}")
     print(f"quantizer_lsb_per_cc_lsb = {per_code:.2f}")
+    model_residual = table["trim_residual_zero"] - model_code * table["trim_cc_step"] + (cp_scale - 1) * table["element_cp"]
+    print(f"# model: Cp - Cc in trim {model_residual * 1e15:.1f} fF at its code, TIA in trim A0 {table['tia_trim_gain']:.0f}, "
+          f"{table['tia_trim_bandwidth'] / 1e6:.0f} MHz, second pole {table['tia_trim_pole'] / 1e6:.0f} MHz; "
+          f"{model_cpu:.0f} CPU-s")
+    print(f"model_cc_code = {model_code}")
+    print(f"model_code_error_lsb = {abs(model_code - code)}")
 
 
 if __name__ == "__main__":

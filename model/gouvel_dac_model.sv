@@ -1,4 +1,4 @@
-// DAC: seven inverters on VREFP and VREFN, one per thermometer bit, and the trim-charge inverter
+// DAC: seven inverters on VREFP and VREFN, one per thermometer bit
 `timescale 1ns / 1ps
 
 module gouvel_dac_model ();
@@ -25,13 +25,6 @@ module gouvel_dac_model ();
         if (trim)
             return pattern ? -trim_span / 2.0 : trim_span / 2.0;
         return span[step] / 2.0 * (2.0 * code - UNITS) / UNITS;
-    endfunction
-
-    // trim-charge inverter: PAT inverted in trim, held on VREFP otherwise
-    function automatic real injection(input bit trim, input bit pattern, input int step);
-        if (trim)
-            return pattern ? -trim_span / 2.0 : trim_span / 2.0;
-        return span[step] / 2.0;
     endfunction
 
 endmodule

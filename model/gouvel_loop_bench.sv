@@ -20,6 +20,7 @@ module gouvel_loop_bench #(
         .gain(gain),
         .trim(1'b0),
         .trim_reset(1'b0),
+        .trim_zero(1'b0),
         .pattern(1'b0),
         .cc_code(cc_code),
         .thermometer(thermometer)

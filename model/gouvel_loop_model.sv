@@ -5,6 +5,7 @@
 // Block figures come from the text file named by +parameters= (one "name value" a line, SI units);
 // +cp_scale= scales Cp, +tone_amplitude=, +tone_frequency=, +tone_start= and +tone_stop= set the
 // acoustic source, +seed= seeds Rm's and the TIA's noise (an estimate from .noise) and +noiseless drops it.
+// +trim_references puts the DAC references at the trim span at every step, as on the trim bench.
 `timescale 1ns / 1ps
 
 module gouvel_loop_model #(
@@ -18,6 +19,7 @@ module gouvel_loop_model #(
     input  logic [3:0] gain,
     input  logic       trim,
     input  logic       trim_reset,
+    input  logic       trim_zero,
     input  logic       pattern,
     input  logic [5:0] cc_code,
     output logic [6:0] thermometer
@@ -101,18 +103,25 @@ module gouvel_loop_model #(
             element.set_branch(b, lookup($sformatf("element_rm%0d", b)), lookup($sformatf("element_lm%0d", b)),
                                lookup($sformatf("element_cm%0d", b)), lookup("temperature"), 1000 * seed + b);
         bridge.configure(lookup("cref"), lookup("element_cp"), cp_scale, lookup("node_capacitance"),
-                         lookup("residual_zero"), lookup("cc_step"), lookup("trim_charge"));
+                         lookup("residual_zero"), lookup("cc_step"));
+        bridge.configure_trim(lookup("trim_node_capacitance"), lookup("trim_residual_zero"), lookup("trim_cc_step"));
         tia.configure(lookup("rf"), lookup("cf"), lookup("tia_gain"), lookup("tia_bandwidth"), lookup("tia_pole"),
                       lookup("tia_input_pole"), lookup("tia_node_zero"), lookup("tia_node_step"),
                       lookup("tia_noise"), 1000 * seed + 999);
+        tia.configure_trim(lookup("tia_trim_gain"), lookup("tia_trim_bandwidth"), lookup("tia_trim_pole"),
+                           lookup("tia_trim_input_pole"), lookup("tia_trim_node_zero"));
         for (int step = 0; step < 4; step++)
             vga.configure(step, lookup($sformatf("vga_gain%0d", step)), lookup($sformatf("vga_zero%0d", step)),
                           lookup($sformatf("vga_first%0d", step)), lookup($sformatf("vga_second%0d", step)),
                           lookup($sformatf("vga_third%0d", step)), lookup($sformatf("vga_offset%0d", step)));
         for (int k = 0; k < 7; k++)
             quantizer.set_threshold(k, lookup($sformatf("threshold%0d", k)));
-        dac.configure(lookup("dac_span0"), lookup("dac_span1"), lookup("dac_span2"), lookup("dac_span3"),
-                      lookup("dac_span_trim"), lookup("dac_delay"));
+        if ($test$plusargs("trim_references"))
+            dac.configure(lookup("dac_span_trim"), lookup("dac_span_trim"), lookup("dac_span_trim"),
+                          lookup("dac_span_trim"), lookup("dac_span_trim"), lookup("dac_delay"));
+        else
+            dac.configure(lookup("dac_span0"), lookup("dac_span1"), lookup("dac_span2"), lookup("dac_span3"),
+                          lookup("dac_span_trim"), lookup("dac_delay"));
         quantizer_delay = lookup("quantizer_delay");
     end
 
@@ -158,7 +167,7 @@ module gouvel_loop_model #(
         real offset;
         real ve_start, ve_end, im_start, im_end;
         real tia_start, tia_end;
-        real level, injected, noise;
+        real level, noise;
         int code;
         bit late;
         if (period <= dac.delay)
@@ -178,14 +187,14 @@ module gouvel_loop_model #(
             h = late ? (period - dac.delay) / STEPS_AFTER : dac.delay / STEPS_BEFORE;
             code = late ? code_new : code_old;
             level = dac.level(code, late ? trim : trim_old, late ? pattern : pattern_old, step);
-            injected = dac.injection(late ? trim : trim_old, late ? pattern : pattern_old, step);
             noise = tia.noise(h, noisy);
-            element.advance(late, h, bridge.drive(level), bridge.node_capacitance(), reset, source(last_edge + offset + h / 2),
+            element.advance(late, h, bridge.drive(level), bridge.node_capacitance(trim), reset, source(last_edge + offset + h / 2),
                             noisy, ve_start, ve_end, im_start, im_end);
             tia.advance(late, cc_code, trim, reset || trim_reset, h, ve_start, ve_end,
-                        bridge.instant(cc_code, ve_start, injected), bridge.instant(cc_code, ve_end, injected),
+                        bridge.instant(cc_code, trim, ve_start), bridge.instant(cc_code, trim, ve_end),
                         im_start + noise, im_end + noise, tia_start, tia_end);
-            vga.advance(late, step, tia_start, tia_end, reset, vq);
+            // the VGA's offset correction runs under RST and under TRIM_ZERO
+            vga.advance(late, step, tia_start, tia_end, reset || trim_zero, vq);
             offset += h;
         end
     endtask

@@ -1,7 +1,8 @@
 // TIA with its feedback network: an OTA of DC gain A0, dominant pole and second pole, that sees V(E)
 // through the E side's input pole and N directly, with Rf || Cf from its output to N and C_N on N.
-// Inputs are V(E), the charge Q that the bridge puts on N at once (residual and trim charge) and the
-// current into N (motional arm and noise). Each sub-step is exact for inputs that ramp over it.
+// Inputs are V(E), the charge Q that the bridge puts on N at once (the residual) and the current into N
+// (motional arm and noise). In trim the bias doubles and the trim capacitor loads N, so the OTA and C_N
+// take their own trim figures. Each sub-step is exact for inputs that ramp over it.
 `timescale 1ns / 1ps
 
 module gouvel_tia_model ();
@@ -10,20 +11,27 @@ module gouvel_tia_model ();
     localparam int INPUTS = 3;
     localparam int SIZE = STATES + 2 * INPUTS;
     localparam real TWO_PI = 6.283185307179586;
-    // feedback modes: Rf and Cf, Cf alone (TRIM), Cf shorted (TRIM_RESET or RST)
-    localparam int CLOSED = 0, INTEGRATING = 1, SHORTED = 2;
+    // feedback modes: Rf and Cf, Cf alone (TRIM), Cf shorted by RST, Cf shorted by TRIM_RESET in trim
+    localparam int CLOSED = 0, INTEGRATING = 1, SHORTED = 2, TRIM_SHORTED = 3;
+    localparam int MODES = 4;
 
-    real rf, cf, dc_gain, dominant, second, input_pole, node_zero, node_step;
+    real rf, cf, node_step;
+    // OTA and node figures of the loop (0) and of trim (1)
+    real dc_gain [2];
+    real dominant [2];
+    real second [2];
+    real input_pole [2];
+    real node_zero [2];
     real noise_density;
     integer seed;
     // state: E side's pole, OTA's dominant pole, output, and w = Cf x - Q - C_N u (x across Zf, u the OTA input)
     real state [STATES];
     // step matrices by phase and mode: state, input at the start, input ramp
-    real phi [2][3][STATES][STATES];
-    real start_gain [2][3][STATES][INPUTS];
-    real ramp_gain [2][3][STATES][INPUTS];
-    real prepared_h [2][3];
-    int prepared_code [2][3];
+    real phi [2][MODES][STATES][STATES];
+    real start_gain [2][MODES][STATES][INPUTS];
+    real ramp_gain [2][MODES][STATES][INPUTS];
+    real prepared_h [2][MODES];
+    int prepared_code [2][MODES];
     // units of w and of the inputs Q and i in the exponential, so that its entries are of order one
     real unit_state [STATES];
     real unit_input [INPUTS];
@@ -46,16 +54,14 @@ module gouvel_tia_model ();
                              input real node_step_value, input real density, input integer noise_seed);
         rf = rf_value;
         cf = cf_value;
-        dc_gain = gain_value;
-        dominant = TWO_PI * bandwidth / gain_value;
-        second = TWO_PI * pole_value;
-        input_pole = TWO_PI * input_pole_value;
-        node_zero = node_zero_value;
         node_step = node_step_value;
         noise_density = density;
         seed = noise_seed;
+        // trim takes the loop's figures until configure_trim gives its own
+        for (int set = 0; set < 2; set++)
+            figures(set, gain_value, bandwidth, pole_value, input_pole_value, node_zero_value);
         for (int phase = 0; phase < 2; phase++)
-            for (int mode = 0; mode < 3; mode++) begin
+            for (int mode = 0; mode < MODES; mode++) begin
                 prepared_h[phase][mode] = 0.0;
                 prepared_code[phase][mode] = -1;
             end
@@ -67,8 +73,31 @@ module gouvel_tia_model ();
             state[k] = 0.0;
     endtask
 
-    function automatic real node(input int code);
-        return node_zero + code * node_step;
+    task automatic figures(input int set, input real gain_value, input real bandwidth, input real pole_value,
+                           input real input_pole_value, input real node_zero_value);
+        dc_gain[set] = gain_value;
+        dominant[set] = TWO_PI * bandwidth / gain_value;
+        second[set] = TWO_PI * pole_value;
+        input_pole[set] = TWO_PI * input_pole_value;
+        node_zero[set] = node_zero_value;
+        for (int phase = 0; phase < 2; phase++)
+            for (int mode = 0; mode < MODES; mode++)
+                prepared_code[phase][mode] = -1;
+        cached_mode = '{-1, -1};
+    endtask
+
+    // the OTA and C_N in trim: twice the bias, and the trim capacitor on N
+    task automatic configure_trim(input real gain_value, input real bandwidth, input real pole_value,
+                                  input real input_pole_value, input real node_zero_value);
+        figures(1, gain_value, bandwidth, pole_value, input_pole_value, node_zero_value);
+    endtask
+
+    function automatic int set_of(input int mode);
+        return (mode == INTEGRATING || mode == TRIM_SHORTED) ? 1 : 0;
+    endfunction
+
+    function automatic real node(input int mode, input int code);
+        return node_zero[set_of(mode)] + code * node_step;
     endfunction
 
     // product = work * power, then power = product
@@ -132,17 +161,21 @@ module gouvel_tia_model ();
 
     // continuous-time matrices of one mode at one code, into work as [M h, B h, 0; 0, 0, I; 0, 0, 0]
     task automatic system(input int mode, input int code, input real h);
-        real a, g;
+        real a, g, gain_value, dominant_value;
+        int set;
         real u_state [STATES];
         real u_input [INPUTS];
         real x_state [STATES];
         real x_input [INPUTS];
         real m [STATES][STATES];
         real b [STATES][INPUTS];
-        a = 1.0 / (cf + node(code));
+        set = set_of(mode);
+        gain_value = dc_gain[set];
+        dominant_value = dominant[set];
+        a = 1.0 / (cf + node(mode, code));
         g = (mode == CLOSED) ? 1.0 / rf : 0.0;
         // OTA input u = V(E) - V(N), and x = V(N) - output
-        if (mode == SHORTED) begin
+        if (mode == SHORTED || mode == TRIM_SHORTED) begin
             u_state = '{0.0, 0.0, -1.0, 0.0};
             u_input = '{1.0, 0.0, 0.0};
         end else begin
@@ -160,21 +193,21 @@ module gouvel_tia_model ();
                 b[r][c] = 0.0;
         end
         // E side: d ea/dt = p_in (V(E) - ea)
-        m[0][0] = -input_pole;
-        b[0][0] = input_pole;
+        m[0][0] = -input_pole[set];
+        b[0][0] = input_pole[set];
         // dominant pole: dz/dt = p_a (A0 (u + ea - V(E)) - z)
         for (int c = 0; c < STATES; c++)
-            m[1][c] = dominant * dc_gain * u_state[c];
-        m[1][0] += dominant * dc_gain;
-        m[1][1] -= dominant;
+            m[1][c] = dominant_value * gain_value * u_state[c];
+        m[1][0] += dominant_value * gain_value;
+        m[1][1] -= dominant_value;
         for (int c = 0; c < INPUTS; c++)
-            b[1][c] = dominant * dc_gain * u_input[c];
-        b[1][0] -= dominant * dc_gain;
+            b[1][c] = dominant_value * gain_value * u_input[c];
+        b[1][0] -= dominant_value * gain_value;
         // second pole: d out/dt = p_2 (z - out)
-        m[2][1] = second;
-        m[2][2] = -second;
+        m[2][1] = second[set];
+        m[2][2] = -second[set];
         // charge: dw/dt = i - x / Rf; held while Cf is shorted
-        if (mode != SHORTED) begin
+        if (mode != SHORTED && mode != TRIM_SHORTED) begin
             for (int c = 0; c < STATES; c++)
                 m[3][c] = -g * x_state[c];
             for (int c = 0; c < INPUTS; c++)
@@ -220,7 +253,9 @@ module gouvel_tia_model ();
 
     // one sub-step; the output at its start and end
     function automatic int mode_of(input bit trim, input bit shorted);
-        return shorted ? SHORTED : (trim ? INTEGRATING : CLOSED);
+        if (shorted)
+            return trim ? TRIM_SHORTED : SHORTED;
+        return trim ? INTEGRATING : CLOSED;
     endfunction
 
     task automatic select(input int phase, input int mode);
@@ -279,7 +314,7 @@ module gouvel_tia_model ();
         if (mode != cached_mode[phase] || code != cached_code[phase])
             select(phase, mode);
         if (shorted)
-            state[3] = -charge_start - node(code) * (ve_start - state[2]);
+            state[3] = -charge_start - node(mode, code) * (ve_start - state[2]);
         out_start = state[2];
         x0 = state[0];
         x1 = state[1];
@@ -300,7 +335,7 @@ module gouvel_tia_model ();
         state[3] = k30[phase] * x0 + k31[phase] * x1 + k32[phase] * x2 + k33[phase] * x3
                    + k34[phase] * e + k35[phase] * q + k36[phase] * i + k37[phase] * de + k38[phase] * dq + k39[phase] * di;
         if (shorted)
-            state[3] = -charge_end - node(code) * (ve_end - state[2]);
+            state[3] = -charge_end - node(mode, code) * (ve_end - state[2]);
         out_end = state[2];
     endtask
 

@@ -1,7 +1,8 @@
 // Cc trim search on the loop model: the control logic, with its own parameter defaults, drives TRIM,
 // TRIM_RESET, PAT and the code; the found code is printed as "cc_code = N". As on the transistor trim
-// bench, the search starts at 20 ns and RST releases E at 30 ns, in the first PAT half. +tgc_step= is the
-// step outside the search.
+// bench, the search starts at 20 ns and RST falls with it, half a clock before the edge that raises TRIM,
+// so E floats with the DAC at the quantizer's reset code; run the model with +trim_references.
+// +tgc_step= is the step outside the search.
 `timescale 1ns / 1ps
 
 module gouvel_trim_bench #(
@@ -17,7 +18,7 @@ module gouvel_trim_bench #(
     logic trim_start = 0;
     logic [1:0] tgc_step;
     logic [3:0] gain;
-    logic trim, trim_reset, pattern, trim_done;
+    logic trim, trim_reset, trim_zero, pattern, trim_done;
     logic [5:0] cc_code;
     logic [6:0] thermometer;
 
@@ -30,6 +31,7 @@ module gouvel_trim_bench #(
         .gain(gain),
         .trim(trim),
         .trim_reset(trim_reset),
+        .trim_zero(trim_zero),
         .pattern(pattern),
         .cc_code(cc_code),
         .trim_done(trim_done)
@@ -41,6 +43,7 @@ module gouvel_trim_bench #(
         .gain(gain),
         .trim(trim),
         .trim_reset(trim_reset),
+        .trim_zero(trim_zero),
         .pattern(pattern),
         .cc_code(cc_code),
         .thermometer(thermometer)
@@ -56,7 +59,7 @@ module gouvel_trim_bench #(
         #1 reset_n = 0;
         #0.1 reset_n = 1;
         #18.9 trim_start = 1;
-        #10 reset = 0;
+        reset = 0;
         repeat (LIMIT_CLOCKS) begin
             @(posedge clock);
             if (trim_done) begin

@@ -1,6 +1,7 @@
 // VGA: at each of the four settings a gain, one zero and three poles, stepped exactly for an input
 // that ramps over a sub-step, and the offset its held correction leaves at the quantizer input once
-// RST falls. RST holds its output at VCM.
+// RST falls. RST, and TRIM_ZERO in trim, hold its output at VCM while the correction takes the level
+// at its input; once released, the VGA amplifies its input about that level.
 `timescale 1ns / 1ps
 
 module gouvel_vga_model ();
@@ -19,6 +20,8 @@ module gouvel_vga_model ();
     real offset [4];
     // controllable form in time t RATE: x1' = x2, x2' = x3, a3 x3' = u - x1 - a1 x2 - a2 x3; y = G (x1 + b x2)
     real state [STATES];
+    // input level taken by the offset correction
+    real held;
     // step coefficients for the two sub-step lengths at each setting: state, input at the start, input ramp
     real phi [2][4][STATES][STATES];
     real start_gain [2][4][STATES];
@@ -41,6 +44,7 @@ module gouvel_vga_model ();
         second[step] = second_value * RATE * RATE;
         third[step] = third_value * RATE * RATE * RATE;
         offset[step] = offset_value;
+        held = 0.0;
         for (int k = 0; k < STATES; k++)
             state[k] = 0.0;
     endtask
@@ -157,10 +161,13 @@ module gouvel_vga_model ();
         if (reset) begin
             for (int r = 0; r < STATES; r++)
                 state[r] = 0.0;
+            held = in_end;
             out_end = 0.0;
         end else begin
             if (step != cached_step)
                 select(step);
+            in_start -= held;
+            in_end -= held;
             slope = in_end - in_start;
             x0 = state[0];
             x1 = state[1];

@@ -20,11 +20,12 @@ With ``v_d`` the mean DAC output about its centre, ``q_b`` and ``i_b`` the charg
 current of motional arm ``b``, and ``Q_0`` the charge left on E when RST releases it:
 
 * E node: ``V_E = (Cref v_d - sum q_b - Q_0) / C_E``, with ``C_E`` the measured capacitance at E
-  plus ``(cp_scale - 1) Cp``; RST holds ``V_E = 0``.
+  (``trim_node_capacitance`` in trim) plus ``(cp_scale - 1) Cp``; RST holds ``V_E = 0``.
 * Motional arm: ``Lm di_b/dt = V_E - Rm i_b - q_b/Cm - v_noise,b - v_source`` (source in arm 0 only),
   ``dq_b/dt = i_b``, integrated with Heun's method.
-* N node: against the current that the arms take, N receives at once the charge
-  ``Q = C_res V_E + C_inj v_inj``, with ``C_res = residual_zero - code cc_step + (cp_scale - 1) Cp``.
+* N node: against the current that the arms take, N receives at once the charge ``Q = C_res V_E``,
+  with ``C_res = residual_zero - code cc_step + (cp_scale - 1) Cp``; in trim ``trim_residual_zero``
+  and ``trim_cc_step`` take their places (section Trim).
 * TIA: an OTA of DC gain ``A_0``, dominant pole ``GBW / A_0`` and second pole ``p_2``, which sees
   ``V_E`` through the E side's input pole ``p_in`` and N directly, with ``C_N = tia_node_zero +
   code tia_node_step`` on N and ``Zf = Rf || Cf`` from its output to N. With ``u = V_E - V_N`` and
@@ -34,7 +35,8 @@ current of motional arm ``b``, and ``Q_0`` the charge left on E when RST release
   - ``u = (Cf (V_E - v_out) - w - Q) / (Cf + C_N)``,
   - ``de/dt = p_in (V_E - e)``, ``dz/dt = (GBW / A_0) (A_0 (u + e - V_E) - z)``, ``dv_out/dt = p_2 (z - v_out)``,
   - ``dw/dt = i_m + i_n - x / Rf``; TRIM removes ``x / Rf``; TRIM_RESET and RST short Cf (``x = 0``,
-    ``u = V_E - v_out``, ``w`` follows).
+    ``u = V_E - v_out``, ``w`` follows). In trim ``A_0``, ``GBW``, ``p_2``, ``p_in`` and
+    ``tia_node_zero`` take their trim figures (``tia_trim_*``).
 
   In the frequency domain the transimpedance from N is ``Zf / (1 + (1 + s C_N Zf) / A)``, a pole pair
   in which Rf Cf cancels, and the output per ``V_E`` is that factor times
@@ -43,11 +45,13 @@ current of motional arm ``b``, and ``Q_0`` the charge left on E when RST release
   length, mode and Cc code).
 * VGA: per setting ``G (1 + b s) / (1 + a_1 s + a_2 s^2 + a_3 s^3)`` in controllable form, stepped
   exactly for an input that ramps over the sub-step, plus the offset ``vga_offset`` that its held
-  correction leaves at the quantizer input once RST falls; RST holds the output at VCM.
+  correction leaves at the quantizer input once RST falls. RST and TRIM_ZERO hold the output at VCM
+  while the correction takes the TIA's level; afterwards the VGA amplifies the TIA's output less
+  that level.
 * Quantizer: bit ``k`` is high when the VGA output exceeds threshold ``k`` (about VCM); RST holds code 4.
 * DAC: ``v_d = span/2 (2c - 7)/7`` for ``c`` ones, changed ``dac_delay`` after the clock edge; in trim
-  every unit follows PAT inverted on the trim references (``dac_span_trim``), and so does the
-  trim-charge inverter ``v_inj``, which sits on VREFP outside trim.
+  every unit follows PAT inverted on the trim references (``dac_span_trim``). With
+  ``+trim_references`` every step's span is the trim span, as on the trim bench.
 * Noise: Rm's ``4kT Rm`` and the TIA's input current noise at 5 MHz from ``.noise``, as seeded normal
   samples held over each sub-step (variance density over twice the sub-step). Every figure that
   includes them is a noise estimate from ``.noise``.
@@ -69,8 +73,8 @@ cf                       design value scaled by the Cc unit / 50 fF (MIM corner)
 rf, tia_gain,            joint fit of the transimpedance from N at codes 22 and 32,  107.5 kohm, 83,
 tia_bandwidth, tia_pole  100 kHz to 200 MHz                                          929, 491 MHz
 tia_node_zero, _step     the same fit; the step is the Cc unit                       1.61 pF, 48 fF
-trim_charge              bridge AC, trim-charge inverter output driven, 1 MHz        18.5 fF
-dac_span_trim            the transistor trim bench's reference span                  0.14 V
+trim_*, tia_trim_*       the bridge AC run again with TRIM high (section Trim)       see Trim
+dac_span_trim            the transistor trim bench's reference span                  0.56 V
 tia_noise                ``.noise`` of the TIA fixture, 5 MHz                        0.681 pA/rtHz
 vga_gain, _zero,         fit of one zero and three poles to the VGA bench's complex  within 1.5 %
 _first, _second, _third  gain at each setting, quantizer as load, up to 400 MHz      to 400 MHz
@@ -89,8 +93,8 @@ averaged over the staircase (5.9 mV at tt). The thresholds hold it, so it is tak
 output offset, which holds the kickback through the VGA's own output.
 
 The trim search on the model runs the control logic with its own parameter defaults (trim step,
-pre-roll), on the trim references, and releases RST at 30 ns after starting the search at 20 ns, as
-the transistor trim bench does.
+pre-roll), on the trim references, and lets RST fall with the start at 20 ns, half a clock before the
+edge that raises TRIM, as the transistor trim bench does.
 
 Bench
 -----
@@ -193,6 +197,106 @@ by the Cc unit, is 5 % larger on the drawn core (its wiring), and the VGA peaks 
 at 6 dB, which one pole missed. The DAC path remains 15 % off between 10 and 20 MHz, where its two
 parts (E through the TIA, and the arm's current into N) nearly cancel; it moves by 1 % per fF of
 the model's Cp - Cc, whose fit of the output per V(E) is off by up to 13 % of V(E) up to 200 MHz.
+
+Trim
+----
+
+The model carries the trim detector of the macro: the control logic's sequencer (``rtl/``) drives
+TRIM, TRIM_RESET, TRIM_ZERO, PAT and the code, and each block of the model follows them.
+
+=======  ============================================================================================
+Block    In trim
+=======  ============================================================================================
+DAC      every unit on PAT inverted at ``dac_span_trim`` (0.56 V); with ``+trim_references`` the
+         references sit at that span before TRIM rises too, so E floats from RST's fall with the DAC
+         at the reset code 4, as on the trim bench
+Bridge   its own capacitance at E and residual line (``trim_node_capacitance``, ``trim_residual_zero``,
+         ``trim_cc_step``): they hold the trim capacitor on N and the TIA's inputs at twice the bias
+TIA      Rf removed; OTA and ``C_N`` from the trim fit (``tia_trim_gain``, ``_bandwidth``, ``_pole``,
+         ``_input_pole``, ``_node_zero``)
+VGA      RST and TRIM_ZERO hold the output at VCM while the correction takes the TIA's level;
+         afterwards it amplifies the TIA's output less that level
+=======  ============================================================================================
+
+The trim figures come from the bridge AC run at codes 22 and 32 (``bridge_deck``), which repeats its
+sweeps with TRIM high: TRIM doubles the bridge's bias, grounds the trim capacitor's plate and opens
+Rf's switch, so a 100 Mohm resistor across Cf holds the TIA's DC level (its corner with Cf lies near
+33 kHz, below the sweeps). The fits are those of the loop, with the same Cf and Cc unit; the
+resistor takes Rf's place in them and the model leaves it out.
+
+Figures at tt, 27 C and 1.8 V, from the model part of the trim bench (``signoff sim
+signoff/gouvel.toml trim --corner tt``, extracted bridge):
+
+========================  ==========  ==========
+Figure                    In trim     Loop
+========================  ==========  ==========
+residual at code 0        1.204 pF    1.222 pF
+residual per code         48.6 fF     51.0 fF
+capacitance at E          2.483 pF    2.455 pF
+OTA DC gain               131         79
+gain-bandwidth            1460 MHz    916 MHz
+second pole               687 MHz     488 MHz
+E side's input pole       1890 MHz    2011 MHz
+``C_N`` at code 0         1.886 pF    1.536 pF
+transimpedance fit error  4.3 %       1.5 %
+output per V(E) error     17 %        12 %
+========================  ==========  ==========
+
+In trim the fit is degenerate in Cf: from 44 to 68 fF every Cf fits within 4.1 to 4.7 %, with the
+gain, ``C_N`` and the residual moving together, and the settled flip, where the residual in trim
+equals Cf, stays where it is (code 23.8 at Cp x1.0 above). The errors of the output per V(E) are
+fractions of V(E), largest near 200 MHz, the top of the fits.
+
+Trim bench
+~~~~~~~~~~
+
+After the search on the transistors and its residual, ``benches/trim.py`` runs
+``model.trim_block_runs`` at the same corner, sample and Cp, at 27 C and 1.8 V as the search: the
+bridge AC run at both codes and the VGA AC run. The search is noiseless and decides on the
+difference of two reads about the level that the VGA's correction took, so the thresholds, the VGA's
+offsets and the DAC delay keep the values of ``model/nominal_parameters.txt`` (ideal thresholds, no
+offset, 1.31 ns). The control logic's search on the model (``gouvel_trim_bench`` with
+``+trim_references``) follows. The bench prints ``model_cc_code`` and ``model_code_error_lsb``, the
+distance to the transistors' code (row trim_model_agreement, at most 1 LSB). The model's part takes
+26 CPU-s a run (9 s for each bridge run, 7 s for the VGA, 1 s for the search), 5.2 CPU-minutes over
+the bench's twelve runs.
+
+Results (``signoff sim signoff/gouvel.toml trim --corner tt``, samples left out; transistors and
+model on the extracted bridge):
+
+=====  ===========  =====  =====
+Cp     Transistors  Model  Error
+=====  ===========  =====  =====
+x0.7   14           12     2
+x1.0   24           22     2
+x1.3   33           31     2
+=====  ===========  =====  =====
+
+The model follows the transistors' code over Cp (10 and 9 codes a step on both) but lands two codes
+low everywhere, so trim_model_agreement is missed. The fixed-code flip run
+(``design/trim_flip.py --corner tt --cp 1.0 --span 0.56 --gain 18 --release 7 --settle 1
+--mid-start --preroll 4``, extracted bridge) and the same schedule on the model, with the trim
+bench's parameters at tt, give the TIA's difference per period (mV):
+
+=======================  ====  ====  ====  ====  ====  ====
+Code                     22    23    24    25    26    27
+=======================  ====  ====  ====  ====  ====  ====
+transistors              139   118   79    -17   -98   -131
+model                    133   24    -81   -182  -281  -379
+transistors, Cp alone    184   156   114   57
+model, Cp alone          186   81    -21   -121
+=======================  ====  ====  ====  ====  ====  ====
+
+"Cp alone" runs the element without its motional arm, on both. The model falls by 100 mV a code, as
+its AC run predicts (160 mV steps at E, 48.6 fF a code over the 72 fF that the TIA in trim shows at
+1 MHz). The transistors fall by 20 to 100 mV a code, and with Cp alone they read +57 mV at code 25,
+where their own AC run with TRIM high, interpolated between codes 22 and 32, gives -112 mV for a
+settled step. After each PAT edge their TIA output jumps by about 70 mV with E's 160 mV
+common-mode step and then creeps for the rest of the half period. No small-signal run holds that:
+the same AC run with the TIA output held 0.25 V above N, where it sits in the transient, moves the
+settled flip from code 23.9 down to 23.0, not up. The model's flip therefore sits 1.6 codes (Cp
+alone 2.1) below the transistors'; a fit of the trim figures to a transient block run of the bridge
+in trim, in place of its AC run, is the way left to close it.
 
 Failures met
 ------------
