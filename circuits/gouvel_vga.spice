@@ -16,9 +16,10 @@ xmnr vgp nb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd
 xmd vbc vbc s VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS gate bias
-* a replica of the input device at its current density under 50 kohm holds the PMOS pair's source
-* 0.13 to 0.2 V below VDD, the room of its tail
-xrgp VDD pr VSS sky130_fd_pr__res_high_po w=1 l=152.77
+* a replica of the input device at its current density under 65 kohm holds the PMOS pair's source
+* 0.17 to 0.26 V below VDD, the room of its tail; under 50 kohm one ss_cold mismatch sample left the
+* tail 40 mV and the offset correction 27 mV short
+xrgp VDD pr VSS sky130_fd_pr__res_high_po w=1 l=198.6
 xmpr vgp vgp pr VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pseudo-resistors to the PMOS gates
@@ -82,7 +83,10 @@ xmxb d2 IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48
 * hold switch
 * A gate on the output side, then a PMOS whose middle node is tied to VCM while open. That PMOS sits in
 * a well on VCM, so its junctions and channel see only H - VCM and leak a few fA at 85 C.
-xsh1n OUT reset hm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the NMOS side takes RST and TRIM_ZERO on gates of their own, so it opens before RSTB rises, as RST alone
+* did; opened one gate later, together with RSTD, it moved H by up to 28 mV in one ss_cold sample
+xsh1n OUT RST hm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsh1z OUT TRIM_ZERO hm VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsh1p OUT rstb hm VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsh2 hm rstb h VCM sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsh3 hm rstd VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -136,7 +140,8 @@ xsp3 t3 s3b n VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.5
 
 * reset select
 * RST opens the loop by putting N on VCM, the string foot
-xsnr VCM reset n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnr VCM RST n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsnz VCM TRIM_ZERO n VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xspr VCM rstb n VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * select decode
@@ -148,8 +153,6 @@ xlirn rstb RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 p
 xlitn rstb TRIM_ZERO VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xlirp rstm RST VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.18 ps=5.18
 xlitp rstb TRIM_ZERO rstm VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.18 ps=5.18
-xlesn reset rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
-xlesp reset rstb VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 xlidn rstd rstb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
 xlidp rstd rstb VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 * S0B = NAND(G0, RSTB)

@@ -33,7 +33,7 @@ Block diagram
    |  element     CC<5:0>         (+)        OTA   0..18 dB <---------------+                |
    +--+                                            G<3:0>                                    |
                                                      ^                                       |
-      control logic: TGC decode, trim sequencer --> G<3:0>, TRIM, PAT, TRIM_RESET, CC<5:0> <-+
+      control logic: TGC decode, trim sequencer --> G<3:0>, TRIM, PAT, TRIM_RESET, TRIM_ZERO, CC<5:0>
 
 Ports
 -----
@@ -49,8 +49,10 @@ CLK            input     200 MHz sampling clock
 RST            input     E to VCM, TIA and VGA at unity gain, VGA offset stored, quantizer at code 4
 G0 to G3       input     one-hot VGA setting: 0, 6, 12, 18 dB
 CC0 to CC5     input     Cc code, binary, 50 fF a step
-TRIM, PAT      input     trim mode: Rf opened, every DAC inverter driven by PAT
+TRIM, PAT      input     trim mode: Rf opened, every DAC inverter driven by PAT, trim capacitor on
+                         N grounded, twice the bridge current
 TRIM_RESET     input     Cf shorted alone, E left floating
+TRIM_ZERO      input     the VGA's offset correction takes the TIA's level (trim)
 VREFP, VREFN   reference DAC levels, S0 / 2^k apart about 0.8 V on TGC step k (S0 = 0.28 V)
 VQP, VQN       reference quantizer ladder ends, 1.2 and 0.8 V
 D0 to D6       output    thermometer code, Dk high when the quantizer input is above tap k
@@ -69,6 +71,7 @@ thermometer    input     D0 to D6
 gain           output    G0 to G3, registered; the trim step while a search runs
 trim           output    TRIM, high for the whole search
 trim_reset     output    TRIM_RESET
+trim_zero      output    TRIM_ZERO: through each short of Cf and one PAT period after it
 pattern        output    PAT, 8 clocks a period during the search
 cc_code        output    CC0 to CC5
 trim_done      output    high from the end of a search until the next start
@@ -95,24 +98,26 @@ Full scale (0 dBFS)              source amplitude (VREFP - VREFN) / 2 x Cref / (
 Using the macro
 ---------------
 
-Trim. After power-up, with RST high, the host applies the trim span (VREFP and VREFN 0.14 V apart
-about 0.8 V), raises trim_start and releases RST 10 ns later, while TRIM_RESET is still high, so
-that E floats from VCM. The logic raises TRIM and TRIM_RESET, selects the 12 dB step of the VGA
-and starts PAT. After a pre-roll of 14 PAT periods, in which the element's ringing decays, the
-logic tries each Cc bit from the MSB: it releases Cf at a fixed PAT phase, reads the code at the
-end of each half period for two periods, and keeps the bit unless the low half reads higher than
-the high half, or every read sat at code 0. It then backs off one LSB, so that Cc stays below Cp,
-lowers TRIM and raises trim_done. The search takes 260 clocks (1.3 us), and the code is held
+Trim. After power-up, with RST high, the host applies the trim span (VREFP and VREFN 0.56 V apart
+about 0.8 V, twice the 0 dB step's span) and raises trim_start. RST must fall half a clock before
+the clock edge on which the logic raises TRIM (the first edge after trim_start), while the quantizer
+still holds code 4, so that E floats with the DAC at its mid code. The logic raises TRIM,
+TRIM_RESET and TRIM_ZERO, selects the 18 dB step of the VGA and starts PAT with a first high half of
+two clocks, which starts the element's motional current at its own phase. After a pre-roll of 4
+PAT periods the logic tries each Cc bit from the MSB: it releases Cf at the end of a low half, lets
+one PAT period settle while the VGA's offset correction takes the TIA's level, reads the code at
+the end of each half period for two periods, and keeps the bit unless the low half reads higher
+than the high half, or every read sat at code 0. It then backs off one LSB, so that Cc stays below
+Cp, lowers TRIM and raises trim_done. The search takes 240 clocks (1.2 us), and the code is held
 until the next search. The code is meant to be found once at 27 C and held over supply and
-temperature.
+temperature. In trim the bridge draws twice its current. A new line starts with RST as below,
+which also restores the VGA's correction for the line.
 
-The search does not yet leave Cp - Cc inside 0 to 150 fF (rows cc_residual below). Its detector's
-flip moves by about 700 fF from Cp 0.7 to 1.3, because the TIA, working as a charge amplifier on
-Cf with about 3 pF at N, does not settle within a 20 ns half period of PAT. At Cp 1.0 it leaves
-313 to 340 fF at tt and ss_cold, and at Cp 1.3 and at ff_hot with Cp 1.0 it leaves Cc above Cp.
-Until a detector that reads settled steps is built, the code it finds is not fit for use; the
-burst figures below are taken with the Cc code nearest 100 fF of residual, found from two AC runs
-of the bridge at each corner.
+The search leaves Cp - Cc between 39.7 and 115.0 fF at every corner and Cp scale of 0.7, 1.0 and
+1.3 (trim bench, extracted bridge; results below), inside the 0 to 150 fF for which the loop is
+specified. The element's motional current, which the TIA lags in trim, puts 25 to 30 fF into the
+detector's flip at tt with this element (Lm 1.305 mH); the lag depends on the element's motional
+inductance. Every burst figure below uses the code of its own search at its corner.
 
 TGC. The host sets tgc_step and the DAC references of the step together: step k selects G(k)
 (gain 2^k) and a DAC span of 0.28 V / 2^k. RST is raised for 150 ns before each line, which

@@ -48,8 +48,9 @@ SystemVerilog model of the loop (element, bridge, TIA, VGA, quantizer, DAC), whi
 | RST | input | E to VCM, TIA at unity gain, VGA offset correction, quantizer reset to code 4 |
 | G0 to G3 | input | one-hot VGA setting, 0, 6, 12, 18 dB |
 | CC0 to CC5 | input | Cc code, binary, 50 fF LSB |
-| TRIM, PAT | input | trim mode: Rf opened, every DAC inverter driven by PAT |
+| TRIM, PAT | input | trim mode: Rf opened, every DAC inverter driven by PAT, the trim capacitor grounded, twice the bridge current |
 | TRIM_RESET | input | Cf shorted alone, E left floating |
+| TRIM_ZERO | input | the VGA's offset correction takes the TIA's level (trim) |
 | VREFP, VREFN | reference | DAC levels, S0/2^k apart about 0.8 V on TGC step k (S0 = 0.28 V) |
 | VQP, VQN | reference | ladder ends, 1.2 and 0.8 V |
 | D0 to D6 | output | thermometer code, Dk high when the quantizer input is above tap k |
@@ -74,15 +75,16 @@ parameters from block runs at the same corner, and its noise is an estimate from
 | Control logic | 0 failures, 0 unknown outputs; routed with 0 violations; slack 0.377 ns slow, 0.190 ns fast | 0; 0 ns |
 | Bridge layout | 21,541 um^2, DRC clean, LVS match | 22,500 um^2 |
 
-Two binding rows are out of reach in this architecture after the recorded attempts, and stand
-unmet with their best figures. The SNR stays near 35 dB: the element is the only loop filter, and
-the loop's gain margin at ss_cold leaves no room for more loop gain (design notes, SNR and Loop
-model). The trim detector's flip moves by about 700 fF over the range of Cp, because the TIA,
-working as a charge amplifier on Cf at the 25 MHz trim pattern, does not settle within a half
-period (design notes, Trim search); the bursts therefore take the Cc code nearest 100 fF of
-residual from two AC runs of the bridge. These, the ff_hot lines of the 12 and 18 dB bursts, the
-idle patterns of the -30 dBFS burst and the other open items are listed with their reasons in
-`signoff/pending`, which CI prints.
+The SNR rows are out of reach in this architecture, and the lock says so: one resonance of Q 5
+as the only loop filter gives an in-band noise transfer of only -5 to -9 dB, no loop gain that
+passes the stability rule gives more than about 40 dB without noise, and thermal noise sits near
+45 dB, so the worst corner stays near 36 dB (design notes, SNR; three recorded attempts). They
+stand unmet with their best figures. The trim detector now reads settled steps, and its search
+leaves Cp - Cc inside 0 to 150 fF at every corner and Cp (``doc/notes/trim.rst``); every burst
+takes the code of its own search. The 18 dB and -30 dBFS bursts at the corners, the loop model's
+trim code, the VGA's bandwidth at 18 dB and the other open items are listed with their reasons in
+`signoff/pending`, which CI prints. Only a last line of `SIGNOFF PASS` from `signoff` is signed
+off; the runs end `SIGNOFF OPEN` while items are listed.
 
 ## Use
 
@@ -95,9 +97,9 @@ bash .ci/run               # installs what is missing, runs the tests and signs 
 
 `make burst` draws the bridge, builds the control logic for d_cosim, and runs the burst bench at
 tt: the trim search on the transistors, then the five bursts (6 dB at -6 dBFS, 0, 12 and 18 dB,
-and -30 dBFS at 6 dB) side by side and the loop model on the 6 dB stimulus, and plots the 6 dB
-output code and its spectrum. It takes about 25 minutes on a loaded machine (about 55
-CPU-minutes). `make check` runs the pytest suite of the measurement code, draws the bridge, builds
+and -30 dBFS at 6 dB) one after another and the loop model on the 6 dB stimulus, and plots the 6 dB
+output code and its spectrum. It takes about 25 minutes of one core (one search, five bursts and
+the model, in turn). `make check` runs the pytest suite of the measurement code, draws the bridge, builds
 the control logic and then runs `signoff run` on `signoff/gouvel.toml` and on
 `signoff/gouvel_bridge.toml` (the drawn core alone: DRC, LVS, extraction, its area and a planted
 layout fault).
