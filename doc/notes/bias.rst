@@ -119,6 +119,15 @@ no settle_us at tt (output current 0.07 nA after 12 us) and at ss_cold
 (0.04 nA). At ff_hot the core leaks its way on and settles at 8.6 us, which
 also misses the 5 us limit.
 
+Trim boost
+----------
+
+A second copy of the bridge sink (xm8t, xm9t) joins IB_BRIDGE through xm15 while TRIM is high, so
+every bridge current doubles in trim and the TIA's charge loop settles twice as fast against the
+element's motional current. Three and four copies were tried on the trim's flip runs and leave the
+TIA's output out of its range (``doc/notes/trim.rst``, attempt 7). Outside trim xm15 is off and the
+copy carries no current.
+
 Design failures met
 -------------------
 

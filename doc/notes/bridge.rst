@@ -133,6 +133,17 @@ The script keeps a free track and spine column beside E, FB and the coupled PMOS
 so that no select or DB line runs beside them: the largest coupling from such a line is 2.7 fF into
 E, 0.9 fF into FB and 0.5 fF into N.
 
+Trim changes
+------------
+
+The trim capacitor xct (3.2 um MIM on N, about 23 fF) replaces the trim charge and its PAT-driven
+inverter; its bottom plate is grounded by xst while TRIM is high and floats otherwise. Cf's reset
+switch is 6 um on each side so that N follows E within a few ns before each release. In the
+drawing, the Cc bottom-plate spines and the trim capacitor's take the first columns between VSS
+and N with a free column after N, so no select or PAT line runs beside a plate that can float, and
+the spines of the PMOS gates gp1 and gp2 span the same rows. The core measures 20,531 um^2 (bridge
+configuration, DRC clean, LVS match).
+
 Design failures met
 -------------------
 

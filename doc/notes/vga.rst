@@ -110,6 +110,7 @@ IN     input  TIA output, VCM plus the signal
 OUT    output quantizer input, VCM +- 0.2 V
 VCM    analog string foot, the quantizer ladder's centre tap, correction reference
 RST    input  high opens the loop and samples the offset correction
+TRIM_ZERO input as RST for the VGA alone: in trim the correction takes the TIA's level
 G0..G3 input  one-hot setting: 0, 6, 12 and 18 dB
 IBIAS  input  10 uA sunk by the bias block; sits near VDD - 0.75 V
 ====== ====== ================================================================
@@ -286,3 +287,16 @@ together. The correction pair adds its noise to the input pair's (a third of
 its transconductance), which the noise budget has not counted yet. xmx2
 leaves saturation at the bottom of the 0 dB swing at ss_cold (above).
 Settling after a gain step has not been simulated.
+
+PMOS tail out of room in one mismatch sample
+   With the PMOS gate replica under 50 kohm, one ss_cold sample of the offset bench (after the
+   bridge and bias cells changed, so a new draw) put the PMOS pair's source 40 mV below VDD: the
+   PMOS tail left its range, node A fell to 0.36 V, and the correction stopped 27 mV short at the
+   quantizer input. Under 65 kohm the tail keeps about 70 mV in that sample and every one of the
+   30 samples lies within 7.6 mV (offset bench, tt, ss_cold and ff_hot, ten samples each).
+
+Trim zero
+   In trim the correction also runs while the control logic's TRIM_ZERO is high (RSTB is a NOR of
+   RST and TRIM_ZERO), so the quantizer reads the TIA's steps about VCM. The NMOS side of the hold
+   switch and the reset select take RST and TRIM_ZERO on gates of their own, so they open as early
+   as RST alone did.
