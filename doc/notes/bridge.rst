@@ -118,7 +118,7 @@ plate its metal2 track through a via2 on a metal3 tab; E and N take the outermos
 =================================== =============================================
 Item                                Result
 =================================== =============================================
-Area (bounding box)                 128.7 x 167.5 um, 21,541 um^2 (limit 22,500)
+Area (bounding box)                 124.7 x 164.8 um, 20,531 um^2 (limit 22,500)
 DRC, KLayout deck and Magic full    0 errors
 LVS, Magic and netgen               match
 Planted fault (replica unit open)   caught by LVS

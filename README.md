@@ -73,7 +73,7 @@ parameters from block runs at the same corner, and its noise is an estimate from
 | SNR, model | 35.7, 35.2, 35.5 dB; 31.5 to 37.3 dB over nine of ten mismatch samples at tt | 40 dB (missed) |
 | Trim search, transistors | Cp - Cc of 254 to 340 fF where Cc stays below Cp; Cc above Cp at Cp 1.3, and at ff_hot with Cp 1.0 | 0 to 150 fF (missed) |
 | Control logic | 0 failures, 0 unknown outputs; routed with 0 violations; slack 0.377 ns slow, 0.190 ns fast | 0; 0 ns |
-| Bridge layout | 21,541 um^2, DRC clean, LVS match | 22,500 um^2 |
+| Bridge layout | 20,531 um^2, DRC clean, LVS match | 22,500 um^2 |
 
 The SNR rows are out of reach in this architecture, and the lock says so: one resonance of Q 5
 as the only loop filter gives an in-band noise transfer of only -5 to -9 dB, no loop gain that
