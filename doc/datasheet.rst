@@ -113,7 +113,7 @@ until the next search. The code is meant to be found once at 27 C and held over 
 temperature. In trim the bridge draws twice its current. A new line starts with RST as below,
 which also restores the VGA's correction for the line.
 
-The search leaves Cp - Cc between 39.7 and 115.0 fF at every corner and Cp scale of 0.7, 1.0 and
+The search leaves Cp - Cc between 39.4 and 131.5 fF at every corner and Cp scale of 0.7, 1.0 and
 1.3 (trim bench, extracted bridge; results below), inside the 0 to 150 fF for which the loop is
 specified. The element's motional current, which the TIA lags in trim, puts 25 to 30 fF into the
 detector's flip at tt with this element (Lm 1.305 mH); the lag depends on the element's motional
@@ -128,7 +128,7 @@ Results
 -------
 
 Every row of the specification and of the project, from the ``signoff run`` of each
-configuration that ``.ci/run`` made on a clean clone of revision b7e4cc5. The bridge is extracted
+configuration that ``.ci/run`` made on a clean clone of revision 0d9aed6. The bridge is extracted
 (capacitance only) wherever it takes part; the bias, VGA
 and quantizer are schematics with estimated wire loads. Model figures come from the
 SystemVerilog loop model, whose parameters are taken at the same corner from block runs on the
@@ -137,13 +137,20 @@ corner (Cp scales or mismatch samples) the one nearest its limit is shown.
 
 .. include:: datasheet_results.rst
 
+The SNR rows (40 dB) are out of reach in this architecture, as the specification's lock records:
+the element's one resonance of Q 5 is the only loop filter, so the in-band noise transfer averages
+only -5 to -9 dB, no loop gain that passes the stability rule gives more than about 40 dB without
+noise, and thermal noise sits near 45 dB. The best figures are 35.1 dB at ff_hot and 35.0 dB at tt
+(model), and 32.1 dB at ss_cold (35.2 dB at the previous revision, with the first trim detector).
+
 Curves
 ------
 
 .. figure:: burst_tt.png
 
    Output code and spectrum of the -6 dBFS burst at 6 dB, tt, transistors with the bridge
-   extracted (``make burst``).
+   extracted, Cc from the bench's own search (burst bench of the clean-clone CI run;
+   ``make burst`` makes the same).
 
 .. figure:: datasheet_spectrum.png
 

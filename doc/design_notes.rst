@@ -95,9 +95,9 @@ Each attempt was judged on the calibrated table before it was built.
 
 The residual is the other lever inside the rules: the non-motional output is
 V(E)(1 - jw Rf Cres/(1 + jw Rf Cf)), whose second term takes part of the motional term's phase
-lead away. The table's margin rises by about 2 dB per 75 fF. The burst bench's stand-in for the
-trim therefore takes the code nearest 100 fF, in the upper half of the trim's 25 to 125 fF, and the
-trim search must leave its residual there.
+lead away. The table's margin rises by about 2 dB per 75 fF. Until the trim search met its
+residual, the burst bench took the code nearest 100 fF from two AC runs as a stand-in; each burst
+now takes the code of its own search, which leaves 39 to 132 fF over the corners and Cp.
 
 Stability table
 ~~~~~~~~~~~~~~~
@@ -335,7 +335,7 @@ select and PAT tracks across the TIA's input spines (a fixed charge per edge, 42
 span), and a trim charge from PAT, which moves the flip by Cinj (1 - k)/k and so with Cp. After the
 redraw, a trim capacitor on N in place of the trim charge, twice the bridge current in trim, a
 0.56 V span, the VGA's offset capture and a wider Cf reset switch, the flips lie between -13 and
-+45 fF over every corner and Cp, and the nine searches leave 39.7 to 115.0 fF, inside the locked
++45 fF over every corner and Cp, and the nine searches leave 39.4 to 131.5 fF, inside the locked
 0 to 150 fF. The element's motional current, which the TIA lags, still puts 25 to 30 fF into each
 flip at tt.
 

@@ -250,7 +250,7 @@ extracted layout.
      - Flip runs (``design/trim_flip.py``, extracted core) at tt, ss_cold and ff_hot, Cp 0.7, 1.0
        and 1.3: flips between -13 and +45 fF; the element's lag puts 25 to 30 fF into each flip at
        tt, and at Cp 1.3 a further 40 fF follows the capacitance at N, more than the 15 fF planned
-       (listed as trim_flip_error). Searches: 39.7 to 115.0 fF of
+       (listed as trim_flip_error). Searches: 39.4 to 131.5 fF of
        residual in all nine cases (cc_residual); mismatch samples in cc_residual_mismatch.
    * - U2
      - The model's trim disagrees with the transistors'.
@@ -304,7 +304,7 @@ extracted layout.
      - The trim capacitor moves the flip by its own size at every Cp and tracks Cf over the MIM
        corners; it is sized for flips near +20 fF, which puts the band near the middle of 0 to
        150 fF.
-     - cc_residual met in all nine cases (39.7 to 115.0 fF); cc_residual_target holds in four of
+     - cc_residual met in all nine cases (39.4 to 131.5 fF); cc_residual_target holds in four of
        nine and stays listed with its figures.
    * - V2
      - The settled read misses 25 fF with the levers named.

@@ -163,30 +163,36 @@ Cc LSBs above the flip still holds inside 0 to 150 fF.
 Results
 -------
 
-Search at each corner's process, 27 C and 1.8 V, extracted bridge, schematic bias, VGA and
-quantizer; residual from the AC run at the corner's own supply and temperature (search runs of
-``benches/trim.py``'s ``search`` and ``held_residual`` outside signoff, one thread each, about
-2.2 CPU-minutes a search and its residual):
+Trim bench (``signoff run signoff/gouvel.toml``, this landing's run before its clean-clone CI),
+extracted bridge, schematic bias, VGA and quantizer. The search ran at each corner's process, 27 C
+and 1.8 V; the residual is the AC run's at the corner's own supply and temperature. The model's code
+is its own search on the loop model at the same corner and Cp (row trim_model_agreement).
 
-======= ===== ==== ============= ===============
-Corner  Cp    Code Residual (fF) LSBs per Cc LSB
-======= ===== ==== ============= ===============
-tt      x0.7  14   114.5         6.0
-tt      x1.0  24   62.6          6.5
-tt      x1.3  33   61.3          1.0
-ss_cold x0.7  12   92.0          1.5
-ss_cold x1.0  20   55.7          2.0
-ss_cold x1.3  30   39.7          6.0
-ff_hot  x0.7  16   115.0         3.0
-ff_hot  x1.0  30   71.6          7.0
-ff_hot  x1.3  39   101.6         1.0
-======= ===== ==== ============= ===============
+======= ===== ==== ============= =============== ==========
+Corner  Cp    Code Residual (fF) LSBs per Cc LSB Model code
+======= ===== ==== ============= =============== ==========
+tt      x0.7  14   114.5         5.5             12
+tt      x1.0  24   62.6          6.0             22
+tt      x1.3  33   61.3          1.5             31
+ss_cold x0.7  12   91.7          4.5             10
+ss_cold x1.0  19   131.5         1.5             18
+ss_cold x1.3  30   39.4          7.0             26
+ff_hot  x0.7  16   115.0         1.5             16
+ff_hot  x1.0  30   70.2          7.0             27
+ff_hot  x1.3  39   101.6         0.5             38
+======= ===== ==== ============= =============== ==========
 
-Every case lies inside the locked 0 to 150 fF. The project row cc_residual_target (75 to 125 fF)
-holds in four cases of nine: the band that the search leaves is one Cc LSB wide and the flips
-spread over 58 fF. The levels per Cc LSB reach 4 in four cases of nine: near the flip the low read
-sits at code 7 and only the high read moves, so two neighbouring codes can differ by a single
-level.
+Mismatch samples at tt, Cp 1.0: code 24 in each, 67.3, 70.9 and 48.3 fF, with 5.5, 5.5 and 6.5
+levels per Cc LSB (model codes 22, 22 and 21).
+
+Every case lies inside the locked 0 to 150 fF (cc_residual and cc_residual_mismatch). The project
+row cc_residual_target (75 to 125 fF) holds in four cases of nine: the band that the search leaves
+is one Cc LSB wide and the flips spread over 58 fF. The levels per Cc LSB reach 4 in five cases of
+nine: near the flip the low read sits at code 7 and only the high read moves, so two neighbouring
+codes can differ by a single level. The loop model's search lands 0 to 4 codes below the
+transistors' (``doc/notes/model.rst``, Trim). The same searches run outside signoff before the
+VGA's PMOS replica changed gave the same codes except at ss_cold, Cp 1.0 (code 20, 55.7 fF then). A search with its residual takes about 2.2 CPU-minutes, and the
+model's part about 0.45 more.
 
 Design failures
 ---------------

@@ -65,15 +65,21 @@ parameters from block runs at the same corner, and its noise is an estimate from
 
 | Part | Figures (tt, ss_cold, ff_hot) | Against |
 |---|---|---|
-| Burst, -6 dBFS, 6 dB, transistors | tone -8.26, -8.39, -7.90 dBFS; no rail clocks; 1.04 mW at tt | -12 to -3 dBFS; 5 mW |
-| Model against transistors | 0.45, 0.13, 0.64 dB on the burst's tone | 1 dB |
-| TIA, extracted bridge | noise 0.68, 0.70, 0.69 pA/rtHz; bandwidth 25.3, 17.6, 31.0 MHz; phase margin 62.6, 58.9, 66.6 deg | 1.0; 7; 45 |
-| VGA, schematic | gain error 0.48 dB worst, 0.41 dB over 20 samples; phase margin 63.7 deg worst | 1.5 dB; 45 deg |
+| Burst, -6 dBFS, 6 dB, transistors, Cc from the bench's own search | tone -8.30, -8.70, -8.10 dBFS; no rail clocks; 1.04 mW at tt | -12 to -3 dBFS; 5 mW |
+| Bursts at 0, 12 and 18 dB | tones -8.3 to -11.2 dBFS, largest other line -21.3 dBFS or below; 19.7% of clocks at the rails at 18 dB, ff_hot (listed) | -12 to -3 dBFS; -20 dBFS; 2% |
+| Burst at -30 dBFS | tone 2.1, 3.6 and 5.6 dB low (listed) | 2 dB |
+| Model against transistors | 0.21, 0.09, 0.22 dB on the burst's tone | 1 dB |
+| Trim search, transistors | Cp - Cc of 114.5, 62.6, 61.3 fF at tt (Cp 0.7, 1.0, 1.3); 91.7, 131.5, 39.4 at ss_cold; 115.0, 70.2, 101.6 at ff_hot; 48.3 to 70.9 fF over three mismatch samples | 0 to 150 fF |
+| TIA, extracted bridge | noise 0.68, 0.70, 0.68 pA/rtHz; bandwidth 24.4, 17.0, 29.8 MHz; phase margin 65.8, 62.6, 68.6 deg | 1.0; 7; 45 |
+| VGA, schematic | gain error 0.41 dB worst, 0.37 dB over 20 samples; phase margin 63.8 deg worst | 1.5 dB; 45 deg |
+| Offset at the quantizer input | -1.8 to 7.6 mV over 30 samples | 12 mV |
 | Bias | start-up 1.0 us | 5 us |
-| SNR, model | 35.7, 35.2, 35.5 dB; 31.5 to 37.3 dB over nine of ten mismatch samples at tt | 40 dB (missed) |
-| Trim search, transistors | Cp - Cc of 254 to 340 fF where Cc stays below Cp; Cc above Cp at Cp 1.3, and at ff_hot with Cp 1.0 | 0 to 150 fF (missed) |
-| Control logic | 0 failures, 0 unknown outputs; routed with 0 violations; slack 0.377 ns slow, 0.190 ns fast | 0; 0 ns |
+| SNR, model | 35.0, 32.1, 35.1 dB; 31.8 to 37.4 dB over ten mismatch samples at tt | 40 dB (out of reach) |
+| Control logic | 0 failures, 0 unknown outputs; routed with 0 violations; slack 0.304 ns slow, 0.189 ns fast | 0; 0 ns |
 | Bridge layout | 20,531 um^2, DRC clean, LVS match | 22,500 um^2 |
+
+The figures are those of the `signoff run signoff/gouvel.toml` made before this landing's
+clean-clone CI, on the same files.
 
 The SNR rows are out of reach in this architecture, and the lock says so: one resonance of Q 5
 as the only loop filter gives an in-band noise transfer of only -5 to -9 dB, no loop gain that
@@ -112,6 +118,32 @@ crossings of the ranges), `make headroom`, `make dac-settling`, `make balance`,
 the control logic's benches and flow alone. The datasheet's curves come from
 `design/datasheet_curves.py` (the loop model at tt), `design/plot_residual.py` and
 `design/datasheet_table.py` (the results table, from the values of the signoff runs).
+
+## CI time
+
+Measured on this machine (8 cores), user plus system time. The clean-clone `time bash .ci/run` of
+revision 0d9aed6 (shared/ beside it, empty HOME) took 35.2 minutes of wall time and 194.9
+CPU-minutes: within the 200 CPU-minutes asked, over the 30 minutes (listed as ci_time). The whole
+`signoff run signoff/gouvel.toml` on the same files, with the machine otherwise idle, took 28.4
+minutes and 177 CPU-minutes.
+Per-run figures come from runs of each bench alone at tt (`signoff sim`, load 3 to 6); the bursts'
+line is the remainder of the signoff run's total.
+
+| Runs | Count | Each (CPU-min) | Total (CPU-min) |
+|---|---|---|---|
+| burst: its own trim search, five bursts one after another, the model's burst; three corners | 3 | about 26 | 77 |
+| trim: search, residual, the model's block runs and search; 9 Cp cases and 3 samples | 12 | 2.7 | 32 |
+| model: block runs and the loop model; 3 corners, 10 samples, 3 runs of its fault | 16 | 2.1 | 34 |
+| comparator: 20 samples at 3 corners | 60 | 0.2 | 12 |
+| flow (OpenROAD, sky130hd) | 1 | 6.7 | 7 |
+| offset, vga_ac, vga_loop, tia decks, startup, logic and faults | | | 16 |
+| pytest, layout, d_cosim build, bridge configuration | | | 1 |
+| total | | | about 179 (195 in the clean-clone CI) |
+
+A trim search runs at about 14 timepoints per ns, since the deck keeps ngspice's trtol at 7 (an
+XSPICE device cuts it to 1 unless xtrtol is set). The burst bench runs its bursts one after another
+within the one core that signoff gives a command, so its three corners set the wall time (about 26
+minutes each); on 2 cores the total CPU time sets it.
 
 ## Tools
 
