@@ -51,8 +51,6 @@ SEED = 1
 JOBS = 1
 # the VGA's fit follows its AC run to here, twice its bandwidth at 0 dB
 VGA_FIT_HZ = 400e6
-# reference span of the transistor trim bench, used until benches/trim.py is on this branch
-TRIM_SPAN = 0.56
 # the bridge deck's DC hold across Cf: open outside trim, and in trim, where Rf is open, 100 Mohm, whose
 # corner with Cf lies near 33 kHz, below the sweeps
 TRIM_DC_OHM = 1e12
@@ -60,11 +58,10 @@ TRIM_HOLD_OHM = 1e8
 
 
 def trim_span():
-    """VREFP - VREFN during the trim search: the transistor trim bench's, where it exists."""
-    if (ROOT / "benches/trim.py").is_file():
-        import trim
-        return trim.TRIM_SPAN
-    return TRIM_SPAN
+    """VREFP - VREFN during the trim search: the transistor trim bench's."""
+    # imported here: the trim bench imports this module for the model's search
+    import trim
+    return trim.TRIM_SPAN
 
 
 def models(header=None):
@@ -73,6 +70,26 @@ def models(header=None):
 
 
 # block decks
+
+def sweep_from_e(name):
+    """Control lines: V(E) and the TIA output per V(E) over frequency, with E driven from VREFP."""
+    return f"""ac dec 20 100k 1g
+let e_re = real(v(elec))
+let e_im = imag(v(elec))
+let out_re = real(v(xdut.tia) / v(elec))
+let out_im = imag(v(xdut.tia) / v(elec))
+wrdata {name} e_re e_im out_re out_im"""
+
+
+def sweep_from_n(name):
+    """Control lines: the transimpedance from a current into N over frequency, VREFP's drive off."""
+    return f"""alter vrefp acmag=0
+alter iin acmag=1
+ac dec 20 100k 1g
+let z_re = -real(v(xdut.tia))
+let z_im = -imag(v(xdut.tia))
+wrdata {name} z_re z_im"""
+
 
 def bridge_deck(code, header=None):
     """V(E) and the TIA output with E driven from VREFP, and the transimpedance from N, over frequency; then
@@ -101,12 +118,7 @@ set wr_vecnames
 op
 let high = v(vdd)
 set high = "$&high"
-ac dec 20 100k 1g
-let e_re = real(v(elec))
-let e_im = imag(v(elec))
-let out_re = real(v(xdut.tia) / v(elec))
-let out_im = imag(v(xdut.tia) / v(elec))
-wrdata residual.dat e_re e_im out_re out_im
+{sweep_from_e("residual.dat")}
 * Cp larger by a known step: the change of V(E) gives Cref itself, drawn wiring included
 alter cp = {cp_step_line}
 ac lin 1 1meg 1meg
@@ -114,29 +126,14 @@ let e_re = real(v(elec))
 let e_im = imag(v(elec))
 wrdata larger_cp.dat e_re e_im
 alter cp = {cp_line}
-alter vrefp acmag=0
-alter iin acmag=1
-ac dec 20 100k 1g
-let z_re = -real(v(xdut.tia))
-let z_im = -imag(v(xdut.tia))
-wrdata transimpedance.dat z_re z_im
+{sweep_from_n("transimpedance.dat")}
 * trim: twice the bridge's bias, the trim capacitor grounded, Rf open
 alter vtrim dc = $high
 alter rtrim_dc = {TRIM_HOLD_OHM:.0e}
 alter iin acmag=0
 alter vrefp acmag=1
-ac dec 20 100k 1g
-let e_re = real(v(elec))
-let e_im = imag(v(elec))
-let out_re = real(v(xdut.tia) / v(elec))
-let out_im = imag(v(xdut.tia) / v(elec))
-wrdata trim_residual.dat e_re e_im out_re out_im
-alter vrefp acmag=0
-alter iin acmag=1
-ac dec 20 100k 1g
-let z_re = -real(v(xdut.tia))
-let z_im = -imag(v(xdut.tia))
-wrdata trim_transimpedance.dat z_re z_im
+{sweep_from_e("trim_residual.dat")}
+{sweep_from_n("trim_transimpedance.dat")}
 .endc
 .end
 """
