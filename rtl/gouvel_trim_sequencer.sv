@@ -17,7 +17,7 @@ module gouvel_trim_sequencer #(
     // so that N has settled through the short before the TIA integrates on Cf
     parameter int RELEASE_PHASE = 7,
     // periods after the release that are not read: the TIA, in a loop of about 1/50 feedback,
-    // settles from the release with about 17 ns at 27 C
+    // settles from the release over several clocks, and the VGA takes its level meanwhile
     parameter int SETTLE_PERIODS = 1,
     // clocks from the comparators' decision to a valid thermometer code at the input, 1 or more
     parameter int LATENCY = 1
