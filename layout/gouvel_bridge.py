@@ -41,6 +41,8 @@ DEVICES = {
     "xpr1b": ("p", 0.42, 1, 1, "vbp", "vbp", "pr1"),
     "xpr2a": ("p", 0.42, 1, 1, "gp2", "gp2", "pr2"),
     "xpr2b": ("p", 0.42, 1, 1, "vbp", "vbp", "pr2"),
+    "xswg1_p": ("p", 0.42, 0.15, 1, "gp1", "rstb", "vbp"),
+    "xswg2_p": ("p", 0.42, 0.15, 1, "gp2", "rstb", "vbp"),
     "xswf_n": ("n", 2, 0.15, 1, "N", "trimb", "rfa"),
     "xswf_p": ("p", 4, 0.15, 1, "N", "TRIM", "rfa"),
     "xswe_n": ("n", 1, 0.15, 1, "E", "RST", "VCM"),
@@ -78,7 +80,10 @@ ROWS = [
             + [f"xd{b}.xn" for b in range(DAC_BITS)])]),
     ("p", [("VREFP", [f"xd{b}.xp" for b in range(DAC_BITS)])]),
     ("n", [("VSS", ["xmn12", "xmnt", "xmnc1", "xmnc2", "xnb", "xnbp", "xncp", "xncn"])]),
-    ("p", [("VDD", ["xmp12", "xmpc1", "xmpc2", "xpref", "xpmir", "xpbp", "xpcp", "xpcn"]),
+    # the gate reset switches sit at the left end, so rstb's track stops short of the TIA devices; a well
+    # each puts a vbp tap, not the other switch's gate, beside gp1's drain
+    ("p", [("vbp", ["xswg1_p"]), ("vbp", ["xswg2_p"]),
+           ("VDD", ["xmp12", "xmpc1", "xmpc2", "xpref", "xpmir", "xpbp", "xpcp", "xpcn"]),
            ("pr1", ["xpr1a", "xpr1b"]), ("pr2", ["xpr2a", "xpr2b"])]),
 ]
 

@@ -31,13 +31,13 @@ the same references steps 12 fF on N in phase with the DAC, which moves the dete
 from Cp - Cc = Cf to about 15 to 31 fF by the charge balance; on the drawn core the trim search
 finds it near 177 fF at tt, Cp 1.0 (``doc/notes/trim.rst``).
 
-RST clamps E to VCM and shorts N to the feedback node FB. TRIM_RESET shorts N to FB alone, so
-that a trim search can empty Cf before each decision without touching E. FB is the top of the
-feedback network (Rf, Cf and both switches) and is a port of its own, which the level above joins
-to OUT; tia_loop injects between the two. A break at the OTA output cuts every path of the loop,
-while a break at the inverting input would leave the coupling from N to E in the drawn core
-outside it (the first attempt, which read a negative loop gain). N stays a port so that the
-benches can drive a test current into it.
+RST clamps E to VCM, shorts N to the feedback node FB and ties the PMOS gates gp1 and gp2 to vbp.
+TRIM_RESET shorts N to FB alone, so that a trim search can empty Cf before each decision without
+touching E. FB is the top of the feedback network (Rf, Cf and both switches) and is a port of its
+own, which the level above joins to OUT; tia_loop injects between the two. A break at the OTA
+output cuts every path of the loop, while a break at the inverting input would leave the coupling
+from N to E in the drawn core outside it (the first attempt, which read a negative loop gain). N
+stays a port so that the benches can drive a test current into it.
 
 The DAC NMOS bodies are on VSS: the core has no isolated p-well, so a body on VREFN cannot be
 drawn. The NMOS threshold rises with its source on VREFN, so each DAC NMOS is 6 um wide, three
@@ -100,11 +100,11 @@ res_high_po strips, on the kit's layers and rules.
 
 Floorplan. Six device rows fill the lower left: the Cc switches, reset and trim switches and
 control inverters (NMOS, then PMOS), the DAC select gates and NMOS, the DAC PMOS in an n-well on
-VREFP, the TIA NMOS with the bias NMOS, and the TIA PMOS with the bias PMOS and the two
-pseudo-resistor wells. Each terminal rises on a metal3 stub to its net's metal2 track in the
-channel above its row. Nets that leave a channel run on metal3 spines at the left edge, packed
-into 31 shared columns. Rf's four strips stand right of the rows, and the decoupling, coupling,
-Cf and trim-charge MIMs stack at the right edge. The capacitor array sits on top.
+VREFP, the TIA NMOS with the bias NMOS, and the TIA PMOS with the gate reset switches, the bias
+PMOS and the two pseudo-resistor wells. Each terminal rises on a metal3 stub to its net's metal2
+track in the channel above its row. Nets that leave a channel run on metal3 spines at the left
+edge, packed into 31 shared columns. Rf's four strips stand right of the rows, and the decoupling,
+coupling, Cf and trim-charge MIMs stack at the right edge. The capacitor array sits on top.
 
 Matching. The NMOS and PMOS input pairs are each one diffusion with a shared source and fingers
 in ABBA order (four NMOS and eight PMOS fingers a side). The array is 13 x 7 units of 50 fF with
@@ -115,10 +115,12 @@ unit. Every bit and every arm has its centroid on the centre unit (tests/test_la
 top plate meets its net's metal4 track through a row of via3 under that track, and its bottom
 plate its metal2 track through a via2 on a metal3 tab; E and N take the outermost tracks.
 
+Figures from one ``signoff run signoff/gouvel_bridge.toml`` on the extracted layout:
+
 =================================== =============================================
 Item                                Result
 =================================== =============================================
-Area (bounding box)                 124.7 x 164.8 um, 20,531 um^2 (limit 22,500)
+Area (bounding box)                 132.3 x 165.3 um, 21,871 um^2 (limit 22,500)
 DRC, KLayout deck and Magic full    0 errors
 LVS, Magic and netgen               match
 Planted fault (replica unit open)   caught by LVS
