@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/gouvel.toml
 
-.PHONY: check test signoff layout cosim extract layout-picture burst packages gmid calibration loop headroom dac-settling balance quantizer-check logic flow clean
+.PHONY: check test signoff layout cosim extract layout-picture burst packages gmid calibration loop headroom dac-settling balance quantizer-check power-up logic flow clean
 
 # the README's test command, also run by CI
 check: test signoff
@@ -73,6 +73,11 @@ balance:
 
 quantizer-check:
 	cd design/runs && $(PYTHON) quantizer_check.py tt ss_cold ff_hot
+
+# settling of the AC-coupled gates and the VGA output after a power-up with RST held
+power-up: extract
+	cd design && $(PYTHON) power_up.py tt ss_cold ff_hot
+	cd design && $(PYTHON) power_up.py ss_cold --ramp 1e-6
 
 # control logic: its Icarus benches; its OpenROAD flow with the slack at the slow and fast corners
 logic:

@@ -23,21 +23,41 @@ def element(cp_scale=1.0, motional=True, source="0"):
     return "\n".join(lines) + "\n"
 
 
-def references(span=SPAN, resistance=10, refp_ac=""):
-    """DAC and ladder references and the supply, each through its source resistance."""
+# supply ramp of a power-up: every source of the bench rises from 0 V together
+POWER_RAMP = 10e-9
+# RST held after the ramp before the first trim or line; the datasheet states this wait
+POWER_UP_WAIT = 3e-6
+
+
+def level(value, ramp=None):
+    """A DC source's value, or a ramp to it from 0 V at time 0."""
+    return f"{value}" if ramp is None else f"pwl(0 0 {ramp} {value})"
+
+
+def references(span=SPAN, resistance=10, refp_ac="", ramp=None):
+    """DAC and ladder references and the supply, each through its source resistance; with a ramp, all
+    of them rise from 0 V as in a power-up."""
     return f"""* supply and references
-vdd vdd_s 0 {{vdd}}
+vdd vdd_s 0 {level("{vdd}", ramp)}
 rdd vdd_s vdd 0.5
-vrefp refp_s 0 {REFERENCE_CENTRE + span / 2} {refp_ac}
+vrefp refp_s 0 {level(REFERENCE_CENTRE + span / 2, ramp)} {refp_ac}
 rrefp refp_s refp {resistance}
-vrefn refn_s 0 {REFERENCE_CENTRE - span / 2}
+vrefn refn_s 0 {level(REFERENCE_CENTRE - span / 2, ramp)}
 rrefn refn_s refn {resistance}
-vqp qp_s 0 {constants.VQP}
+vqp qp_s 0 {level(constants.VQP, ramp)}
 rqp qp_s qp {resistance}
-vqn qn_s 0 {constants.VQN}
+vqn qn_s 0 {level(constants.VQN, ramp)}
 rqn qn_s qn {resistance}
 vlow low 0 0
-vhigh high 0 {{vdd}}
+vhigh high 0 {level("{vdd}", ramp)}
+"""
+
+
+def reset(end, ramp=None):
+    """RST through 100 ohm: high from the start, or from a power-up with the supply, until end."""
+    start = "0 {vdd}" if ramp is None else f"0 0 {ramp} {{vdd}}"
+    return f"""vrst rst_s 0 pwl({start} {end} {{vdd}} {end + 0.1e-9} 0)
+rrst rst_s rst 100
 """
 
 

@@ -28,11 +28,8 @@ CC_BITS = 6
 LEVELS = 8
 MAX_STEP = "100p"
 START = 20e-9
-# the first edge after the start raises TRIM; RST falls half a clock before it, while the quantizer still
-# holds its reset code, so that E floats with the DAC at its mid code
-TRIM_EDGE = modulator.FIRST_EDGE + modulator.CLOCK_PERIOD * math.ceil((START - modulator.FIRST_EDGE)
-                                                                      / modulator.CLOCK_PERIOD)
-RESET_END = TRIM_EDGE - modulator.CLOCK_PERIOD / 2
+# after a power-up the search starts at the end of the datasheet's wait
+POWER_UP_START = modulator.POWER_RAMP + modulator.POWER_UP_WAIT
 # logic outputs: clock to output, and the edges of the pad drivers
 LOGIC_DELAY = "200p"
 LOGIC_EDGE = "100p"
@@ -71,8 +68,22 @@ def nominal_header(header, folder):
     return path
 
 
-def search_deck(header, netlist, cp_scale, stop):
+def reset_end(start):
+    """The first edge after the start raises TRIM; RST falls half a clock before it, while the quantizer
+    still holds its reset code, so that E floats with the DAC at its mid code."""
+    trim_edge = modulator.FIRST_EDGE + modulator.CLOCK_PERIOD * math.ceil((start - modulator.FIRST_EDGE)
+                                                                          / modulator.CLOCK_PERIOD)
+    return trim_edge - modulator.CLOCK_PERIOD / 2
+
+
+def search_deck(header, netlist, cp_scale, stop, power_up=False):
+    """The search from the DC operating point with RST high, or from a power-up: every source ramps
+    from 0 V, the transient starts from the operating point with all of them at 0 V, and RST is held
+    through the ramp and the datasheet's wait."""
     vdd = NOMINAL["vdd"]
+    ramp = modulator.POWER_RAMP if power_up else None
+    start = POWER_UP_START if power_up else START
+    release = reset_end(start)
     drivers = " ".join(f"{n}_d" for n in OUTPUTS)
     pads = " ".join(f"{n}_s" for n in OUTPUTS)
     resistors = "\n".join(f"r{n} {n}_s {n} 100" for n in OUTPUTS)
@@ -80,19 +91,18 @@ def search_deck(header, netlist, cp_scale, stop):
     levels = " ".join(f"q{k}" for k in range(LEVELS - 2, -1, -1))
     saves = " ".join(f"v({n})" for n in ["vdd", "trim", "trst", "pat", "done"] + [f"cc{k}" for k in range(CC_BITS)]
                      + [f"d{k}" for k in range(LEVELS - 1)])
-    return f"""trim search at Cp x{cp_scale}, 27 C, {vdd} V
+    return f"""trim search at Cp x{cp_scale}, 27 C, {vdd} V{", after a power-up" if power_up else ""}
 .include {header}
 .include {netlist}
 .include {modulator.ROOT / 'circuits/gouvel.spice'}
-{modulator.references(TRIM_SPAN)}
+{modulator.references(TRIM_SPAN, ramp=ramp)}
 {modulator.clock()}
-* reset: E on VCM until {RESET_END * 1e9:.0f} ns
-vrst rst_s 0 pwl(0 {{vdd}} {RESET_END} {{vdd}} {RESET_END + 0.1e-9} 0)
-rrst rst_s rst 100
+* reset: E on VCM until {release * 1e9:.0f} ns
+{modulator.reset(release, ramp)}
 {modulator.element(cp_scale)}
 * control logic (Verilator through d_cosim), its reset and start
 vreset_n reset_n 0 pwl(0 0 1n 0 1.1n {{vdd}})
-vstart start 0 pwl(0 0 {START} 0 {START + 0.1e-9} {{vdd}})
+vstart start 0 pwl(0 0 {start} 0 {start + 0.1e-9} {{vdd}})
 aread [clk reset_n low low start {quantizer}] [clock_d reset_n_d step1_d step0_d start_d {levels}] read
 .model read adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
 acontrol [clock_d reset_n_d step1_d step0_d start_d {levels}] [{drivers}] control
@@ -132,13 +142,15 @@ def read_search(folder):
     return high, code, level
 
 
-def search(folder, header, netlist, cp_scale):
-    """Run the search at 27 C and the nominal supply; return the code, the decisions and the levels per code."""
+def search(folder, header, netlist, cp_scale, power_up=False):
+    """Run the search at 27 C and the nominal supply, from the operating point or after a power-up; return
+    the code, the decisions and the levels per code."""
     folder = Path(folder)
     if not LIBRARY.is_file():
         raise MeasurementError(f"{LIBRARY} is missing: run make cosim")
-    stop = modulator.FIRST_EDGE + (START / modulator.CLOCK_PERIOD + search_clocks() + 1) * modulator.CLOCK_PERIOD
-    deck = search_deck(nominal_header(header, folder), netlist, cp_scale, stop)
+    start = POWER_UP_START if power_up else START
+    stop = modulator.FIRST_EDGE + (start / modulator.CLOCK_PERIOD + search_clocks() + 1) * modulator.CLOCK_PERIOD
+    deck = search_deck(nominal_header(header, folder), netlist, cp_scale, stop, power_up)
     modulator.run_ngspice(folder, "search.sp", deck)
     high, code, level = read_search(folder)
     if not high["done"][-1]:

@@ -81,8 +81,9 @@ xpr1a gp1 gp1 pr1 pr1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 xpr1b vbp vbp pr1 pr1 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpr2a gp2 gp2 pr2 pr2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpr2b vbp vbp pr2 pr2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* gate reset: the pseudo-resistors take seconds to bias the gates after a power-up, so RST ties them to vbp
-* the body is on vbp: a drain junction to VDD would outweigh the pseudo-resistors and hold the gates near VDD
+* gate reset
+* A power-up leaves the gates about 0.3 V off vbp, which the pseudo-resistors close only in seconds, so
+* RST ties them to vbp. Each sits in a well on vbp: a drain junction to VDD outweighs the pseudo-resistors.
 xswg1_p gp1 rstb vbp vbp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xswg2_p gp2 rstb vbp vbp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

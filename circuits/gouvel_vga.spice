@@ -32,6 +32,14 @@ xmrb2 midb midb gp2 gp2 sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=
 * point, so the solution starts near the replica's level (0.3 to 0.55 V over the corners)
 .nodeset v(gp1)=0.43 v(gp2)=0.43 v(mida)=0.43 v(midb)=0.43
 
+* gate reset
+* RST ties both coupled gates to vgp. A power-up leaves them near the TIA's level, about 0.9 V above
+* vgp, where the pseudo-resistors pass only leakage for seconds; through these switches they follow
+* vgp's 5 uA sink within about 1.5 us. NMOS, since vgp is 0.25 to 0.55 V, in an isolated p-well on
+* vgp: a junction to the substrate would outweigh the pseudo-resistors and pull the gates down.
+xsg1n gp1 RST vgp vgp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsg2n gp2 RST vgp vgp sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * PMOS gate coupling
 * 1.35 pF is nine times the PMOS gate capacitance (150 fF), so 90 % of the PMOS transconductance
 * reaches the pair

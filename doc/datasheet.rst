@@ -46,7 +46,8 @@ Port           Kind      Use
 VDD, VSS       supply    1.62 to 1.98 V
 ELEC           analog    element electrode (node E)
 CLK            input     200 MHz sampling clock
-RST            input     E to VCM, TIA and VGA at unity gain, VGA offset stored, quantizer at code 4
+RST            input     E to VCM, TIA and VGA at unity gain, VGA offset stored, AC-coupled gates
+                         to their bias, quantizer at code 4
 G0 to G3       input     one-hot VGA setting: 0, 6, 12, 18 dB
 CC0 to CC5     input     Cc code, binary, 50 fF a step
 TRIM, PAT      input     trim mode: Rf opened, every DAC inverter driven by PAT, trim capacitor on
@@ -98,7 +99,18 @@ Full scale (0 dBFS)              source amplitude (VREFP - VREFN) / 2 x Cref / (
 Using the macro
 ---------------
 
-Trim. After power-up, with RST high, the host applies the trim span (VREFP and VREFN 0.56 V apart
+Power-up. RST must be high from the time the supply and references are within their ranges for
+at least 3 us, with the clock running, before the first trim search or line. In that time the bias
+block starts, RST ties the AC-coupled PMOS gates of the TIA and the VGA to their bias levels,
+which their pseudo-resistors alone would reach only after seconds, and the VGA stores its offset.
+After a 10 ns supply ramp the VGA output comes within 2 mV of its settled level 1.15 us after the
+ramp at tt, 2.21 us at ss_cold and 0.88 us at ff_hot, and 2.21 us after a 1 us ramp at ss_cold
+(``design/power_up.py``, extracted bridge). The burst bench checks the wait at each corner: every
+source rises from 0 V in 10 ns with no initial condition, RST is held for 3 us, and the trim
+search and a -6 dBFS burst on the 6 dB step follow (rows powerup_trim, powerup_burst,
+powerup_burst_rails and powerup_burst_line below).
+
+Trim. After the power-up wait, with RST still high, the host applies the trim span (VREFP and VREFN 0.56 V apart
 about 0.8 V, twice the 0 dB step's span) and raises trim_start. RST must fall half a clock before
 the clock edge on which the logic raises TRIM (the first edge after trim_start), while the quantizer
 still holds code 4, so that E floats with the DAC at its mid code. The logic raises TRIM,
@@ -117,7 +129,8 @@ The search leaves Cp - Cc between 39.4 and 131.5 fF at every corner and Cp scale
 1.3 (trim bench, extracted bridge; results below), inside the 0 to 150 fF for which the loop is
 specified. The element's motional current, which the TIA lags in trim, puts 25 to 30 fF into the
 detector's flip at tt with this element (Lm 1.305 mH); the lag depends on the element's motional
-inductance. Every burst figure below uses the code of its own search at its corner.
+inductance. Every burst figure below uses the code of its bench's own search after a power-up at
+its corner.
 
 TGC. The host sets tgc_step and the DAC references of the step together: step k selects G(k)
 (gain 2^k) and a DAC span of 0.28 V / 2^k. RST is raised for 150 ns before each line, which

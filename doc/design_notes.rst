@@ -471,3 +471,17 @@ Bias start-up hidden by the bench, VGA and quantizer faults
    hidden by ``uic`` with ``.nodeset`` values and by the supply ramp charging the gate line
    (bias), the tap and loop-gain corrections of the gain string (VGA), and the kickback and
    latch-loading offsets of the comparators (quantizer).
+
+AC-coupled gates left off their bias by a power-up
+   Every bench started from a DC operating point, and the VGA's ``.nodeset`` put its PMOS gates at
+   their bias, so no bench saw the macro after a power-up. Powered from 0 V in 10 ns, the supply
+   ramp and the rising TIA output carried the VGA's gates about 0.9 V above VGP and the TIA's
+   0.3 V below vbp, where the pseudo-resistors pass only leakage; the gates came back after about
+   2 s at tt and 6 s at ss_cold. Until then the VGA output sat on a rail: a -6 dBFS burst after
+   300 ns of RST read -14.6 dBFS with 72% of clocks at the rails, and a search found code 55
+   against 24 from the operating point. RST now ties each gate to its bias through a minimum
+   switch whose body sits on that bias; with the TIA's switch body on VDD, the drain junction held
+   the gates near VDD and the bridge's bandwidth fell to 0.14 MHz at ss_cold. The burst bench now
+   powers the macro from 0 V before its search and before one of its bursts (rows powerup_*),
+   and the datasheet asks for 3 us of RST after power-up. On the earlier circuits that bench's
+   search ends with every read at code 0 and its burst sits on the rails in every clock.

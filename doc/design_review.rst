@@ -328,3 +328,9 @@ extracted layout.
      - serious
      - Per-run figures measured (README, CI time); savings as U5.
      - ``time bash .ci/run`` on a clean clone; ci_time while above 200 CPU-minutes.
+   * - W1
+     - Power-up from 0 V: the AC-coupled PMOS gates stay off their bias for seconds; the VGA
+       rails and the search finds code 55.
+     - fatal
+     - RST ties the gates to their bias; 3 us of RST after power-up.
+     - Burst bench, rows powerup_*.

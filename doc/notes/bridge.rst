@@ -103,7 +103,7 @@ control inverters (NMOS, then PMOS), the DAC select gates and NMOS, the DAC PMOS
 VREFP, the TIA NMOS with the bias NMOS, and the TIA PMOS with the gate reset switches, the bias
 PMOS and the two pseudo-resistor wells. Each terminal rises on a metal3 stub to its net's metal2
 track in the channel above its row. Nets that leave a channel run on metal3 spines at the left
-edge, packed into 31 shared columns. Rf's four strips stand right of the rows, and the decoupling,
+edge, packed into 39 columns. Rf's four strips stand right of the rows, and the decoupling,
 coupling, Cf and trim-charge MIMs stack at the right edge. The capacitor array sits on top.
 
 Matching. The NMOS and PMOS input pairs are each one diffusion with a shared source and fingers
@@ -143,8 +143,7 @@ inverter; its bottom plate is grounded by xst while TRIM is high and floats othe
 switch is 6 um on each side so that N follows E within a few ns before each release. In the
 drawing, the Cc bottom-plate spines and the trim capacitor's take the first columns between VSS
 and N with a free column after N, so no select or PAT line runs beside a plate that can float, and
-the spines of the PMOS gates gp1 and gp2 span the same rows. The core measures 20,531 um^2 (bridge
-configuration, DRC clean, LVS match).
+the spines of the PMOS gates gp1 and gp2 span the same rows.
 
 Design failures met
 -------------------
@@ -169,3 +168,8 @@ Design failures met
 - On the extracted core the DAC's clock-to-E delay was 1.83 ns at tt and did not settle within
   4.5 ns at ss_cold: each select line carries about 55 fF and the NMOS lost overdrive with its body
   on VSS. The select gates and the DAC NMOS are three times wider (1.31, 1.91 and 1.07 ns now).
+- After a power-up the TIA's coupled PMOS gates sat about 0.3 V below vbp for seconds, since the
+  pseudo-resistors conduct only near zero bias. RST now ties them to vbp (xswg1_p, xswg2_p). With
+  those switches' body on VDD, the drain junction held the gates near VDD in every operating point
+  with RST low and the bridge bandwidth fell to 0.14 MHz at ss_cold; each switch now sits in a well
+  on vbp.

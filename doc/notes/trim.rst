@@ -91,7 +91,8 @@ approximation with the sequencer's rule and checks the result against the code t
 The search keeps the code at the flip and tests the code above it, so the record holds both; their
 difference per period is the figure ``quantizer_lsb_per_cc_lsb`` (rows trim_slope and
 trim_slope_mismatch, at least 4). The burst bench runs the same search (``trim.search``) at its own
-process corner, 27 C, nominal supply and Cp 1.0, and converts with the code found.
+process corner, 27 C, nominal supply and Cp 1.0, after a power-up from 0 V and the datasheet's
+3 us of RST, and converts with the code found (row powerup_trim).
 
 Flip runs
 ---------

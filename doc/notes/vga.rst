@@ -9,9 +9,24 @@ OTA. The input pair is an NMOS pair (xm1n, xm2n, lvt, 33 um) under a PMOS
 pair (xm1p, xm2p, 60 um). The NMOS tail carries 165 uA at tt. The NMOS gates take IN and the inverting input N directly. The
 PMOS gates take them through 1.35 pF MIM capacitors (xca1, xca2), and their DC
 level VGP comes from a replica of the PMOS input device (xmpr under the
-50 kohm xrgp) through pseudo-resistors of back-to-back PMOS diodes. The AC
+65 kohm xrgp) through pseudo-resistors of back-to-back PMOS diodes. The AC
 coupling frees the PMOS gate level, so a stacked complementary pair works at
 ss cold.
+
+The pseudo-resistors conduct only near zero bias. A power-up leaves the
+gates far from it: IN and N rise to about VCM with the supply and carry the
+gates about 0.9 V above VGP, from where leakage alone would take seconds to
+bring them back, with the PMOS pair off and the output on a rail. RST
+therefore ties each gate to VGP through a minimum NMOS (xsg1n, xsg2n). Their
+p-well sits on VGP, an isolated p-well in a deep n-well: a junction to the
+substrate would outweigh the pseudo-resistors and hold the gates below VGP.
+The reset is limited by VGP's 5 uA sink xmnr, which must take about 2.7 pC
+from the two gates. After a 10 ns supply ramp the gates come within 10 mV
+of VGP 1.13 us after the ramp at tt, 1.81 us at ss_cold and 0.81 us at
+ff_hot, and the output within 2 mV of its level 1.15, 2.21 and 0.88 us after
+it; a 1 us ramp at ss_cold gives 1.70 and 2.21 us (``design/power_up.py``,
+extracted bridge). The datasheet asks for 3 us of RST after power-up. In
+every later RST the gates already sit at VGP, so the switches move nothing.
 
 The NMOS tail xmnt is mirrored from the 10 uA that the bias block sinks on
 IBIAS (diode xmpb). The PMOS tail xmpt has its gate on node A, the drain node
@@ -275,6 +290,9 @@ correction ringing the element at power-up       the hold capacitor on VCM kicke
 operating point lost in tia_loop and vga_loop    Newton fails to place the pseudo-resistor        nodeset on those gates in the cell, and
                                                  gates once the pairs grew, and the transient     Newton given 1000 iterations and KLU in the
                                                  fallback is refused                              VGA fixture
+output on a rail for seconds after a power-up    the supply ramp and IN carry the coupled PMOS    RST ties each gate to VGP through a minimum
+                                                 gates 0.9 V above VGP, where the                 NMOS (xsg1n, xsg2n) in a p-well on VGP; the
+                                                 pseudo-resistors pass only leakage               datasheet asks 3 us of RST after power-up
 ================================================ ================================================ ================================================
 
 Open points

@@ -45,7 +45,7 @@ SystemVerilog model of the loop (element, bridge, TIA, VGA, quantizer, DAC), whi
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | ELEC | analog | element electrode (node E) |
 | CLK | input | 200 MHz clock from the bench |
-| RST | input | E to VCM, TIA at unity gain, VGA offset correction, quantizer reset to code 4 |
+| RST | input | E to VCM, TIA at unity gain, VGA offset correction, AC-coupled gates to their bias, quantizer reset to code 4; high for 3 us after power-up |
 | G0 to G3 | input | one-hot VGA setting, 0, 6, 12, 18 dB |
 | CC0 to CC5 | input | Cc code, binary, 50 fF LSB |
 | TRIM, PAT | input | trim mode: Rf opened, every DAC inverter driven by PAT, the trim capacitor grounded, twice the bridge current |
@@ -102,9 +102,10 @@ bash .ci/run               # installs what is missing, runs the tests and signs 
 ```
 
 `make burst` draws the bridge, builds the control logic for d_cosim, and runs the burst bench at
-tt: the trim search on the transistors, then the five bursts (6 dB at -6 dBFS, 0, 12 and 18 dB,
-and -30 dBFS at 6 dB) one after another and the loop model on the 6 dB stimulus, and plots the 6 dB
-output code and its spectrum. It takes about 25 minutes of one core (one search, five bursts and
+tt: the trim search on the transistors after a power-up from 0 V and the datasheet's 3 us of RST,
+then six bursts (6 dB at -6 dBFS, 0, 12 and 18 dB, -30 dBFS at 6 dB, and 6 dB at -6 dBFS again
+after a power-up) one after another and the loop model on the 6 dB stimulus, and plots the 6 dB
+output code and its spectrum. It takes about 30 minutes of one core (one search, six bursts and
 the model, in turn). `make check` runs the pytest suite of the measurement code, draws the bridge, builds
 the control logic and then runs `signoff run` on `signoff/gouvel.toml` and on
 `signoff/gouvel_bridge.toml` (the drawn core alone: DRC, LVS, extraction, its area and a planted
@@ -114,7 +115,7 @@ Design runs, whose results are kept in `doc/design_notes.rst`: `make calibration
 whole modulator at every corner, step, Cp and residual, about 25 CPU-minutes) and `make loop` (the
 calibrated stability table, bursts and SNR), `python3 design/crossings.py` (the short benches at the
 crossings of the ranges), `make headroom`, `make dac-settling`, `make balance`,
-`make quantizer-check`, `make layout-picture` and `make gmid`. `make logic` and `make flow` run
+`make quantizer-check`, `make power-up`, `make layout-picture` and `make gmid`. `make logic` and `make flow` run
 the control logic's benches and flow alone. The datasheet's curves come from
 `design/datasheet_curves.py` (the loop model at tt), `design/plot_residual.py` and
 `design/datasheet_table.py` (the results table, from the values of the signoff runs).
