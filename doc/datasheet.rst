@@ -104,8 +104,9 @@ at least 3 us, with the clock running, before the first trim search or line. In 
 block starts, RST ties the AC-coupled PMOS gates of the TIA and the VGA to their bias levels,
 which their pseudo-resistors alone would reach only after seconds, and the VGA stores its offset.
 After a 10 ns supply ramp the VGA output comes within 2 mV of its settled level 1.15 us after the
-ramp at tt, 2.21 us at ss_cold and 0.88 us at ff_hot, and 2.21 us after a 1 us ramp at ss_cold
-(``design/power_up.py``, extracted bridge). The burst bench checks the wait at each corner: every
+ramp at tt, 2.21 us at ss_cold and 0.88 us at ff_hot, 2.21 us after a 1 us ramp at ss_cold,
+and 2.02 us at most over the six crossings of supply, temperature and passives
+(``make power-up`` and ``design/power_up.py`` on the crossings, extracted bridge). The burst bench checks the wait at each corner: every
 source rises from 0 V in 10 ns with no initial condition, RST is held for 3 us, and the trim
 search and a -6 dBFS burst on the 6 dB step follow (rows powerup_trim, powerup_burst,
 powerup_burst_rails and powerup_burst_line below).
@@ -162,7 +163,7 @@ Curves
 .. figure:: burst_tt.png
 
    Output code and spectrum of the -6 dBFS burst at 6 dB, tt, transistors with the bridge
-   extracted, Cc from the bench's own search (burst bench of the clean-clone CI run;
+   extracted, Cc from the bench's own search after a power-up (burst bench of the clean-clone CI run;
    ``make burst`` makes the same).
 
 .. figure:: datasheet_spectrum.png

@@ -24,8 +24,9 @@ The reset is limited by VGP's 5 uA sink xmnr, which must take about 2.7 pC
 from the two gates. After a 10 ns supply ramp the gates come within 10 mV
 of VGP 1.13 us after the ramp at tt, 1.81 us at ss_cold and 0.81 us at
 ff_hot, and the output within 2 mV of its level 1.15, 2.21 and 0.88 us after
-it; a 1 us ramp at ss_cold gives 1.70 and 2.21 us (``design/power_up.py``,
-extracted bridge). The datasheet asks for 3 us of RST after power-up. In
+it; a 1 us ramp at ss_cold gives 1.70 and 2.21 us, and the six crossings of
+the design notes 2.02 us at most for the output (ss_passives_low)
+(``design/power_up.py``, extracted bridge). The datasheet asks for 3 us of RST after power-up. In
 every later RST the gates already sit at VGP, so the switches move nothing.
 
 The NMOS tail xmnt is mirrored from the 10 uA that the bias block sinks on
