@@ -126,7 +126,7 @@ until the next search. The code is meant to be found once at 27 C and held over 
 temperature. In trim the bridge draws twice its current. A new line starts with RST as below,
 which also restores the VGA's correction for the line.
 
-The search leaves Cp - Cc between 39.4 and 131.5 fF at every corner and Cp scale of 0.7, 1.0 and
+The search leaves Cp - Cc between 37.6 and 129.0 fF at every corner and Cp scale of 0.7, 1.0 and
 1.3 (trim bench, extracted bridge; results below), inside the 0 to 150 fF for which the loop is
 specified. The element's motional current, which the TIA lags in trim, puts 25 to 30 fF into the
 detector's flip at tt with this element (Lm 1.305 mH); the lag depends on the element's motional
@@ -154,8 +154,8 @@ corner (Cp scales or mismatch samples) the one nearest its limit is shown.
 The SNR rows (40 dB) are out of reach in this architecture, as the specification's lock records:
 the element's one resonance of Q 5 is the only loop filter, so the in-band noise transfer averages
 only -5 to -9 dB, no loop gain that passes the stability rule gives more than about 40 dB without
-noise, and thermal noise sits near 45 dB. The best figures are 35.1 dB at ff_hot and 35.0 dB at tt
-(model), and 32.1 dB at ss_cold (35.2 dB at the previous revision, with the first trim detector).
+noise, and thermal noise sits near 45 dB. The figures are 36.1 dB at ff_hot, 35.2 dB at tt and 33.7 dB
+at ss_cold (model).
 
 Curves
 ------

@@ -164,7 +164,7 @@ Cc LSBs above the flip still holds inside 0 to 150 fF.
 Results
 -------
 
-Trim bench (``signoff run signoff/gouvel.toml``, this landing's run before its clean-clone CI),
+Trim bench (``signoff run signoff/gouvel.toml`` on the circuits with the gate-reset switches),
 extracted bridge, schematic bias, VGA and quantizer. The search ran at each corner's process, 27 C
 and 1.8 V; the residual is the AC run's at the corner's own supply and temperature. The model's code
 is its own search on the loop model at the same corner and Cp (row trim_model_agreement).
@@ -172,28 +172,29 @@ is its own search on the loop model at the same corner and Cp (row trim_model_ag
 ======= ===== ==== ============= =============== ==========
 Corner  Cp    Code Residual (fF) LSBs per Cc LSB Model code
 ======= ===== ==== ============= =============== ==========
-tt      x0.7  14   114.5         5.5             12
-tt      x1.0  24   62.6          6.0             22
-tt      x1.3  33   61.3          1.5             31
-ss_cold x0.7  12   91.7          4.5             10
-ss_cold x1.0  19   131.5         1.5             18
-ss_cold x1.3  30   39.4          7.0             26
-ff_hot  x0.7  16   115.0         1.5             16
-ff_hot  x1.0  30   70.2          7.0             27
-ff_hot  x1.3  39   101.6         0.5             38
+tt      x0.7  14   112.3         6.0             12
+tt      x1.0  24   60.2          6.5             22
+tt      x1.3  33   58.6          2.0             31
+ss_cold x0.7  12   89.4          5.5             10
+ss_cold x1.0  19   129.0         2.0             18
+ss_cold x1.3  30   37.6          7.0             26
+ff_hot  x0.7  16   112.5         2.0             16
+ff_hot  x1.0  30   68.3          7.0             27
+ff_hot  x1.3  39   99.2          1.0             38
 ======= ===== ==== ============= =============== ==========
 
-Mismatch samples at tt, Cp 1.0: code 24 in each, 67.3, 70.9 and 48.3 fF, with 5.5, 5.5 and 6.5
-levels per Cc LSB (model codes 22, 22 and 21).
+Mismatch samples at tt, Cp 1.0: code 24 in each, 52.4, 56.5 and 87.8 fF, with 7.0, 7.0 and 3.5
+levels per Cc LSB (model codes 22 in each). Ten samples run outside signoff (``signoff sim
+signoff/gouvel.toml trim --corner tt --samples 10 --at cp_scale=1.0``) give 35.9 to 87.8 fF and
+3.5 to 7 levels; the circuits before the gate-reset switches gave 40.0 to 78.3 fF and 4.0 to 7.
 
 Every case lies inside the locked 0 to 150 fF (cc_residual and cc_residual_mismatch). The project
 row cc_residual_target (75 to 125 fF) holds in four cases of nine: the band that the search leaves
 is one Cc LSB wide and the flips spread over 58 fF. The levels per Cc LSB reach 4 in five cases of
-nine: near the flip the low read sits at code 7 and only the high read moves, so two neighbouring
-codes can differ by a single level. The loop model's search lands 0 to 4 codes below the
-transistors' (``doc/notes/model.rst``, Trim). The same searches run outside signoff before the
-VGA's PMOS replica changed gave the same codes except at ss_cold, Cp 1.0 (code 20, 55.7 fF then). A search with its residual takes about 2.2 CPU-minutes, and the
-model's part about 0.45 more.
+nine and in two of the three samples: near the flip the low read sits at code 7 and only the high
+read moves, so two neighbouring codes can differ by a single level or a few. The loop model's
+search lands 0 to 4 codes below the transistors' (``doc/notes/model.rst``, Trim). A search with
+its residual takes about 1.3 CPU-minutes in these runs, and the model's part about 0.3 more.
 
 Design failures
 ---------------
@@ -222,3 +223,12 @@ TIA slower than the element's bow
 Release before N had settled
    A 1 um Cf reset switch left N behind E at the release, and the TIA drifted by 150 mV through
    the reads. Fix: a 6 um switch and the VGA's capture through the settle period (attempt 9).
+
+Slope of a mismatch sample at its limit
+   The switches that tie the TIA's and the VGA's coupled gates to their bias under RST added four
+   devices, which changed the mismatch draw of every later device, and sample 3 of the trim bench
+   fell from 6.5 to 3.5 levels per Cc LSB. In the new draw the same sample reads 4.0 with the
+   switches' terminals tied to a rail, and in the earlier draw the switches took it from 6.5 to
+   7.0, so the sample, not the switches, sets the figure. It leaves 87.8 fF, the most of ten
+   samples, and its high reads beside the flip sit at codes 4 and 3. The earlier circuits' ten
+   samples reached down to 4.0. Not fixed: trim_slope_mismatch is listed, with trim_slope.

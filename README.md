@@ -65,18 +65,19 @@ parameters from block runs at the same corner, and its noise is an estimate from
 
 | Part | Figures (tt, ss_cold, ff_hot) | Against |
 |---|---|---|
-| Burst, -6 dBFS, 6 dB, transistors, Cc from the bench's own search | tone -8.30, -8.70, -8.10 dBFS; no rail clocks; 1.04 mW at tt | -12 to -3 dBFS; 5 mW |
-| Bursts at 0, 12 and 18 dB | tones -8.3 to -11.2 dBFS, largest other line -21.3 dBFS or below; 19.7% of clocks at the rails at 18 dB, ff_hot (listed) | -12 to -3 dBFS; -20 dBFS; 2% |
-| Burst at -30 dBFS | tone 2.1, 3.6 and 5.6 dB low (listed) | 2 dB |
-| Model against transistors | 0.21, 0.09, 0.22 dB on the burst's tone | 1 dB |
-| Trim search, transistors | Cp - Cc of 114.5, 62.6, 61.3 fF at tt (Cp 0.7, 1.0, 1.3); 91.7, 131.5, 39.4 at ss_cold; 115.0, 70.2, 101.6 at ff_hot; 48.3 to 70.9 fF over three mismatch samples | 0 to 150 fF |
-| TIA, extracted bridge | noise 0.68, 0.70, 0.68 pA/rtHz; bandwidth 24.4, 17.0, 29.8 MHz; phase margin 65.8, 62.6, 68.6 deg | 1.0; 7; 45 |
-| VGA, schematic | gain error 0.41 dB worst, 0.37 dB over 20 samples; phase margin 63.8 deg worst | 1.5 dB; 45 deg |
-| Offset at the quantizer input | -1.8 to 7.6 mV over 30 samples | 12 mV |
+| Burst, -6 dBFS, 6 dB, transistors, Cc from the bench's own search | tone -8.17, -8.57, -8.20 dBFS; no rail clocks; 1.04 mW at tt | -12 to -3 dBFS; 5 mW |
+| After a power-up from 0 V and 3 us of RST: the bench's search, then the same burst | Cp - Cc 60.2, 129.0, 68.3 fF; tone -8.15, -8.71, -8.32 dBFS; no rail clocks; largest other line -28.0 dBFS or below | 0 to 150 fF; -12 to -3 dBFS; 2%; -20 dBFS |
+| Bursts at 0, 12 and 18 dB | tones -8.4 to -10.8 dBFS, largest other line -22.6 dBFS or below; 18% of clocks at the rails at 18 dB, ff_hot (listed) | -12 to -3 dBFS; -20 dBFS; 2% |
+| Burst at -30 dBFS | tone 1.2, 4.0 and 4.0 dB low (listed) | 2 dB |
+| Model against transistors | 0.33, 0.44, 0.12 dB on the burst's tone | 1 dB |
+| Trim search, transistors | Cp - Cc of 112.3, 60.2, 58.6 fF at tt (Cp 0.7, 1.0, 1.3); 89.4, 129.0, 37.6 at ss_cold; 112.5, 68.3, 99.2 at ff_hot; 52.4 to 87.8 fF over three mismatch samples | 0 to 150 fF |
+| TIA, extracted bridge | noise 0.68, 0.70, 0.69 pA/rtHz; bandwidth 23.9, 16.8, 29.2 MHz; phase margin 66.0, 62.5, 68.8 deg | 1.0; 7; 45 |
+| VGA, schematic | gain error 0.42 dB worst, 0.39 dB over 20 samples; phase margin 63.7 deg worst | 1.5 dB; 45 deg |
+| Offset at the quantizer input | -0.4 to 11.0 mV over 30 samples | 12 mV |
 | Bias | start-up 1.0 us | 5 us |
-| SNR, model | 35.0, 32.1, 35.1 dB; 31.8 to 37.4 dB over ten mismatch samples at tt | 40 dB (out of reach) |
+| SNR, model | 35.2, 33.7, 36.1 dB; 33.2 to 37.4 dB over ten mismatch samples at tt | 40 dB (out of reach) |
 | Control logic | 0 failures, 0 unknown outputs; routed with 0 violations; slack 0.304 ns slow, 0.189 ns fast | 0; 0 ns |
-| Bridge layout | 20,531 um^2, DRC clean, LVS match | 22,500 um^2 |
+| Bridge layout | 21,871 um^2, DRC clean, LVS match | 22,500 um^2 |
 
 The figures are those of the `signoff run signoff/gouvel.toml` made before this landing's
 clean-clone CI, on the same files.
@@ -87,7 +88,10 @@ passes the stability rule gives more than about 40 dB without noise, and thermal
 45 dB, so the worst corner stays near 36 dB (design notes, SNR; three recorded attempts). They
 stand unmet with their best figures. The trim detector now reads settled steps, and its search
 leaves Cp - Cc inside 0 to 150 fF at every corner and Cp (``doc/notes/trim.rst``); every burst
-takes the code of its own search. The 18 dB and -30 dBFS bursts at the corners, the loop model's
+takes the code of its bench's own search, which follows a power-up from 0 V and the datasheet's
+3 us of RST, as does one of the bursts. One mismatch sample's levels per Cc LSB (3.5 against 4)
+fell below the row trim_slope_mismatch once the gate-reset switches changed the mismatch draw, and
+that row is listed again. The 18 dB and -30 dBFS bursts at the corners, the loop model's
 trim code, the VGA's bandwidth at 18 dB and the other open items are listed with their reasons in
 `signoff/pending`, which CI prints. Only a last line of `SIGNOFF PASS` from `signoff` is signed
 off; the runs end `SIGNOFF OPEN` while items are listed.
