@@ -142,7 +142,7 @@ Results
 -------
 
 Every row of the specification and of the project, from the ``signoff run`` of each
-configuration that ``.ci/run`` made on a clean clone of revision 0d9aed6. The bridge is extracted
+configuration that ``.ci/run`` made on a clean clone of revision 2659281. The bridge is extracted
 (capacitance only) wherever it takes part; the bias, VGA
 and quantizer are schematics with estimated wire loads. Model figures come from the
 SystemVerilog loop model, whose parameters are taken at the same corner from block runs on the

@@ -128,7 +128,7 @@ Planted fault (replica unit open)   caught by LVS
 
 The bridge's own configuration (``signoff run signoff/gouvel_bridge.toml``) simulates the extracted
 core alone with an ideal 10 uA reference and 0.5 pF of load (bench bridge_ac): transimpedance
-bandwidth 18.2, 14.0 and 21.7 MHz at tt, ss_cold and ff_hot, against 7 MHz. The three TIA rows of
+bandwidth 17.9, 13.7 and 21.2 MHz at tt, ss_cold and ff_hot, against 7 MHz. The three TIA rows of
 the main configuration are in the results above, all on the extracted core.
 
 The script keeps a free track and spine column beside E, FB and the coupled PMOS gates gp1 and gp2,

@@ -79,8 +79,7 @@ parameters from block runs at the same corner, and its noise is an estimate from
 | Control logic | 0 failures, 0 unknown outputs; routed with 0 violations; slack 0.304 ns slow, 0.189 ns fast | 0; 0 ns |
 | Bridge layout | 21,871 um^2, DRC clean, LVS match | 22,500 um^2 |
 
-The figures are those of the `signoff run signoff/gouvel.toml` made before this landing's
-clean-clone CI, on the same files.
+The figures are those of the `signoff run` in the clean-clone CI of revision 2659281.
 
 The SNR rows are out of reach in this architecture, and the lock says so: one resonance of Q 5
 as the only loop filter gives an in-band noise transfer of only -5 to -9 dB, no loop gain that
@@ -127,28 +126,26 @@ the control logic's benches and flow alone. The datasheet's curves come from
 ## CI time
 
 Measured on this machine (8 cores), user plus system time. The clean-clone `time bash .ci/run` of
-revision 0d9aed6 (shared/ beside it, empty HOME) took 35.2 minutes of wall time and 194.9
-CPU-minutes: within the 200 CPU-minutes asked, over the 30 minutes (listed as ci_time). The whole
-`signoff run signoff/gouvel.toml` on the same files, with the machine otherwise idle, took 28.4
-minutes and 177 CPU-minutes.
-Per-run figures come from runs of each bench alone at tt (`signoff sim`, load 3 to 6); the bursts'
-line is the remainder of the signoff run's total.
+revision 2659281 (shared/ beside it, empty HOME, CI=true) took 17.9 minutes of wall time and 95.5
+CPU-minutes, within the 30 minutes and 200 CPU-minutes asked. The whole `signoff run
+signoff/gouvel.toml` on the same files, outside CI, took 18.2 minutes and 99.5 CPU-minutes. The
+per-run figures below come from `signoff sim` runs of single benches on this machine with two to
+five others running; the last line is the remainder of the clean-clone total.
 
 | Runs | Count | Each (CPU-min) | Total (CPU-min) |
 |---|---|---|---|
-| burst: its own trim search, five bursts one after another, the model's burst; three corners | 3 | about 26 | 77 |
-| trim: search, residual, the model's block runs and search; 9 Cp cases and 3 samples | 12 | 2.7 | 32 |
-| model: block runs and the loop model; 3 corners, 10 samples, 3 runs of its fault | 16 | 2.1 | 34 |
-| comparator: 20 samples at 3 corners | 60 | 0.2 | 12 |
-| flow (OpenROAD, sky130hd) | 1 | 6.7 | 7 |
-| offset, vga_ac, vga_loop, tia decks, startup, logic and faults | | | 16 |
-| pytest, layout, d_cosim build, bridge configuration | | | 1 |
-| total | | | about 179 (195 in the clean-clone CI) |
+| burst: its own trim search after a power-up, six bursts one after another, the model's burst; three corners | 3 | about 15 | 45 |
+| trim: search, residual, the model's block runs and search; 9 Cp cases and 3 samples | 12 | about 1.6 | 19 |
+| model: block runs and the loop model; 3 corners, 10 samples, 3 runs of its fault | 16 | about 1.2 | 19 |
+| comparator, flow, offset, vga_ac, vga_loop, tia decks, startup, logic, faults, pytest, layout, d_cosim build, bridge configuration | | | about 12 |
+| total | | | 95.5 |
 
-A trim search runs at about 14 timepoints per ns, since the deck keeps ngspice's trtol at 7 (an
-XSPICE device cuts it to 1 unless xtrtol is set). The burst bench runs its bursts one after another
-within the one core that signoff gives a command, so its three corners set the wall time (about 26
-minutes each); on 2 cores the total CPU time sets it.
+In the burst bench the 3 us of RST after each of its two power-ups costs about 1.4 CPU-minutes a
+corner, since the 100 ps step bound sets the count of timepoints while nothing moves. A trim search
+runs at about 14 timepoints per ns, since the deck keeps ngspice's trtol at 7 (an XSPICE device cuts
+it to 1 unless xtrtol is set). The burst bench runs its bursts one after another within the one core
+that signoff gives a command, so its three corners set the wall time (about 15 minutes each); on 2
+cores the total CPU time sets it, about 50 minutes (an estimate from this total, not run).
 
 ## Tools
 
