@@ -106,10 +106,11 @@ which their pseudo-resistors alone would reach only after seconds, and the VGA s
 After a 10 ns supply ramp the VGA output comes within 2 mV of its settled level 1.15 us after the
 ramp at tt, 2.21 us at ss_cold and 0.88 us at ff_hot, 2.21 us after a 1 us ramp at ss_cold,
 and 2.02 us at most over the six crossings of supply, temperature and passives
-(``make power-up`` and ``design/power_up.py`` on the crossings, extracted bridge). The burst bench checks the wait at each corner: every
-source rises from 0 V in 10 ns with no initial condition, RST is held for 3 us, and the trim
-search and a -6 dBFS burst on the 6 dB step follow (rows powerup_trim, powerup_burst,
-powerup_burst_rails and powerup_burst_line below).
+(``make power-up`` and ``design/power_up.py`` on the crossings, extracted bridge). The burst
+bench checks the wait at each corner's process with two power-ups, in which every source rises
+from 0 V in 10 ns with no initial condition and RST is held for 3 us: one at 27 C and 1.8 V before
+its trim search, and one at the corner's supply and temperature before a -6 dBFS burst on the
+6 dB step (rows powerup_trim, powerup_burst, powerup_burst_rails and powerup_burst_line below).
 
 Trim. After the power-up wait, with RST still high, the host applies the trim span (VREFP and VREFN 0.56 V apart
 about 0.8 V, twice the 0 dB step's span) and raises trim_start. RST must fall half a clock before

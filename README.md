@@ -108,7 +108,7 @@ bash .ci/run               # installs what is missing, runs the tests and signs 
 tt: the trim search on the transistors after a power-up from 0 V and the datasheet's 3 us of RST,
 then six bursts (6 dB at -6 dBFS, 0, 12 and 18 dB, -30 dBFS at 6 dB, and 6 dB at -6 dBFS again
 after a power-up) one after another and the loop model on the 6 dB stimulus, and plots the 6 dB
-output code and its spectrum. It takes about 30 minutes of one core (one search, six bursts and
+output code and its spectrum. It takes about 15 minutes of one core (one search, six bursts and
 the model, in turn). `make check` runs the pytest suite of the measurement code, draws the bridge, builds
 the control logic and then runs `signoff run` on `signoff/gouvel.toml` and on
 `signoff/gouvel_bridge.toml` (the drawn core alone: DRC, LVS, extraction, its area and a planted
