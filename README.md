@@ -66,7 +66,7 @@ parameters from block runs at the same corner, and its noise is an estimate from
 | Part | Figures (tt, ss_cold, ff_hot) | Against |
 |---|---|---|
 | Burst, -6 dBFS, 6 dB, transistors, Cc from the bench's own search | tone -8.17, -8.57, -8.20 dBFS; no rail clocks; 1.04 mW at tt | -12 to -3 dBFS; 5 mW |
-| After a power-up from 0 V and 3 us of RST: the bench's search, then the same burst | Cp - Cc 60.2, 129.0, 68.3 fF; tone -8.15, -8.71, -8.32 dBFS; no rail clocks; largest other line -28.0 dBFS or below | 0 to 150 fF; -12 to -3 dBFS; 2%; -20 dBFS |
+| After a power-up from 0 V and 3 us of RST: the bench's search, then the same burst | Cp - Cc 60.2, 129.0, 68.3 fF; tone -8.15, -8.71, -8.31 dBFS; no rail clocks; largest other line -28.0 dBFS or below | 0 to 150 fF; -12 to -3 dBFS; 2%; -20 dBFS |
 | Bursts at 0, 12 and 18 dB | tones -8.4 to -10.8 dBFS, largest other line -22.6 dBFS or below; 18% of clocks at the rails at 18 dB, ff_hot (listed) | -12 to -3 dBFS; -20 dBFS; 2% |
 | Burst at -30 dBFS | tone 1.2, 4.0 and 4.0 dB low (listed) | 2 dB |
 | Model against transistors | 0.33, 0.44, 0.12 dB on the burst's tone | 1 dB |
