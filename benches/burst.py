@@ -62,16 +62,7 @@ def burst_deck(code, gain_db, level_dbfs, power_up=False):
 * acoustic source: 0 dBFS is (VREFP - VREFN) / 2 Cref / (Cref + Cp)
 vsrc src 0 sin(0 {amplitude:.5e} {TONE_HZ} {start} 0 0)
 {modulator.top("clk", "rst", gain_db, code)}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option noinit klu
-save {saves}
-tran 20p {stop} 0 {MAX_STEP}
-wrdata burst.dat {saves}
-.endc
-.end
+{modulator.transient(saves, stop, "burst.dat", MAX_STEP)}.end
 """
 
 

@@ -69,6 +69,20 @@ rclk clk_s clk 50
 """
 
 
+def transient(saves, stop, record, max_step="100p"):
+    """The control block of a transient with KLU from the operating point, writing the saved vectors."""
+    return f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit klu
+save {saves}
+tran 20p {stop} 0 {max_step}
+wrdata {record} {saves}
+.endc
+"""
+
+
 def code_bits(code):
     return " ".join("high" if code >> bit & 1 else "low" for bit in range(6))
 

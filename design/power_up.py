@@ -36,16 +36,7 @@ def deck(corner, ramp):
 {modulator.reset(ramp + HOLD, ramp)}
 {modulator.element()}
 {modulator.top("clk", "rst", 6, CODE)}
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option noinit klu
-save {saves}
-tran 20p {ramp + HOLD} 0 100p
-wrdata power_up.dat {saves}
-.endc
-.end
+{modulator.transient(saves, ramp + HOLD, "power_up.dat")}.end
 """
 
 
