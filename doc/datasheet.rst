@@ -129,7 +129,9 @@ which also restores the VGA's correction for the line.
 
 The search leaves Cp - Cc between 37.6 and 129.0 fF at every corner and Cp scale of 0.7, 1.0 and
 1.3 (trim bench, extracted bridge; results below), inside the 0 to 150 fF for which the loop is
-specified. The element's motional current, which the TIA lags in trim, puts 25 to 30 fF into the
+specified. Cp - Cc is read from an AC run at 1 MHz without the motional arm: E is driven from
+VREFP through every DAC output, and the TIA output is taken against the TIA's own transimpedance
+from N. The element's motional current, which the TIA lags in trim, puts 25 to 30 fF into the
 detector's flip at tt with this element (Lm 1.305 mH); the lag depends on the element's motional
 inductance. Every burst figure below uses the code of its bench's own search after a power-up at
 its corner.
@@ -148,7 +150,9 @@ configuration that ``.ci/run`` made on a clean clone of revision 2659281. The br
 and quantizer are schematics with estimated wire loads. Model figures come from the
 SystemVerilog loop model, whose parameters are taken at the same corner from block runs on the
 same netlists, and whose noise is an estimate from .noise. Where a row has several values at a
-corner (Cp scales or mismatch samples) the one nearest its limit is shown.
+corner (Cp scales or mismatch samples) the one nearest its limit is shown. The TIA's noise is
+referred to a current into the TIA's inverting input N, with the element (Rm noiseless) and Cref
+at E.
 
 .. include:: datasheet_results.rst
 

@@ -70,8 +70,8 @@ parameters from block runs at the same corner, and its noise is an estimate from
 | Bursts at 0, 12 and 18 dB | tones -8.4 to -10.8 dBFS, largest other line -22.6 dBFS or below; 18% of clocks at the rails at 18 dB, ff_hot (listed) | -12 to -3 dBFS; -20 dBFS; 2% |
 | Burst at -30 dBFS | tone 1.2, 4.0 and 4.0 dB low (listed) | 2 dB |
 | Model against transistors | 0.33, 0.44, 0.12 dB on the burst's tone | 1 dB |
-| Trim search, transistors | Cp - Cc of 112.3, 60.2, 58.6 fF at tt (Cp 0.7, 1.0, 1.3); 89.4, 129.0, 37.6 at ss_cold; 112.5, 68.3, 99.2 at ff_hot; 52.4 to 87.8 fF over three mismatch samples | 0 to 150 fF |
-| TIA, extracted bridge | noise 0.68, 0.70, 0.69 pA/rtHz; bandwidth 23.9, 16.8, 29.2 MHz; phase margin 66.0, 62.5, 68.8 deg | 1.0; 7; 45 |
+| Trim search, transistors | Cp - Cc (read as the datasheet's trim paragraph gives) of 112.3, 60.2, 58.6 fF at tt (Cp 0.7, 1.0, 1.3); 89.4, 129.0, 37.6 at ss_cold; 112.5, 68.3, 99.2 at ff_hot; 52.4 to 87.8 fF over three mismatch samples | 0 to 150 fF |
+| TIA, extracted bridge | noise 0.68, 0.70, 0.69 pA/rtHz, referred to a current into the TIA's inverting input N, with the element (Rm noiseless) and Cref at E; bandwidth 23.9, 16.8, 29.2 MHz; phase margin 66.0, 62.5, 68.8 deg | 1.0; 7; 45 |
 | VGA, schematic | gain error 0.42 dB worst, 0.39 dB over 20 samples; phase margin 63.7 deg worst | 1.5 dB; 45 deg |
 | Offset at the quantizer input | -0.4 to 11.0 mV over 30 samples | 12 mV |
 | Bias | start-up 1.0 us | 5 us |
