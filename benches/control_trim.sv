@@ -14,7 +14,7 @@ module control_trim;
 
     localparam int PERIODS_PER_BIT = 2;
     localparam int PREROLL_PERIODS = 4;
-    localparam logic [1:0] TRIM_STEP = 2'd3;
+    localparam logic [1:0] TRIM_STEP = 2'd1;
     // the sequencer's own timing, which gouvel_control does not pass through
     localparam int HALF_PERIOD = 4;
     localparam int RELEASE_PHASE = 7;

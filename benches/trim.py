@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trim bench: the Cc search by the control logic on the transistors, then the residual it leaves, and the
 same search on the loop model."""
+import argparse
 import math
 import os
 import re
@@ -33,6 +34,14 @@ POWER_UP_START = modulator.POWER_RAMP + modulator.POWER_UP_WAIT
 # logic outputs: clock to output, and the edges of the pad drivers
 LOGIC_DELAY = "200p"
 LOGIC_EDGE = "100p"
+# the same outputs from a routed sky130hd block: a buf_2 on each pin, and a buf_1 input on each D
+CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELL_DRIVER = "sky130_fd_sc_hd__buf_2"
+CELL_LOAD = "sky130_fd_sc_hd__buf_1"
+CELL_DELAY = "350p"
+# the specification's supply and temperature range, over which the code found is held
+HOLD_SUPPLIES = (1.62, 1.98)
+HOLD_TEMPERATURES = (-20, 85)
 READ_BEFORE_EDGE = 0.3e-9
 # ngspice cuts trtol from 7 to 1 in any deck that holds an XSPICE device, which nearly doubles the
 # timepoints; xtrtol keeps the default 7 that every analog deck of the macro runs with
@@ -56,16 +65,62 @@ def search_clocks():
     return 8 * (parameter("PREROLL_PERIODS") + 1) + CC_BITS * 8 * (periods_per_bit + 1) + 8
 
 
-def nominal_header(header, folder):
-    """The corner's models and mismatch sample at 27 C and the nominal supply."""
+def header_at(header, folder, temp=NOMINAL["temp"], vdd=NOMINAL["vdd"]):
+    """The corner's models and mismatch sample at another temperature and supply, 27 C and the nominal
+    supply unless given."""
     text = Path(header).read_text()
-    text, temps = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {NOMINAL['temp']}", text)
-    text, supplies = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={NOMINAL['vdd']}", text)
+    text, temps = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp}", text)
+    text, supplies = re.subn(r"(?im)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text)
     if temps != 1 or supplies != 1:
         raise MeasurementError(f"{header}: expected one .temp and one vdd line")
-    path = Path(folder) / "header_nominal.spice"
+    path = Path(folder) / f"header_{temp}C_{vdd}V.spice"
     path.write_text(text)
     return path
+
+
+def cells(folder):
+    """The driver and load cells, copied from the kit's library into the run's folder."""
+    if not CELL_LIBRARY.is_file():
+        raise MeasurementError(f"{CELL_LIBRARY} is missing")
+    text = CELL_LIBRARY.read_text()
+    found = []
+    for name in (CELL_DRIVER, CELL_LOAD):
+        body = re.search(rf"(?ms)^\.subckt {name} .*?^\.ends", text)
+        if not body:
+            raise MeasurementError(f"{CELL_LIBRARY}: no subcircuit {name}")
+        found.append(body.group(0))
+    path = Path(folder) / "drive_cells.spice"
+    path.write_text("\n".join(found) + "\n")
+    return path
+
+
+def drive(drive_kind, folder, drivers, release, ramp):
+    """The logic outputs, RST and the loads on D: pad drivers of 100 ohm behind ideal edges, or the
+    standard cells of a routed logic block."""
+    quantizer = [f"d{k}" for k in range(LEVELS - 1)]
+    if drive_kind == "bridges":
+        return "\n".join([
+            f".model control d_cosim(simulation=\"{LIBRARY}\" delay={LOGIC_DELAY})",
+            "* pad drivers of the logic outputs, 100 ohm",
+            f"adrive [{drivers}] [{' '.join(f'{n}_s' for n in OUTPUTS)}] drive",
+            f".model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 t_rise={LOGIC_EDGE} t_fall={LOGIC_EDGE})",
+            *[f"r{n} {n}_s {n} 100" for n in OUTPUTS],
+            f"* reset: E on VCM until {release * 1e9:.0f} ns",
+            modulator.reset(release, ramp),
+            *[f"cd{k} {d} 0 5f" for k, d in enumerate(quantizer)]])
+    if drive_kind == "cells":
+        return "\n".join([
+            f".include {cells(folder)}",
+            f".model control d_cosim(simulation=\"{LIBRARY}\" delay={CELL_DELAY})",
+            "* the block's flip-flops into a buf_2 on each output pin",
+            f"adrive [{drivers}] [{' '.join(f'{n}_q' for n in OUTPUTS)}] drive",
+            f".model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 t_rise={LOGIC_EDGE} t_fall={LOGIC_EDGE})",
+            *[f"xbuf_{n} {n}_q 0 0 vdd vdd {n} {CELL_DRIVER}" for n in OUTPUTS],
+            f"* reset through a buf_2: E on VCM until {release * 1e9:.0f} ns",
+            modulator.reset(release, ramp).replace("rrst rst_s rst 100", f"xbuf_rst rst_s 0 0 vdd vdd rst {CELL_DRIVER}"),
+            "* each D into a buf_1 input and 5 fF of wire",
+            *[f"xload_{d} {d} 0 0 vdd vdd {d}_b {CELL_LOAD}\ncd{k} {d} 0 5f" for k, d in enumerate(quantizer)]])
+    raise MeasurementError(f"unknown drive {drive_kind}: bridges or cells")
 
 
 def reset_end(start):
@@ -76,17 +131,14 @@ def reset_end(start):
     return trim_edge - modulator.CLOCK_PERIOD / 2
 
 
-def search_deck(header, netlist, cp_scale, stop, power_up=False):
+def search_deck(header, netlist, cp_scale, stop, power_up=False, drive_kind="bridges", vdd=NOMINAL["vdd"], folder="."):
     """The search from the DC operating point with RST high, or from a power-up: every source ramps
     from 0 V, the transient starts from the operating point with all of them at 0 V, and RST is held
     through the ramp and the datasheet's wait."""
-    vdd = NOMINAL["vdd"]
     ramp = modulator.POWER_RAMP if power_up else None
     start = POWER_UP_START if power_up else START
     release = reset_end(start)
     drivers = " ".join(f"{n}_d" for n in OUTPUTS)
-    pads = " ".join(f"{n}_s" for n in OUTPUTS)
-    resistors = "\n".join(f"r{n} {n}_s {n} 100" for n in OUTPUTS)
     quantizer = " ".join(f"d{k}" for k in range(LEVELS - 2, -1, -1))
     levels = " ".join(f"q{k}" for k in range(LEVELS - 2, -1, -1))
     saves = " ".join(f"v({n})" for n in ["vdd", "trim", "trst", "pat", "done"] + [f"cc{k}" for k in range(CC_BITS)]
@@ -97,8 +149,6 @@ def search_deck(header, netlist, cp_scale, stop, power_up=False):
 .include {modulator.ROOT / 'circuits/gouvel.spice'}
 {modulator.references(TRIM_SPAN, ramp=ramp)}
 {modulator.clock()}
-* reset: E on VCM until {release * 1e9:.0f} ns
-{modulator.reset(release, ramp)}
 {modulator.element(cp_scale)}
 * control logic (Verilator through d_cosim), its reset and start
 vreset_n reset_n 0 pwl(0 0 1n 0 1.1n {{vdd}})
@@ -106,14 +156,9 @@ vstart start 0 pwl(0 0 {start} 0 {start + 0.1e-9} {{vdd}})
 aread [clk reset_n low low start {quantizer}] [clock_d reset_n_d step1_d step0_d start_d {levels}] read
 .model read adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
 acontrol [clock_d reset_n_d step1_d step0_d start_d {levels}] [{drivers}] control
-.model control d_cosim(simulation="{LIBRARY}" delay={LOGIC_DELAY})
-* pad drivers of the logic outputs, 100 ohm
-adrive [{drivers}] [{pads}] drive
-.model drive dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise={LOGIC_EDGE} t_fall={LOGIC_EDGE})
-{resistors}
+{drive(drive_kind, folder, drivers, release, ramp)}
 xdut vdd 0 elec clk rst g0 g1 g2 g3 cc0 cc1 cc2 cc3 cc4 cc5 trim pat trst zero
 + refp refn qp qn d0 d1 d2 d3 d4 d5 d6 gouvel
-{chr(10).join(f"cd{k} d{k} 0 5f" for k in range(LEVELS - 1))}
 .control
 set num_threads=1
 set xtrtol={TRUNCATION_TOLERANCE}
@@ -142,15 +187,15 @@ def read_search(folder):
     return high, code, level
 
 
-def search(folder, header, netlist, cp_scale, power_up=False):
-    """Run the search at 27 C and the nominal supply, from the operating point or after a power-up; return
+def search(folder, header, netlist, cp_scale, power_up=False, drive_kind="bridges", vdd=NOMINAL["vdd"]):
+    """Run the search at 27 C and the given supply, from the operating point or after a power-up; return
     the code, the decisions and the levels per code."""
     folder = Path(folder)
     if not LIBRARY.is_file():
         raise MeasurementError(f"{LIBRARY} is missing: run make cosim")
     start = POWER_UP_START if power_up else START
     stop = modulator.FIRST_EDGE + (start / modulator.CLOCK_PERIOD + search_clocks() + 1) * modulator.CLOCK_PERIOD
-    deck = search_deck(nominal_header(header, folder), netlist, cp_scale, stop, power_up)
+    deck = search_deck(header_at(header, folder, vdd=vdd), netlist, cp_scale, stop, power_up, drive_kind, vdd, folder)
     modulator.run_ngspice(folder, "search.sp", deck)
     high, code, level = read_search(folder)
     if not high["done"][-1]:
@@ -162,12 +207,23 @@ def search(folder, header, netlist, cp_scale, power_up=False):
     return result, found, measure.levels_per_code(found, kept)
 
 
-def held_residual(folder, models, cp_scale, code):
-    """Cp - Cc with the code held, from an AC run at the corner's own supply and temperature."""
-    work = Path(folder) / "residual"
+def held_residual(folder, models, cp_scale, code, name="residual"):
+    """Cp - Cc with the code held, from an AC run with the given models, supply and temperature."""
+    work = Path(folder) / name
     work.mkdir(exist_ok=True)
     modulator.run_ngspice(work, "residual.sp", modulator.residual_deck(models, cp_scale, code))
     return residual(*modulator.read_residual(work), 1e6)
+
+
+def held_extremes(folder, header, netlist, cp_scale, code):
+    """Cp - Cc with the code held at each pairing of the specification's supply and temperature ends."""
+    found = {}
+    for temp in HOLD_TEMPERATURES:
+        for vdd in HOLD_SUPPLIES:
+            text = "\n".join([f".include {header_at(header, folder, temp, vdd)}", f".include {netlist}",
+                              f".include {modulator.ROOT / 'circuits/gouvel.spice'}"])
+            found[(temp, vdd)] = held_residual(folder, text, cp_scale, code, f"residual_{temp}C_{vdd}V")
+    return found
 
 
 def cpu_seconds():
@@ -183,7 +239,7 @@ def model_search(folder, header, cp_scale):
     start = cpu_seconds()
     work = Path(folder) / "model"
     work.mkdir(exist_ok=True)
-    table, _ = model.trim_block_runs(work, nominal_header(header, work))
+    table, _ = model.trim_block_runs(work, header_at(header, work))
     parameters = work / "parameters.txt"
     model.write_parameters(parameters, table)
     program = model.compile_model(work, "gouvel_trim_bench")
@@ -198,23 +254,42 @@ def models():
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--drive", default="bridges", choices=["bridges", "cells"],
+                        help="the logic outputs through ideal pad drivers, or through sky130hd cells")
+    parser.add_argument("--no-model", action="store_true", help="leave out the search on the loop model")
+    args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
         cp_scale = float(os.environ["SIGNOFF_CP_SCALE"])
     except (KeyError, ValueError):
         sys.exit("trim: SIGNOFF_CP_SCALE is not set; the rows give it with at = {cp_scale = ...}")
     try:
-        code, found, per_code = search(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], cp_scale)
+        vdd = float(os.environ.get("SIGNOFF_SEARCH_VDD", NOMINAL["vdd"]))
+    except ValueError:
+        sys.exit(f"trim: SIGNOFF_SEARCH_VDD is not a supply: {os.environ['SIGNOFF_SEARCH_VDD']}")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    try:
+        code, found, per_code = search(folder, header, netlist, cp_scale, drive_kind=args.drive, vdd=vdd)
         left = held_residual(folder, models(), cp_scale, code)
-        model_code, table, model_cpu = model_search(folder, os.environ["SIGNOFF_HEADER"], cp_scale)
+        extremes = held_extremes(folder, header, netlist, cp_scale, code)
+        if not args.no_model:
+            model_code, table, model_cpu = model_search(folder, header, cp_scale)
     except (MeasurementError, RuntimeError, ValueError) as error:
         sys.exit(f"trim: {error}")
+    print(f"# search at 27 C and {vdd} V, logic outputs through {args.drive}")
     for decision in found:
         print(f"# code {decision.code:2d}: differences {decision.differences}, "
               f"{'kept' if decision.kept else 'cleared'}")
     print(f"cc_code = {code}")
     print(f"residual_ff = {left * 1e15:.1f}")
+    for (temp, supply), value in extremes.items():
+        print(f"# held at {temp} C, {supply} V: {value * 1e15:.1f} fF")
+    print(f"residual_held_min_ff = {min(extremes.values()) * 1e15:.1f}")
+    print(f"residual_held_max_ff = {max(extremes.values()) * 1e15:.1f}")
     print(f"quantizer_lsb_per_cc_lsb = {per_code:.2f}")
+    if args.no_model:
+        return
     model_residual = table["trim_residual_zero"] - model_code * table["trim_cc_step"] + (cp_scale - 1) * table["element_cp"]
     print(f"# model: Cp - Cc in trim {model_residual * 1e15:.1f} fF at its code, TIA in trim A0 {table['tia_trim_gain']:.0f}, "
           f"{table['tia_trim_bandwidth'] / 1e6:.0f} MHz, second pole {table['tia_trim_pole'] / 1e6:.0f} MHz; "

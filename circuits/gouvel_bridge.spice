@@ -97,7 +97,15 @@ xrf4 rf3 FB VSS sky130_fd_pr__res_high_po w=0.5 l=36.9
 xswf_n N trimb rfa VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswf_p N TRIM rfa VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Cf: 45 fF of MIM; the drawn wiring across Rf adds a few fF
-xcf N FB sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 mult=1
+xcf N cfo sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6 mult=1
+* Cf's output plate: on FB, and on VCM while TRIM_RESET shorts N to FB
+* E stands 60 to 110 mV from VCM at each release in trim, beyond the VGA's offset correction; with the
+* plate on VCM through the short, the TIA restarts from VCM instead. About 9 kohm to FB at mid-rail
+* puts the zero with Cf near 400 MHz, far above the TIA's band.
+xswo_n cfo trim_resetb FB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswo_p cfo TRIM_RESET FB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xswv_n cfo TRIM_RESET VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswv_p cfo trim_resetb VCM VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset: E to VCM, TIA to unity gain
 xswe_n E RST VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -193,7 +193,7 @@ def main():
     parser.add_argument("--preroll", type=int, default=4, help="pre-roll in PAT periods")
     parser.add_argument("--half", type=int, default=HALF, help="clocks per PAT half period")
     parser.add_argument("--span", type=float, default=0.56)
-    parser.add_argument("--gain", type=int, default=18, choices=[0, 6, 12, 18])
+    parser.add_argument("--gain", type=int, default=6, choices=[0, 6, 12, 18])
     parser.add_argument("--max-step", default="100p")
     parser.add_argument("--release", type=int, default=7, help="PAT phase of the release, clocks from its rise")
     parser.add_argument("--mid-start", action=argparse.BooleanOptionalAction, default=True,

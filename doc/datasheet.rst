@@ -52,7 +52,7 @@ G0 to G3       input     one-hot VGA setting: 0, 6, 12, 18 dB
 CC0 to CC5     input     Cc code, binary, 50 fF a step
 TRIM, PAT      input     trim mode: Rf opened, every DAC inverter driven by PAT, trim capacitor on
                          N grounded, twice the bridge current
-TRIM_RESET     input     Cf shorted alone, E left floating
+TRIM_RESET     input     Cf shorted, its output plate on VCM; E left floating
 TRIM_ZERO      input     the VGA's offset correction takes the TIA's level (trim)
 VREFP, VREFN   reference DAC levels, S0 / 2^k apart about 0.8 V on TGC step k (S0 = 0.28 V)
 VQP, VQN       reference quantizer ladder ends, 1.2 and 0.8 V
@@ -116,11 +116,12 @@ Trim. After the power-up wait, with RST still high, the host applies the trim sp
 about 0.8 V, twice the 0 dB step's span) and raises trim_start. RST must fall half a clock before
 the clock edge on which the logic raises TRIM (the first edge after trim_start), while the quantizer
 still holds code 4, so that E floats with the DAC at its mid code. The logic raises TRIM,
-TRIM_RESET and TRIM_ZERO, selects the 18 dB step of the VGA and starts PAT with a first high half of
+TRIM_RESET and TRIM_ZERO, selects the 6 dB step of the VGA and starts PAT with a first high half of
 two clocks, which starts the element's motional current at its own phase. After a pre-roll of 4
-PAT periods the logic tries each Cc bit from the MSB: it releases Cf at the end of a low half, lets
-one PAT period settle while the VGA's offset correction takes the TIA's level, reads the code at
-the end of each half period for two periods, and keeps the bit unless the low half reads higher
+PAT periods the logic tries each Cc bit from the MSB: it releases Cf, whose output plate returns
+from VCM to FB, at the end of a low half, lets one PAT period settle while the VGA's offset
+correction takes the TIA's level, reads the code at the end of each half period for two periods,
+and keeps the bit unless the low half reads higher
 than the high half, or every read sat at code 0. It then backs off one LSB, so that Cc stays below
 Cp, lowers TRIM and raises trim_done. The search takes 240 clocks (1.2 us), and the code is held
 until the next search. The code is meant to be found once at 27 C and held over supply and

@@ -485,3 +485,13 @@ AC-coupled gates left off their bias by a power-up
    powers the macro from 0 V before its search and before one of its bursts (rows powerup_*),
    and the datasheet asks for 3 us of RST after power-up. On the earlier circuits that bench's
    search ends with every read at code 0 and its burst sits on the rails in every clock.
+
+Trim reads clipped at code 7
+   The trim bench drove the control pins from ideal bridges at 1.8 V. With each pin behind a
+   sky130hd buf_2, or with the search at 1.98 V, the search at Cp 1.3 kept one Cc LSB too many and
+   left Cc above Cp (-17.2 fF held at tt, -20.6 fF at ff_hot). Cf, shorted alone, restarted the TIA
+   at E's level at the release, 60 to 110 mV from VCM, which the VGA's offset correction cannot take
+   up; at 18 dB both reads sat at code 7 near the flip, and the decision fell where the high read
+   left code 7, a level that moved with the supply and the pins' edges. Cf's output plate now sits
+   on VCM through the short and the VGA runs at 6 dB in trim, so the reads follow the TIA's
+   difference (``doc/notes/trim.rst``, attempts 10 to 13; bench trim_cells).

@@ -334,3 +334,9 @@ extracted layout.
      - fatal
      - RST ties the gates to their bias; 3 us of RST after power-up.
      - Burst bench, rows powerup_*.
+   * - W2
+     - Search driven by standard cells or run at 1.98 V: reads clipped at code 7, Cc above Cp at
+       Cp x1.3.
+     - fatal
+     - Cf's output plate on VCM through the short; VGA at 6 dB in trim.
+     - Bench trim_cells, rows trim_cells_floor and trim_cells_ceiling.

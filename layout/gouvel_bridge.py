@@ -52,6 +52,10 @@ DEVICES = {
     "xswt_n": ("n", 6, 0.15, 2, "N", "TRIM_RESET", "FB"),
     "xst": ("n", 1, 0.15, 1, "ct", "TRIM", "VSS"),
     "xswt_p": ("p", 6, 0.15, 2, "N", "trim_resetb", "FB"),
+    "xswo_n": ("n", 2, 0.15, 1, "cfo", "trim_resetb", "FB"),
+    "xswo_p": ("p", 2, 0.15, 1, "cfo", "TRIM_RESET", "FB"),
+    "xswv_n": ("n", 1, 0.15, 1, "cfo", "TRIM_RESET", "VCM"),
+    "xswv_p": ("p", 1, 0.15, 1, "cfo", "trim_resetb", "VCM"),
 }
 for bit, units in enumerate(CC_BITS):
     DEVICES[f"xcc{bit}.xs"] = ("n", units, 0.15, max(1, units // 4), f"cb{bit}", f"CC{bit}", "VSS")
@@ -72,9 +76,9 @@ PAIRS = {
 
 # rows from the bottom: (kind, [(tap net, [devices])]); each group of a p row has its own n-well
 ROWS = [
-    ("n", [("VSS", [f"xcc{b}.xs" for b in range(6)] + ["xswf_n", "xswe_n", "xswn_n", "xswt_n", "xrstb_n",
+    ("n", [("VSS", [f"xcc{b}.xs" for b in range(6)] + ["xswf_n", "xswe_n", "xswn_n", "xswt_n", "xswo_n", "xswv_n", "xrstb_n",
                                                          "xtrimb_n", "xtrb_n", "xst"])]),
-    ("p", [("VDD", ["xswf_p", "xswe_p", "xswn_p", "xswt_p", "xrstb_p", "xtrimb_p", "xtrb_p"]
+    ("p", [("VDD", ["xswf_p", "xswe_p", "xswn_p", "xswt_p", "xswo_p", "xswv_p", "xrstb_p", "xtrimb_p", "xtrb_p"]
             + [f"xd{b}.xtp{k}" for b in range(DAC_BITS) for k in (1, 2)])]),
     ("n", [("VSS", [f"xd{b}.xtn{k}" for b in range(DAC_BITS) for k in (1, 2)]
             + [f"xd{b}.xn" for b in range(DAC_BITS)])]),
@@ -93,7 +97,7 @@ MIMS = [
     ("xdecn", CDECOUPLE, "VREFN", "VSS"),
     ("xcp1", CCOUPLE, "E", "gp1"),
     ("xcp2", CCOUPLE, "N", "gp2"),
-    ("xcf", CF, "N", "FB"),
+    ("xcf", CF, "N", "cfo"),
     ("xct", CTRIM, "N", "ct"),
 ]
 
@@ -277,11 +281,11 @@ def device_width(name):
 # the code (10 fF into the MSB's plate in the first drawing). The bottom-plate spines therefore take
 # the first columns, between VSS and N, and the column after N stays free.
 QUIET_SPINES = ("VSS",) + tuple(f"cb{bit}" for bit in range(len(CC_BITS))) + ("ct", "N")
-# FB takes the TIA output back to Cf and Rf, E is its other input and gp1, gp2 the AC-coupled PMOS gates; a select or DB line beside
-# either kicks the TIA output at every code change, so their tracks and spines keep a free place beside them.
+# FB takes the TIA output back to Rf and, through cfo, to Cf, E is its other input and gp1, gp2 the AC-coupled PMOS gates; a select
+# or DB line beside any of them kicks the TIA output at every code change, so their tracks and spines keep a free place beside them.
 # The tracks of the select and PAT lines cross these spines; a charge on one PMOS gate alone is an input
 # offset that the TIA's noise gain of about 50 in trim multiplies, so gp1 and gp2 span the same rows.
-SHIELDED = ("E", "FB", "gp1", "gp2")
+SHIELDED = ("E", "FB", "cfo", "gp1", "gp2")
 
 
 class Channel:

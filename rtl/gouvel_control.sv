@@ -6,7 +6,7 @@
 module gouvel_control #(
     parameter int PERIODS_PER_BIT = 2,
     parameter int PREROLL_PERIODS = 4,
-    parameter logic [1:0] TRIM_STEP = 2'd3
+    parameter logic [1:0] TRIM_STEP = 2'd1
 ) (
     input  logic       clock,
     input  logic       reset_n,

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -156,18 +157,57 @@ def test_flip_codes_missing_fail():
 
 
 def test_nominal_header(tmp_path):
-    path = trim.nominal_header(CASES / "header_ss_cold.spice", tmp_path)
+    path = trim.header_at(CASES / "header_ss_cold.spice", tmp_path)
     text = path.read_text()
     assert ".temp 27" in text and ".param vdd=1.8" in text
     assert "-20" not in text and "1.62" not in text
     assert ".param MC_MM_SWITCH=1" in text
 
 
+def test_header_at_another_supply_and_temperature(tmp_path):
+    hot = trim.header_at(CASES / "header_ss_cold.spice", tmp_path, temp=85, vdd=1.98).read_text()
+    cold = trim.header_at(CASES / "header_ss_cold.spice", tmp_path, temp=-20, vdd=1.62).read_text()
+    assert ".temp 85" in hot and ".param vdd=1.98" in hot and "1.62" not in hot
+    assert ".temp -20" in cold and ".param vdd=1.62" in cold and "1.98" not in cold
+
+
+def test_cell_drive_puts_a_buffer_on_every_pin(tmp_path):
+    deck = trim.search_deck(tmp_path / "header.spice", tmp_path / "netlist.spice", 1.3, 2e-6, drive_kind="cells",
+                            vdd=1.98, folder=tmp_path)
+    for name in trim.OUTPUTS + ["rst"]:
+        assert re.search(rf"^xbuf_{name} \S+ 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2$", deck, re.M), name
+    for k in range(7):
+        assert re.search(rf"^xload_d{k} d{k} 0 0 vdd vdd d{k}_b sky130_fd_sc_hd__buf_1$", deck, re.M)
+    assert "rrst" not in deck and "rpat" not in deck
+    assert "delay=350p" in deck and "trim search at Cp x1.3, 27 C, 1.98 V" in deck
+    cells = (tmp_path / "drive_cells.spice").read_text()
+    assert cells.count(".subckt") == 2 and cells.count(".ends") == 2
+
+
+def test_bridge_drive_keeps_the_pad_resistors(tmp_path):
+    deck = trim.search_deck(tmp_path / "header.spice", tmp_path / "netlist.spice", 1.0, 2e-6, folder=tmp_path)
+    for name in trim.OUTPUTS + ["rst"]:
+        assert re.search(rf"^r{name} {name}_s {name} 100$", deck, re.M), name
+    assert "buf_" not in deck and "delay=200p" in deck
+
+
+def test_unknown_drive_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        trim.search_deck(tmp_path / "header.spice", tmp_path / "netlist.spice", 1.0, 2e-6, drive_kind="pads",
+                         folder=tmp_path)
+
+
+def test_missing_cell_library_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim, "CELL_LIBRARY", tmp_path / "nokit.spice")
+    with pytest.raises(MeasurementError):
+        trim.cells(tmp_path)
+
+
 def test_header_without_temperature_fails(tmp_path):
     garbled = tmp_path / "garbled.spice"
     garbled.write_text((CASES / "header_ss_cold.spice").read_text().replace(".temp -20\n", ""))
     with pytest.raises(MeasurementError):
-        trim.nominal_header(garbled, tmp_path)
+        trim.header_at(garbled, tmp_path)
 
 
 def test_settle_periods_are_not_read():

@@ -26,14 +26,13 @@ was halved (design notes, Loop at the corners). Cf is 45 fF of MIM; the drawn wi
 50 fF, each bit's bottom plates switched to VSS by an NMOS whose width scales with the bit. The DAC
 inverters are lvt with the PMOS n-well on VREFP and take the quantizer's complement outputs
 (DB0 to DB6), so a rising code raises the DAC level and the motional path is negative feedback. In
-trim mode a transmission-gate select drives every inverter from PAT, and an eighth inverter on
-the same references steps 12 fF on N in phase with the DAC, which moves the detector's crossing
-from Cp - Cc = Cf to about 15 to 31 fF by the charge balance; on the drawn core the trim search
-finds it near 177 fF at tt, Cp 1.0 (``doc/notes/trim.rst``).
+trim mode a transmission-gate select drives every inverter from PAT, and a 3.2 um MIM on N,
+grounded by xst while TRIM is high, sets where the trim detector flips (``doc/notes/trim.rst``).
 
 RST clamps E to VCM, shorts N to the feedback node FB and ties the PMOS gates gp1 and gp2 to vbp.
 TRIM_RESET shorts N to FB alone, so that a trim search can empty Cf before each decision without
-touching E. FB is the top of the feedback network (Rf, Cf and both switches) and is a port of its
+touching E, and moves Cf's output plate (cfo) from FB to VCM, so that after each release the TIA
+starts from VCM and not from E's level, which stands 60 to 110 mV away in trim. FB is the top of the feedback network (Rf, Cf and both switches) and is a port of its
 own, which the level above joins to OUT; tia_loop injects between the two. A break at the OTA
 output cuts every path of the loop, while a break at the inverting input would leave the coupling
 from N to E in the drawn core outside it (the first attempt, which read a negative loop gain). N
@@ -58,13 +57,13 @@ VCM             analog    reset level of E, from the quantizer ladder
 RST             input     E to VCM and the TIA at unity gain
 TRIM            input     Rf opened, every DAC inverter driven by PAT
 PAT             input     trim pattern, 25 MHz
-TRIM_RESET      input     Cf shorted alone
+TRIM_RESET      input     Cf shorted, its output plate on VCM
 CC0..CC5        input     Cc code, binary, 50 fF LSB
 VREFP, VREFN    reference DAC levels
 DB0..DB6        input     complement thermometer code from the quantizer
 IBIAS           input     10 uA sunk by the bias block
 N               analog    OTA inverting input and feedback node: Cf, Cc and the replica Cref arm
-FB              analog    top of Rf, Cf and the reset switches, joined to OUT above the bridge
+FB              analog    top of Rf, Cf's output switch and the reset switches, joined to OUT
 =============== ========= =========================================================
 
 Results
@@ -103,8 +102,8 @@ control inverters (NMOS, then PMOS), the DAC select gates and NMOS, the DAC PMOS
 VREFP, the TIA NMOS with the bias NMOS, and the TIA PMOS with the gate reset switches, the bias
 PMOS and the two pseudo-resistor wells. Each terminal rises on a metal3 stub to its net's metal2
 track in the channel above its row. Nets that leave a channel run on metal3 spines at the left
-edge, packed into 39 columns. Rf's four strips stand right of the rows, and the decoupling,
-coupling, Cf and trim-charge MIMs stack at the right edge. The capacitor array sits on top.
+edge, packed into 41 columns. Rf's four strips stand right of the rows, and the decoupling,
+coupling, Cf and trim MIMs stack at the right edge. The capacitor array sits on top.
 
 Matching. The NMOS and PMOS input pairs are each one diffusion with a shared source and fingers
 in ABBA order (four NMOS and eight PMOS fingers a side). The array is 13 x 7 units of 50 fF with
@@ -120,7 +119,7 @@ Figures from one ``signoff run signoff/gouvel_bridge.toml`` on the extracted lay
 =================================== =============================================
 Item                                Result
 =================================== =============================================
-Area (bounding box)                 132.3 x 165.3 um, 21,871 um^2 (limit 22,500)
+Area (bounding box)                 133.6 x 167.1 um, 22,327 um^2 (limit 22,500)
 DRC, KLayout deck and Magic full    0 errors
 LVS, Magic and netgen               match
 Planted fault (replica unit open)   caught by LVS
@@ -131,7 +130,8 @@ core alone with an ideal 10 uA reference and 0.5 pF of load (bench bridge_ac): t
 bandwidth 17.9, 13.7 and 21.2 MHz at tt, ss_cold and ff_hot, against 7 MHz. The three TIA rows of
 the main configuration are in the results above, all on the extracted core.
 
-The script keeps a free track and spine column beside E, FB and the coupled PMOS gates gp1 and gp2,
+The script keeps a free track and spine column beside E, FB, Cf's output plate cfo and the coupled
+PMOS gates gp1 and gp2,
 so that no select or DB line runs beside them: the largest coupling from such a line is 2.7 fF into
 E, 0.9 fF into FB and 0.5 fF into N.
 
@@ -140,7 +140,10 @@ Trim changes
 
 The trim capacitor xct (3.2 um MIM on N, about 23 fF) replaces the trim charge and its PAT-driven
 inverter; its bottom plate is grounded by xst while TRIM is high and floats otherwise. Cf's reset
-switch is 6 um on each side so that N follows E within a few ns before each release. In the
+switch is 6 um on each side so that N follows E within a few ns before each release. Cf's output
+plate cfo reaches FB through a 2 um transmission gate (xswo) that opens with TRIM_RESET, and VCM
+through a 1 um one (xswv) that closes with it; outside trim the gate's 9 kohm at mid-rail puts
+the zero with Cf near 400 MHz. In the
 drawing, the Cc bottom-plate spines and the trim capacitor's take the first columns between VSS
 and N with a free column after N, so no select or PAT line runs beside a plate that can float, and
 the spines of the PMOS gates gp1 and gp2 span the same rows.

@@ -15,11 +15,14 @@ and PAT drives all seven DAC inverters with a square wave of 8 clocks (25 MHz), 
 element's resonance. E floats, so each PAT edge moves it by a share k = Cref / (Cref + Cp + wiring)
 of the DAC span. After each edge the settled TIA output moves by V(E)(1 - (Cp - Cc - Ct)/Cf), where
 Cp - Cc is the residual of the AC run and Ct the trim capacitor, a MIM on N whose bottom plate is
-grounded in trim alone. The detector therefore flips where Cp - Cc is Cf - Ct, less the errors
-below, and Ct is sized so that the flip lies near zero. Both are MIM, so the flip follows the MIM
-corner only through their difference.
+grounded in trim alone. The detector therefore flips where Cp - Cc is Cf + Ct, less the errors
+below, of which the charge that the select and PAT lines couple into the TIA's inputs is the largest
+(about 90 fF at tt, Cp 1.3, 1.62 V, from a run of the extraction without those couplings), and Ct is
+sized so that the flip lies near zero. Both are MIM, so the flip follows the MIM corner only through
+their sum.
 
-Four parts of the macro change in trim so that the reads are settled:
+Five parts of the macro change in trim so that the reads are settled and inside the quantizer's
+range:
 
 - the bias block switches in a second bridge sink (``gouvel_bias``, TRIM), which doubles every
   bridge current and halves the TIA's settling time in a loop whose feedback factor is about 1/50;
@@ -27,6 +30,12 @@ Four parts of the macro change in trim so that the reads are settled:
   Cf and one PAT period after it, so the quantizer reads the TIA's steps about VCM rather than the
   element's DC level;
 - Cf's reset switch is 6 um wide, so N follows E within a few ns before each release;
+- while TRIM_RESET shorts N to FB, Cf's output plate leaves FB for VCM (``xswo``, ``xswv``), so Cf
+  holds VCM less E at the release and the TIA restarts from VCM. E stands 60 to 110 mV from VCM at
+  each release, beyond the VGA's offset correction, and a TIA restarted there put every read near
+  the flip at code 7;
+- the VGA runs at its 6 dB step, 25 mV of TIA output a level, so that the TIA's bow and the release
+  step stay inside the quantizer's range and the reads follow the TIA's difference;
 - the DAC span in trim is 0.56 V, twice the 0 dB step's, so that the charge that the full-swing
   select and PAT lines couple into the TIA's inputs weighs little against the step at E.
 
@@ -42,7 +51,8 @@ Sequence
    the control logic raises TRIM on the clock after trim_start.
 2. PAT starts high for half a half period (2 clocks), then runs at 4 clocks a half: the element's
    motional current starts at its own phase, so the start leaves almost no ringing.
-3. Pre-roll of 4 PAT periods with TRIM_RESET high (Cf shorted alone) and TRIM_ZERO high.
+3. Pre-roll of 4 PAT periods with TRIM_RESET high (Cf shorted, its output plate on VCM) and
+   TRIM_ZERO high.
 4. For each bit from the MSB, with the bit set in the code under test: Cf is released at PAT phase
    7 (the end of a low half), one PAT period settles with TRIM_ZERO still high, two periods are
    read (the last read at phase 1), and one clock later the bit is cleared if the sum of
@@ -60,8 +70,9 @@ Drive
 Item                          Value                     Set by
 ============================= ========================= ==========================================
 DAC span in trim              0.56 V                    the references (``TRIM_SPAN`` of the bench)
-VGA step in trim              18 dB                     ``TRIM_STEP`` of gouvel_control
+VGA step in trim              6 dB                      ``TRIM_STEP`` of gouvel_control
 Trim capacitor Ct             3.2 um MIM, about 23 fF   circuits/gouvel_bridge.spice, layout
+Cf's output plate, shorted    on VCM                    ``xswo``, ``xswv`` of gouvel_bridge
 Bridge current in trim        twice                     gouvel_bias
 Periods per bit               2, after 1 settle period  ``PERIODS_PER_BIT``, ``SETTLE_PERIODS``
 Pre-roll                      4 PAT periods             ``PREROLL_PERIODS``
@@ -81,7 +92,15 @@ rows' ``at``) and mismatch sample:
   CC0 to CC5 and G0 to G3 through dac_bridge models with 100 ps edges and 100 ohm, after 200 ps of
   clock-to-output delay;
 - the residual Cp - Cc of the code found, from the AC run of ``modulator.residual_deck`` at the
-  corner's own supply and temperature.
+  corner's own supply and temperature (row cc_residual), and the least and most of it at the four
+  pairings of 1.62 and 1.98 V with -20 and 85 C (rows cc_residual_held and
+  cc_residual_held_ceiling).
+
+Bench ``trim_cells`` runs the same script with ``--drive cells --no-model``: every logic output
+reaches its pin through a ``sky130_fd_sc_hd__buf_2`` 350 ps after the clock, RST through another
+buf_2, and each D loads a buf_1 input and 5 fF, as a routed sky130hd block would; the search runs
+at 27 C and at 1.62, 1.8 and 1.98 V (``at`` search_vdd, SIGNOFF_SEARCH_VDD), and rows
+trim_cells_floor and trim_cells_ceiling hold the residual at the four pairings inside 0 to 150 fF.
 
 ``benches/measure/trim.py`` reads the search back from the waveforms, one sample just before each
 rising clock edge, as the sequencer sees it: a read at an edge takes the level sampled one edge
@@ -142,24 +161,51 @@ element's Cp alone, so the run shows the settled charge balance without the elem
    and the TIA's output then drifted by about 150 mV. The switch is now 6 um and the VGA's capture
    runs through the settle period; the same code reads 0 against 1 and 2.
 
+10. Standard-cell drive and the supply of the search (bench trim_cells on the circuits of attempt 9):
+    with each pin behind a buf_2, the search at Cp 1.3 found code 34 at tt at 1.8 and 1.98 V
+    (-17.2 fF held) and code 40 at ff_hot (-20.6 fF), where the ideal drive at 1.8 V found 33 and
+    39. Near the flip both reads sat at code 7: Cf, shorted alone, restarts the TIA at E's level at
+    the release, 60 to 110 mV from VCM, and the VGA's correction pair cannot take that level up (its
+    hold node ran to 1.5 to 1.6 V). The bit was then decided where the high read left code 7, and
+    that level moved with the supply and with the pins' edges. Runs with the VGA at 6 or 12 dB,
+    two more settle periods, or the capture ended at the read instant still read code 6 or 7 in
+    the low half.
+11. Trim capacitor of 2.0, 4.2 and 5.0 um, nothing else changed: 4.2 and 5.0 um left only Cp 1.3
+    at 1.98 V failing at tt and ff_hot, 2.0 um failed more cases. The side sets the flip's mean, not
+    its spread over the supply. Not adopted.
+12. Reads kept in range by other routes. The VGA at 6 dB with the release at the end of a high half
+    and no capture: tt, Cp 1.3 passes at 1.8 V and fails at 1.98 V, and with a 0.84 V span every
+    read sits at code 0, since the reads follow E's level at the release. A span of 0.84 or 1.12 V:
+    the TIA-read flip at tt, Cp 1.3 moves 37 and 45 fF from 1.62 to 1.98 V, as at 0.56 V. The same
+    flips without the motional arm move -22, -42 and -67 fF at 1.62, 1.8 and 1.98 V, and by 32 to
+    43 fF with the select and PAT lines' coupling into gp1, gp2, N and E taken out of the extraction;
+    on the schematic bridge the TIA's difference per code grows 1.7 times from 1.62 to 1.98 V. The
+    supply term is the TIA's own settling in trim, not a coupled charge. Not adopted.
+13. Cf's output plate on VCM through the short (variant netlist, then drawn) with the VGA at 6 dB,
+    the capture of attempt 9 kept: near the flip the reads sit at codes 4 to 6 and follow the
+    TIA's difference, and every search of trim_cells at 27 C and 1.62, 1.8 or 1.98 V leaves Cc below
+    Cp. With the trim capacitor at 3.7 or 4.2 um the searches at 1.62 V left up to 164 fF at ss_cold
+    and ff_hot, so it stays at 3.2 um. With the VGA at 12 dB the search at 1.98 V kept code 34 at
+    tt, Cp 1.3. Built.
+
 Flips as built, with the motional arm (``python3 design/trim_flip.py --corner C --cp S --codes ...``,
 defaults as built; TIA read, AC residual in fF, interpolated between the codes either side):
 
 ======= ============ ============ ============
 Corner  Cp x0.7      Cp x1.0      Cp x1.3
 ======= ============ ============ ============
-tt      +31          +19          -13
-ss_cold +41          +35          +21
-ff_hot  +45          +29          +3
+tt      +30          +21          -6
+ss_cold +41          +37          +27
+ff_hot  +38          +37          +10
 ======= ============ ============ ============
 
-Without the motional arm at tt (same runs, ``--no-motional``) the flips are +6, -11 and -43 fF, so
-the element's lag puts 25 to 30 fF into each flip. With TRIM_ZERO held low they are +8 and -52 fF at
-Cp 0.7 and 1.3, so the VGA's capture does not move them. The flips therefore miss the 15 fF that the
-plan asks of the settled charge balance: by the element's lag at every Cp, and at Cp 1.3 by a
-further 40 fF that grows with the capacitance at N and that the variant runs of attempts 5 and 7
-did not show. Their spread over every corner and Cp is 58 fF, which the search's band of one to two
-Cc LSBs above the flip still holds inside 0 to 150 fF.
+Without the motional arm at tt (same runs, ``--no-motional``) the flips are -1, -5 and -34 fF, so
+the element's lag puts 26 to 31 fF into each flip. The flips therefore miss the 15 fF that the plan
+asks of the settled charge balance: by the element's lag at every Cp, and at Cp 1.3 by a further
+about 30 fF that grows with the capacitance at N. Their spread over every corner and Cp is 47 fF,
+and the supply of the search moves them by about 45 fF more (attempt 12), which the search's band of
+one to two Cc LSBs above the flip holds inside 0 to 150 fF in all 27 searches of trim_cells.
+Near the flip the quantizer's decisions follow the sign of the TIA's difference to within one level.
 
 Results
 -------
@@ -223,6 +269,15 @@ TIA slower than the element's bow
 Release before N had settled
    A 1 um Cf reset switch left N behind E at the release, and the TIA drifted by 150 mV through
    the reads. Fix: a 6 um switch and the VGA's capture through the settle period (attempt 9).
+
+Reads clipped at code 7
+   Cf, shorted alone, restarted the TIA at E's level at each release, 60 to 110 mV from VCM and
+   beyond the VGA's offset correction, so at 18 dB both reads sat at code 7 near the flip and each
+   bit was decided where the high read left code 7. That level moved with the supply of the search
+   and with the pins' edges: with standard-cell drive, or at 1.98 V, the searches at Cp 1.3 at tt
+   and ff_hot kept one LSB too many and left Cc above Cp. Fix: Cf's output plate on VCM through the
+   short, and the VGA at 6 dB in trim (attempts 10 to 13); bench trim_cells now runs the search
+   with standard-cell drive at 1.62, 1.8 and 1.98 V.
 
 Slope of a mismatch sample at its limit
    The switches that tie the TIA's and the VGA's coupled gates to their bias under RST added four

@@ -20,7 +20,7 @@ VGA gain in equal 6 dB steps, so the input full scale falls while the loop gain 
 |  ELEC    +--[Cc array]     +-(-)  TIA   +-----> VGA ----+             |
 |  element     CC<5:0>         (+)-- E    OTA   0..18 dB <--------------+
 +--+ (bench)                                   G<3:0>
-     RST: E to VCM, TIA and VGA at unity gain; TRIM_RESET: Cf shorted alone
+     RST: E to VCM, TIA and VGA at unity gain; TRIM_RESET: Cf shorted, its output plate on VCM
      bias: constant-gm with start-up, 10 uA to the bridge and to the VGA
 ```
 
@@ -49,7 +49,7 @@ SystemVerilog model of the loop (element, bridge, TIA, VGA, quantizer, DAC), whi
 | G0 to G3 | input | one-hot VGA setting, 0, 6, 12, 18 dB |
 | CC0 to CC5 | input | Cc code, binary, 50 fF LSB |
 | TRIM, PAT | input | trim mode: Rf opened, every DAC inverter driven by PAT, the trim capacitor grounded, twice the bridge current |
-| TRIM_RESET | input | Cf shorted alone, E left floating |
+| TRIM_RESET | input | Cf shorted, its output plate on VCM; E left floating |
 | TRIM_ZERO | input | the VGA's offset correction takes the TIA's level (trim) |
 | VREFP, VREFN | reference | DAC levels, S0/2^k apart about 0.8 V on TGC step k (S0 = 0.28 V) |
 | VQP, VQN | reference | ladder ends, 1.2 and 0.8 V |
