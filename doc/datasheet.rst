@@ -128,11 +128,14 @@ until the next search. The code is meant to be found once at 27 C and held over 
 temperature. In trim the bridge draws twice its current. A new line starts with RST as below,
 which also restores the VGA's correction for the line.
 
-The search leaves Cp - Cc between 37.6 and 129.0 fF at every corner and Cp scale of 0.7, 1.0 and
+The search leaves Cp - Cc between 61.8 and 130.9 fF at every corner and Cp scale of 0.7, 1.0 and
 1.3 (trim bench, extracted bridge; results below), inside the 0 to 150 fF for which the loop is
-specified. Cp - Cc is read from an AC run at 1 MHz without the motional arm: E is driven from
+specified, and between 45.4 and 132.8 fF when the code is held at the ends of the supply and
+temperature range. With each control pin driven by a sky130_fd_sc_hd__buf_2, as a routed sky130hd
+logic block drives it, and the search run at 27 C and 1.62, 1.8 or 1.98 V, the held residual lies
+between 30.7 and 135.7 fF (bench trim_cells). Cp - Cc is read from an AC run at 1 MHz without the motional arm: E is driven from
 VREFP through every DAC output, and the TIA output is taken against the TIA's own transimpedance
-from N. The element's motional current, which the TIA lags in trim, puts 25 to 30 fF into the
+from N. The element's motional current, which the TIA lags in trim, puts 26 to 31 fF into the
 detector's flip at tt with this element (Lm 1.305 mH); the lag depends on the element's motional
 inductance. Every burst figure below uses the code of its bench's own search after a power-up at
 its corner.
@@ -146,7 +149,7 @@ Results
 -------
 
 Every row of the specification and of the project, from the ``signoff run`` of each
-configuration that ``.ci/run`` made on a clean clone of revision 2659281. The bridge is extracted
+configuration that ``.ci/run`` made on a clean clone of revision d5d17b8. The bridge is extracted
 (capacitance only) wherever it takes part; the bias, VGA
 and quantizer are schematics with estimated wire loads. Model figures come from the
 SystemVerilog loop model, whose parameters are taken at the same corner from block runs on the
@@ -160,7 +163,7 @@ at E.
 The SNR rows (40 dB) are out of reach in this architecture, as the specification's lock records:
 the element's one resonance of Q 5 is the only loop filter, so the in-band noise transfer averages
 only -5 to -9 dB, no loop gain that passes the stability rule gives more than about 40 dB without
-noise, and thermal noise sits near 45 dB. The figures are 36.1 dB at ff_hot, 35.2 dB at tt and 33.7 dB
+noise, and thermal noise sits near 45 dB. The figures are 37.0 dB at ff_hot, 34.8 dB at tt and 33.8 dB
 at ss_cold (model).
 
 Curves

@@ -198,6 +198,10 @@ ss, passives low  0.57              26.1       56.5       0.62                  
 ff, passives high 0.79              18.7       74.0       0.33                    43.9             74.2             0.98        1.15     4.28     
 ================= ================= ========== ========== ======================= ================ ================ =========== ======== =========
 
+After Cf's output switches were drawn, the TIA's columns were run again (``design/crossings.py
+--benches tia_loop tia_ac tia_noise``, same crossings): noise 0.56 to 0.89 pA/rtHz, bandwidth 16.2
+to 32.0 MHz and phase margin 52.3 to 73.4 deg, the least at ss with passives low.
+
 Every figure meets its locked limit at every crossing. Three cases are kept as findings rather
 than rows. At ff, 1.62 V, 85 C the TIA's loop gain at 100 kHz is 38.1 dB against 45.3 dB at tt,
 after its PMOS cascode gate was moved (35.5 dB before); the transimpedance is still 92 kohm and the

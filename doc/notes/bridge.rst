@@ -69,18 +69,19 @@ FB              analog    top of Rf, Cf's output switch and the reset switches, 
 Results
 -------
 
-Figures from one ``signoff run signoff/gouvel.toml`` on the extracted bridge (capacitance only),
+Figures from the ``signoff run signoff/gouvel.toml`` of the clean-clone CI of revision d5d17b8 on
+the extracted bridge (capacitance only),
 benches tia_ac, tia_noise and tia_loop: bias, bridge with the element and Cc code 29, VGA at 6 dB
 as load, E's DC held at VCM by a choke, Rm noiseless in the noise run.
 
 ==================================== ======= ======= ======= ==========
 Figure                               tt      ss_cold ff_hot  Limit
 ==================================== ======= ======= ======= ==========
-Transimpedance at 100 kHz (kohm)     106     141     92
-Transimpedance bandwidth (MHz)       25.3    17.6    31.0    7 or more
+Transimpedance at 100 kHz (kohm)     106     141     91
+Transimpedance bandwidth (MHz)       22.8    16.5    28.2    7 or more
 Input current noise at 5 MHz         0.68    0.70    0.69    1.0 or less
 (pA/rtHz, .noise estimate)
-Loop phase margin (deg)              62.6    58.9    66.6    45 or more
+Loop phase margin (deg)              64.4    57.8    67.8    45 or more
 ==================================== ======= ======= ======= ==========
 
 The transimpedance at ss_cold is 1.33 times its typical value: res_high_po is at its high corner
@@ -127,7 +128,7 @@ Planted fault (replica unit open)   caught by LVS
 
 The bridge's own configuration (``signoff run signoff/gouvel_bridge.toml``) simulates the extracted
 core alone with an ideal 10 uA reference and 0.5 pF of load (bench bridge_ac): transimpedance
-bandwidth 17.9, 13.7 and 21.2 MHz at tt, ss_cold and ff_hot, against 7 MHz. The three TIA rows of
+bandwidth 17.6, 14.2 and 20.8 MHz at tt, ss_cold and ff_hot, against 7 MHz. The three TIA rows of
 the main configuration are in the results above, all on the extracted core.
 
 The script keeps a free track and spine column beside E, FB, Cf's output plate cfo and the coupled

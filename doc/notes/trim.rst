@@ -210,37 +210,43 @@ Near the flip the quantizer's decisions follow the sign of the TIA's difference 
 Results
 -------
 
-Trim bench (``signoff run signoff/gouvel.toml`` on the circuits with the gate-reset switches),
+Trim bench in the ``signoff run signoff/gouvel.toml`` of the clean-clone CI of revision d5d17b8,
 extracted bridge, schematic bias, VGA and quantizer. The search ran at each corner's process, 27 C
-and 1.8 V; the residual is the AC run's at the corner's own supply and temperature. The model's code
-is its own search on the loop model at the same corner and Cp (row trim_model_agreement).
+and 1.8 V with the pins driven from ideal bridges; the residual is the AC run's at the corner's own
+supply and temperature, and the held range its least and most at the four pairings of 1.62 and
+1.98 V with -20 and 85 C. The model's code is its own search on the loop model at the same corner
+and Cp (row trim_model_agreement).
 
-======= ===== ==== ============= =============== ==========
-Corner  Cp    Code Residual (fF) LSBs per Cc LSB Model code
-======= ===== ==== ============= =============== ==========
-tt      x0.7  14   112.3         6.0             12
-tt      x1.0  24   60.2          6.5             22
-tt      x1.3  33   58.6          2.0             31
-ss_cold x0.7  12   89.4          5.5             10
-ss_cold x1.0  19   129.0         2.0             18
-ss_cold x1.3  30   37.6          7.0             26
-ff_hot  x0.7  16   112.5         2.0             16
-ff_hot  x1.0  30   68.3          7.0             27
-ff_hot  x1.3  39   99.2          1.0             38
-======= ===== ==== ============= =============== ==========
+======= ===== ==== ============= ============== =============== ==========
+Corner  Cp    Code Residual (fF) Held (fF)      LSBs per Cc LSB Model code
+======= ===== ==== ============= ============== =============== ==========
+tt      x0.7  14   114.2         110.8 to 125.2 8.0             12
+tt      x1.0  23   106.5         102.4 to 120.4 2.5             22
+tt      x1.3  33   61.8          57.2 to 78.8   1.0             31
+ss_cold x0.7  12   90.8          80.1 to 90.8   3.0             10
+ss_cold x1.0  19   130.9         119.9 to 132.8 2.5             18
+ss_cold x1.3  29   89.6          78.4 to 94.2   1.0             26
+ff_hot  x0.7  16   115.2         92.2 to 115.2  4.0             16
+ff_hot  x1.0  30   74.1          45.4 to 74.1   6.0             27
+ff_hot  x1.3  39   102.9         71.6 to 102.9  2.0             38
+======= ===== ==== ============= ============== =============== ==========
 
-Mismatch samples at tt, Cp 1.0: code 24 in each, 52.4, 56.5 and 87.8 fF, with 7.0, 7.0 and 3.5
-levels per Cc LSB (model codes 22 in each). Ten samples run outside signoff (``signoff sim
-signoff/gouvel.toml trim --corner tt --samples 10 --at cp_scale=1.0``) give 35.9 to 87.8 fF and
-3.5 to 7 levels; the circuits before the gate-reset switches gave 40.0 to 78.3 fF and 4.0 to 7.
+Mismatch samples at tt, Cp 1.0: code 23 in each, 109.2, 81.5 and 100.2 fF, with 2.5, 2.0 and 3.0
+levels per Cc LSB (model codes 22, 21 and 21).
 
-Every case lies inside the locked 0 to 150 fF (cc_residual and cc_residual_mismatch). The project
-row cc_residual_target (75 to 125 fF) holds in four cases of nine: the band that the search leaves
-is one Cc LSB wide and the flips spread over 58 fF. The levels per Cc LSB reach 4 in five cases of
-nine and in two of the three samples: near the flip the low read sits at code 7 and only the high
-read moves, so two neighbouring codes can differ by a single level or a few. The loop model's
-search lands 0 to 4 codes below the transistors' (``doc/notes/model.rst``, Trim). A search with
-its residual takes about 1.3 CPU-minutes in these runs, and the model's part about 0.3 more.
+Bench trim_cells, same run: the 27 searches with standard-cell drive at 1.62, 1.8 and 1.98 V leave
+30.7 to 135.7 fF held at the four pairings. Their codes equal the bench's above or lie one away:
+one more at 1.98 V at tt, Cp 1.0 and at ss_cold, Cp 1.3; one less at 1.62 V at ss_cold, Cp 0.7 and
+at ff_hot, Cp 1.0 and 1.3, and at tt, Cp 1.3 at 1.62 and 1.8 V.
+
+Every case lies inside the locked 0 to 150 fF (cc_residual and cc_residual_mismatch), and so does
+every held residual (cc_residual_held, cc_residual_held_ceiling, trim_cells_floor and
+trim_cells_ceiling). The project row cc_residual_target (75 to 125 fF) holds in six cases of nine:
+the band that the search leaves is one Cc LSB wide and the flips spread over 47 fF. The levels per
+Cc LSB reach 4 in three cases of nine and in none of the samples: at 6 dB a level is 25 mV of TIA
+output, and two neighbouring codes differ by one to eight levels. The loop model's search lands 0 to
+3 codes below the transistors' (``doc/notes/model.rst``, Trim). A search with its residuals takes
+about 1.4 CPU-minutes in these runs, and the model's part about 0.3 more.
 
 Design failures
 ---------------
@@ -286,4 +292,5 @@ Slope of a mismatch sample at its limit
    switches' terminals tied to a rail, and in the earlier draw the switches took it from 6.5 to
    7.0, so the sample, not the switches, sets the figure. It leaves 87.8 fF, the most of ten
    samples, and its high reads beside the flip sit at codes 4 and 3. The earlier circuits' ten
-   samples reached down to 4.0. Not fixed: trim_slope_mismatch is listed, with trim_slope.
+   samples reached down to 4.0. With the VGA at 6 dB in trim (attempt 13) the three samples read
+   2.0 to 3.0. Not fixed: trim_slope_mismatch is listed, with trim_slope.

@@ -65,32 +65,34 @@ parameters from block runs at the same corner, and its noise is an estimate from
 
 | Part | Figures (tt, ss_cold, ff_hot) | Against |
 |---|---|---|
-| Burst, -6 dBFS, 6 dB, transistors, Cc from the bench's own search | tone -8.17, -8.57, -8.20 dBFS; no rail clocks; 1.04 mW at tt | -12 to -3 dBFS; 5 mW |
-| After a power-up from 0 V and 3 us of RST: the bench's search, then the same burst | Cp - Cc 60.2, 129.0, 68.3 fF; tone -8.15, -8.71, -8.31 dBFS; no rail clocks; largest other line -28.0 dBFS or below | 0 to 150 fF; -12 to -3 dBFS; 2%; -20 dBFS |
-| Bursts at 0, 12 and 18 dB | tones -8.4 to -10.8 dBFS, largest other line -22.6 dBFS or below; 18% of clocks at the rails at 18 dB, ff_hot (listed) | -12 to -3 dBFS; -20 dBFS; 2% |
-| Burst at -30 dBFS | tone 1.2, 4.0 and 4.0 dB low (listed) | 2 dB |
-| Model against transistors | 0.33, 0.44, 0.12 dB on the burst's tone | 1 dB |
-| Trim search, transistors | Cp - Cc (read as the datasheet's trim paragraph gives) of 112.3, 60.2, 58.6 fF at tt (Cp 0.7, 1.0, 1.3); 89.4, 129.0, 37.6 at ss_cold; 112.5, 68.3, 99.2 at ff_hot; 52.4 to 87.8 fF over three mismatch samples | 0 to 150 fF |
-| TIA, extracted bridge | noise 0.68, 0.70, 0.69 pA/rtHz, referred to a current into the TIA's inverting input N, with the element (Rm noiseless) and Cref at E; bandwidth 23.9, 16.8, 29.2 MHz; phase margin 66.0, 62.5, 68.8 deg | 1.0; 7; 45 |
+| Burst, -6 dBFS, 6 dB, transistors, Cc from the bench's own search | tone -8.28, -8.58, -7.90 dBFS; no rail clocks; 1.04 mW at tt | -12 to -3 dBFS; 5 mW |
+| After a power-up from 0 V and 3 us of RST: the bench's search, then the same burst | Cp - Cc 63.0, 130.9, 74.1 fF; tone -8.28, -8.60, -8.09 dBFS; no rail clocks; largest other line -30.3 dBFS or below | 0 to 150 fF; -12 to -3 dBFS; 2%; -20 dBFS |
+| Bursts at 0, 12 and 18 dB | tones -8.1 to -9.3 dBFS, largest other line -25.2 dBFS or below; 3.7% of clocks at the rails at 18 dB, ff_hot (listed) | -12 to -3 dBFS; -20 dBFS; 2% |
+| Burst at -30 dBFS | tone 3.5, 4.2 and 2.3 dB low (listed) | 2 dB |
+| Model against transistors | 0.20, 0.06, 0.41 dB on the burst's tone | 1 dB |
+| Trim search, transistors | Cp - Cc (read as the datasheet's trim paragraph gives) of 114.2, 106.5, 61.8 fF at tt (Cp 0.7, 1.0, 1.3); 90.8, 130.9, 89.6 at ss_cold; 115.2, 74.1, 102.9 at ff_hot; 45.4 to 132.8 fF held at the ends of supply and temperature; 81.5 to 109.2 fF over three mismatch samples | 0 to 150 fF |
+| Trim search with standard-cell drive, at 1.62, 1.8 and 1.98 V | Cp - Cc held at the ends of supply and temperature 30.7 to 135.7 fF over 27 searches | 0 to 150 fF |
+| TIA, extracted bridge | noise 0.68, 0.70, 0.69 pA/rtHz, referred to a current into the TIA's inverting input N, with the element (Rm noiseless) and Cref at E; bandwidth 22.8, 16.5, 28.2 MHz; phase margin 64.4, 57.8, 67.8 deg | 1.0; 7; 45 |
 | VGA, schematic | gain error 0.42 dB worst, 0.39 dB over 20 samples; phase margin 63.7 deg worst | 1.5 dB; 45 deg |
-| Offset at the quantizer input | -0.4 to 11.0 mV over 30 samples | 12 mV |
+| Offset at the quantizer input | -0.4 to 10.0 mV over 30 samples | 12 mV |
 | Bias | start-up 1.0 us | 5 us |
-| SNR, model | 35.2, 33.7, 36.1 dB; 33.2 to 37.4 dB over ten mismatch samples at tt | 40 dB (out of reach) |
-| Control logic | 0 failures, 0 unknown outputs; routed with 0 violations; slack 0.304 ns slow, 0.189 ns fast | 0; 0 ns |
-| Bridge layout | 21,871 um^2, DRC clean, LVS match | 22,500 um^2 |
+| SNR, model | 34.8, 33.8, 37.0 dB; 32.6 to 36.3 dB over ten mismatch samples at tt | 40 dB (out of reach) |
+| Control logic | 0 failures, 0 unknown outputs; routed with 0 violations; slack 0.280 ns slow, 0.198 ns fast | 0; 0 ns |
+| Bridge layout | 22,327 um^2, DRC clean, LVS match | 22,500 um^2 |
 
-The figures are those of the `signoff run` in the clean-clone CI of revision 2659281.
+The figures are those of the `signoff run` in the clean-clone CI of revision d5d17b8.
 
 The SNR rows are out of reach in this architecture, and the lock says so: one resonance of Q 5
 as the only loop filter gives an in-band noise transfer of only -5 to -9 dB, no loop gain that
 passes the stability rule gives more than about 40 dB without noise, and thermal noise sits near
 45 dB, so the worst corner stays near 36 dB (design notes, SNR; three recorded attempts). They
-stand unmet with their best figures. The trim detector now reads settled steps, and its search
-leaves Cp - Cc inside 0 to 150 fF at every corner and Cp (``doc/notes/trim.rst``); every burst
-takes the code of its bench's own search, which follows a power-up from 0 V and the datasheet's
-3 us of RST, as does one of the bursts. One mismatch sample's levels per Cc LSB (3.5 against 4)
-fell below the row trim_slope_mismatch once the gate-reset switches changed the mismatch draw, and
-that row is listed again. The 18 dB and -30 dBFS bursts at the corners, the loop model's
+stand unmet with their best figures. The trim search leaves Cp - Cc inside 0 to 150 fF at every
+corner and Cp, also with standard-cell drive on the control pins and at any supply of the search
+from 1.62 to 1.98 V (``doc/notes/trim.rst``); every burst takes the code of its bench's own search,
+which follows a power-up from 0 V and the datasheet's 3 us of RST, as does one of the bursts. In
+trim the VGA runs at 6 dB so that the reads stay in range, and the levels per Cc LSB that the rows
+trim_slope and trim_slope_mismatch ask (4) are not reached at that gain. The 18 dB and -30 dBFS
+bursts, the loop model's
 trim code, the VGA's bandwidth at 18 dB and the other open items are listed with their reasons in
 `signoff/pending`, which CI prints. Only a last line of `SIGNOFF PASS` from `signoff` is signed
 off; the runs end `SIGNOFF OPEN` while items are listed.
@@ -126,26 +128,26 @@ the control logic's benches and flow alone. The datasheet's curves come from
 ## CI time
 
 Measured on this machine (8 cores), user plus system time. The clean-clone `time bash .ci/run` of
-revision 2659281 (shared/ beside it, empty HOME, CI=true) took 17.9 minutes of wall time and 95.5
-CPU-minutes, within the 30 minutes and 200 CPU-minutes asked. The whole `signoff run
-signoff/gouvel.toml` on the same files, outside CI, took 18.2 minutes and 99.5 CPU-minutes. The
-per-run figures below come from `signoff sim` runs of single benches on this machine with two to
-five others running; the last line is the remainder of the clean-clone total.
+revision d5d17b8 (shared/ beside it, empty HOME, CI=true) took 21.8 minutes of wall time and 153.6
+CPU-minutes, within the 30 minutes and 200 CPU-minutes asked. The per-run figures below come from
+`signoff sim` runs of single benches on this machine with two to seven others running; the last
+line is the remainder of the clean-clone total.
 
 | Runs | Count | Each (CPU-min) | Total (CPU-min) |
 |---|---|---|---|
 | burst: its own trim search after a power-up, six bursts one after another, the model's burst; three corners | 3 | about 15 | 45 |
-| trim: search, residual, the model's block runs and search; 9 Cp cases and 3 samples | 12 | about 1.6 | 19 |
+| trim: search, residual at five conditions, the model's block runs and search; 9 Cp cases and 3 samples | 12 | about 1.6 | 19 |
+| trim_cells: search with standard-cell drive and residual at five conditions; 9 Cp cases at 3 supplies | 27 | about 1.4 | 38 |
 | model: block runs and the loop model; 3 corners, 10 samples, 3 runs of its fault | 16 | about 1.2 | 19 |
-| comparator, flow, offset, vga_ac, vga_loop, tia decks, startup, logic, faults, pytest, layout, d_cosim build, bridge configuration | | | about 12 |
-| total | | | 95.5 |
+| the rest (comparator, flow, offset, vga_ac, vga_loop, tia decks, startup, logic, faults, pytest, layout, d_cosim build, bridge configuration): the remainder of the total | | | 33 |
+| total | | | 153.6 |
 
 In the burst bench the 3 us of RST after each of its two power-ups costs about 1.4 CPU-minutes a
 corner, since the 100 ps step bound sets the count of timepoints while nothing moves. A trim search
 runs at about 14 timepoints per ns, since the deck keeps ngspice's trtol at 7 (an XSPICE device cuts
 it to 1 unless xtrtol is set). The burst bench runs its bursts one after another within the one core
 that signoff gives a command, so its three corners set the wall time (about 15 minutes each); on 2
-cores the total CPU time sets it, about 50 minutes (an estimate from this total, not run).
+cores the total CPU time sets it, about 80 minutes (an estimate from this total, not run).
 
 ## Tools
 
