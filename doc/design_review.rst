@@ -248,9 +248,9 @@ extracted layout.
        half length, release at the end of a low half and one settle period, 0.56 V span, a 6 um
        Cf reset switch.
      - Flip runs (``design/trim_flip.py``, extracted core) at tt, ss_cold and ff_hot, Cp 0.7, 1.0
-       and 1.3: flips between -13 and +45 fF; the element's lag puts 25 to 30 fF into each flip at
-       tt, and at Cp 1.3 a further 40 fF follows the capacitance at N, more than the 15 fF planned
-       (listed as trim_flip_error). Searches: 39.4 to 131.5 fF of
+       and 1.3: flips between -6 and +41 fF; the element's lag puts 26 to 31 fF into each flip at
+       tt, and at Cp 1.3 a further 30 fF follows the capacitance at N, more than the 15 fF planned
+       (listed as trim_flip_error). Searches: 61.8 to 130.9 fF of
        residual in all nine cases (cc_residual); mismatch samples in cc_residual_mismatch.
    * - U2
      - The model's trim disagrees with the transistors'.
