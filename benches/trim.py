@@ -215,6 +215,13 @@ def held_residual(folder, models, cp_scale, code, name="residual"):
     return residual(*modulator.read_residual(work), 1e6)
 
 
+def held_range(found):
+    """Least and most of the held residuals."""
+    if not found:
+        raise MeasurementError("no held residual to judge")
+    return min(found.values()), max(found.values())
+
+
 def held_extremes(folder, header, netlist, cp_scale, code):
     """Cp - Cc with the code held at each pairing of the specification's supply and temperature ends."""
     found = {}
@@ -285,8 +292,9 @@ def main():
     print(f"residual_ff = {left * 1e15:.1f}")
     for (temp, supply), value in extremes.items():
         print(f"# held at {temp} C, {supply} V: {value * 1e15:.1f} fF")
-    print(f"residual_held_min_ff = {min(extremes.values()) * 1e15:.1f}")
-    print(f"residual_held_max_ff = {max(extremes.values()) * 1e15:.1f}")
+    least, most = held_range(extremes)
+    print(f"residual_held_min_ff = {least * 1e15:.1f}")
+    print(f"residual_held_max_ff = {most * 1e15:.1f}")
     print(f"quantizer_lsb_per_cc_lsb = {per_code:.2f}")
     if args.no_model:
         return

@@ -249,3 +249,15 @@ def test_settle_skips_the_first_period_not_the_last():
     assert settled.highs == whole.highs[1:]
     assert settled.lows == whole.lows[1:]
     assert settled.highs != whole.highs[:2]
+
+
+def test_held_range_takes_the_least_and_the_most():
+    low, high = -17.2e-15, 5.2e-15
+    assert trim.held_range({(-20, 1.62): low, (85, 1.98): high}) == (low, high)
+    assert trim.held_range({(85, 1.98): high, (-20, 1.62): low}) == (low, high)
+    assert trim.held_range({(-20, 1.62): 60e-15, (-20, 1.98): 130e-15, (85, 1.62): 90e-15}) == (60e-15, 130e-15)
+
+
+def test_held_range_without_residuals_fails():
+    with pytest.raises(MeasurementError):
+        trim.held_range({})
