@@ -30,12 +30,6 @@ LEVELS = 8
 SOURCES = {"vdd": "vdd", "vrefp": "refp", "vrefn": "refn", "vqp": "qp", "vqn": "qn"}
 
 
-def models():
-    return "\n".join([f".include {os.environ['SIGNOFF_HEADER']}",
-                      f".include {os.environ['SIGNOFF_NETLIST']}",
-                      f".include {modulator.ROOT / 'circuits/gouvel.spice'}"])
-
-
 def burst_start(power_up):
     return POWER_UP_BURST_START if power_up else BURST_START
 
@@ -53,7 +47,7 @@ def burst_deck(code, gain_db, level_dbfs, power_up=False):
     saves = " ".join([f"v(d{k})" for k in range(LEVELS - 1)] + [f"v({node})" for node in SOURCES.values()]
                      + [f"i({source})" for source in SOURCES])
     return f"""burst at the {gain_db} dB setting, {level_dbfs} dBFS, Cc code {code}{", after a power-up" if power_up else ""}
-{models()}
+{modulator.models()}
 {modulator.references(span, ramp=ramp)}
 {modulator.clock()}
 * reset until {reset_end * 1e9:.0f} ns
@@ -130,7 +124,7 @@ def main():
         (folder / "trim").mkdir(exist_ok=True)
         code, _, _ = trim.search(folder / "trim", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], 1.0,
                                  power_up=True)
-        expected = trim.held_residual(folder, models(), 1.0, code)
+        expected = trim.held_residual(folder, modulator.models(), 1.0, code)
         with ThreadPoolExecutor(jobs()) as pool:
             runs = [pool.submit(run_burst, folder / (name.rstrip("_") or "step6"), code, gain, level, power_up)
                     for name, gain, level, power_up in cases]

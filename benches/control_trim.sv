@@ -14,7 +14,6 @@ module control_trim;
 
     localparam int PERIODS_PER_BIT = 2;
     localparam int PREROLL_PERIODS = 4;
-    localparam logic [1:0] TRIM_STEP = 2'd1;
     // the sequencer's own timing, which gouvel_control does not pass through
     localparam int HALF_PERIOD = 4;
     localparam int RELEASE_PHASE = 7;
@@ -41,8 +40,7 @@ module control_trim;
 
     gouvel_control #(
         .PERIODS_PER_BIT(PERIODS_PER_BIT),
-        .PREROLL_PERIODS(PREROLL_PERIODS),
-        .TRIM_STEP(TRIM_STEP)
+        .PREROLL_PERIODS(PREROLL_PERIODS)
     ) dut (.*);
 
     // the bench's own drive for the probe
@@ -59,7 +57,7 @@ module control_trim;
     gouvel_loop_model model (
         .clock(clock),
         .reset(model_reset),
-        .gain(probing ? 4'b0001 << TRIM_STEP : gain),
+        .gain(probing ? 4'b0001 << dut.TRIM_STEP : gain),
         .trim(probing ? probe_trim : trim),
         .trim_reset(probing ? probe_trim_reset : trim_reset),
         .trim_zero(probing ? probe_trim_zero : trim_zero),
@@ -147,7 +145,7 @@ module control_trim;
     logic       gain_checked = 1'b0;
 
     always_ff @(posedge clock) begin
-        gain_expected <= 4'b0001 << (trim ? TRIM_STEP : tgc_step);
+        gain_expected <= 4'b0001 << (trim ? dut.TRIM_STEP : tgc_step);
         gain_checked <= reset_n && !probing;
     end
 

@@ -1,4 +1,5 @@
 """Deck pieces for runs of the whole modulator, shared by the burst bench and the design runs."""
+import os
 import subprocess
 from pathlib import Path
 
@@ -53,12 +54,22 @@ vhigh high 0 {level("{vdd}", ramp)}
 """
 
 
-def reset(end, ramp=None):
-    """RST through 100 ohm: high from the start, or from a power-up with the supply, until end."""
+def reset(end, ramp=None, buffer=None):
+    """RST through 100 ohm, or through the given buffer cell: high from the start, or from a power-up
+    with the supply, until end."""
     start = "0 {vdd}" if ramp is None else f"0 0 {ramp} {{vdd}}"
+    pin = "rrst rst_s rst 100" if buffer is None else f"xbuf_rst rst_s 0 0 vdd vdd rst {buffer}"
     return f"""vrst rst_s 0 pwl({start} {end} {{vdd}} {end + 0.1e-9} 0)
-rrst rst_s rst 100
+{pin}
 """
+
+
+def models(header=None, netlist=None):
+    """The corner's models, the cells and the top netlist; header and netlist stand for SIGNOFF_HEADER
+    and SIGNOFF_NETLIST where given."""
+    return "\n".join([f".include {header or os.environ['SIGNOFF_HEADER']}",
+                      f".include {netlist or os.environ['SIGNOFF_NETLIST']}",
+                      f".include {ROOT / 'circuits/gouvel.spice'}"])
 
 
 def clock():

@@ -98,29 +98,25 @@ def drive(drive_kind, folder, drivers, release, ramp):
     """The logic outputs, RST and the loads on D: pad drivers of 100 ohm behind ideal edges, or the
     standard cells of a routed logic block."""
     quantizer = [f"d{k}" for k in range(LEVELS - 1)]
-    if drive_kind == "bridges":
-        return "\n".join([
-            f".model control d_cosim(simulation=\"{LIBRARY}\" delay={LOGIC_DELAY})",
-            "* pad drivers of the logic outputs, 100 ohm",
-            f"adrive [{drivers}] [{' '.join(f'{n}_s' for n in OUTPUTS)}] drive",
-            f".model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 t_rise={LOGIC_EDGE} t_fall={LOGIC_EDGE})",
-            *[f"r{n} {n}_s {n} 100" for n in OUTPUTS],
-            f"* reset: E on VCM until {release * 1e9:.0f} ns",
-            modulator.reset(release, ramp),
-            *[f"cd{k} {d} 0 5f" for k, d in enumerate(quantizer)]])
-    if drive_kind == "cells":
-        return "\n".join([
-            f".include {cells(folder)}",
-            f".model control d_cosim(simulation=\"{LIBRARY}\" delay={CELL_DELAY})",
-            "* the block's flip-flops into a buf_2 on each output pin",
-            f"adrive [{drivers}] [{' '.join(f'{n}_q' for n in OUTPUTS)}] drive",
-            f".model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 t_rise={LOGIC_EDGE} t_fall={LOGIC_EDGE})",
-            *[f"xbuf_{n} {n}_q 0 0 vdd vdd {n} {CELL_DRIVER}" for n in OUTPUTS],
-            f"* reset through a buf_2: E on VCM until {release * 1e9:.0f} ns",
-            modulator.reset(release, ramp).replace("rrst rst_s rst 100", f"xbuf_rst rst_s 0 0 vdd vdd rst {CELL_DRIVER}"),
-            "* each D into a buf_1 input and 5 fF of wire",
-            *[f"xload_{d} {d} 0 0 vdd vdd {d}_b {CELL_LOAD}\ncd{k} {d} 0 5f" for k, d in enumerate(quantizer)]])
-    raise MeasurementError(f"unknown drive {drive_kind}: bridges or cells")
+    if drive_kind not in ("bridges", "cells"):
+        raise MeasurementError(f"unknown drive {drive_kind}: bridges or cells")
+    cells_drive = drive_kind == "cells"
+    lines = [f".include {cells(folder)}"] if cells_drive else []
+    lines += [f".model control d_cosim(simulation=\"{LIBRARY}\" delay={CELL_DELAY if cells_drive else LOGIC_DELAY})",
+              "* the block's flip-flops into a buf_2 on each output pin" if cells_drive
+              else "* pad drivers of the logic outputs, 100 ohm",
+              f"adrive [{drivers}] [{' '.join(f'{n}_s' for n in OUTPUTS)}] drive",
+              f".model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef=0 t_rise={LOGIC_EDGE} t_fall={LOGIC_EDGE})"]
+    lines += [f"xbuf_{n} {n}_s 0 0 vdd vdd {n} {CELL_DRIVER}" if cells_drive else f"r{n} {n}_s {n} 100" for n in OUTPUTS]
+    lines += [f"* reset{' through a buf_2' if cells_drive else ''}: E on VCM until {release * 1e9:.0f} ns",
+              modulator.reset(release, ramp, CELL_DRIVER if cells_drive else None)]
+    if cells_drive:
+        lines.append("* each D into a buf_1 input and 5 fF of wire")
+    for k, d in enumerate(quantizer):
+        if cells_drive:
+            lines.append(f"xload_{d} {d} 0 0 vdd vdd {d}_b {CELL_LOAD}")
+        lines.append(f"cd{k} {d} 0 5f")
+    return "\n".join(lines)
 
 
 def reset_end(start):
@@ -227,9 +223,8 @@ def held_extremes(folder, header, netlist, cp_scale, code):
     found = {}
     for temp in HOLD_TEMPERATURES:
         for vdd in HOLD_SUPPLIES:
-            text = "\n".join([f".include {header_at(header, folder, temp, vdd)}", f".include {netlist}",
-                              f".include {modulator.ROOT / 'circuits/gouvel.spice'}"])
-            found[(temp, vdd)] = held_residual(folder, text, cp_scale, code, f"residual_{temp}C_{vdd}V")
+            found[(temp, vdd)] = held_residual(folder, modulator.models(header_at(header, folder, temp, vdd), netlist),
+                                               cp_scale, code, f"residual_{temp}C_{vdd}V")
     return found
 
 
@@ -254,12 +249,6 @@ def model_search(folder, header, cp_scale):
     return code, table, cpu_seconds() - start
 
 
-def models():
-    return "\n".join([f".include {os.environ['SIGNOFF_HEADER']}",
-                      f".include {os.environ['SIGNOFF_NETLIST']}",
-                      f".include {modulator.ROOT / 'circuits/gouvel.spice'}"])
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--drive", default="bridges", choices=["bridges", "cells"],
@@ -278,7 +267,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     try:
         code, found, per_code = search(folder, header, netlist, cp_scale, drive_kind=args.drive, vdd=vdd)
-        left = held_residual(folder, models(), cp_scale, code)
+        left = held_residual(folder, modulator.models(), cp_scale, code)
         extremes = held_extremes(folder, header, netlist, cp_scale, code)
         if not args.no_model:
             model_code, table, model_cpu = model_search(folder, header, cp_scale)

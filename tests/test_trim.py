@@ -261,3 +261,15 @@ def test_held_range_takes_the_least_and_the_most():
 def test_held_range_without_residuals_fails():
     with pytest.raises(MeasurementError):
         trim.held_range({})
+
+
+def test_models_include_the_header_the_cells_and_the_top(tmp_path):
+    lines = trim.modulator.models(tmp_path / "h.spice", tmp_path / "n.spice").splitlines()
+    assert lines == [f".include {tmp_path / 'h.spice'}", f".include {tmp_path / 'n.spice'}",
+                     f".include {trim.modulator.ROOT / 'circuits/gouvel.spice'}"]
+
+
+def test_reset_reaches_rst_through_a_resistor_or_a_buffer():
+    assert "rrst rst_s rst 100" in trim.modulator.reset(1e-6)
+    buffered = trim.modulator.reset(1e-6, buffer="sky130_fd_sc_hd__buf_2")
+    assert "xbuf_rst rst_s 0 0 vdd vdd rst sky130_fd_sc_hd__buf_2" in buffered and "rrst" not in buffered

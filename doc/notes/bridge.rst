@@ -166,6 +166,9 @@ Design failures met
   row and in the switch channels. Giving them the outermost tracks cut it to 25 fF. With 25 fF
   left, a loop break between N and the OTA's input read a negative loop gain, so the break moved
   to the OTA output (ports OUT and FB), which every path of the loop crosses.
+- Cf's output plate cfo was first drawn as an ordinary net: a select line ran beside it (3.6 fF)
+  and its spine beside Rf's node (6.8 fF), and the TIA's bandwidth fell 17% (19.8 MHz at tt). cfo
+  is FB outside trim, so it now keeps a free place beside it as FB does: 22.8 MHz.
 - A select line and a DB line ran beside FB (3.9 and 1.6 fF) and kicked the TIA output at every
   code change; the first fix moved a select line beside gp1 (3.2 fF). E, FB, gp1 and gp2 now keep
   a free track and spine column beside them.
