@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG = signoff/gouvel.toml
 
-.PHONY: check test signoff layout cosim extract layout-picture burst packages gmid calibration loop headroom dac-settling balance quantizer-check power-up logic flow clean
+.PHONY: check test signoff layout cosim extract layout-picture burst packages gmid calibration loop headroom dac-settling balance quantizer-check power-up small-echo logic flow clean
 
 # the README's test command, also run by CI
 check: test signoff
@@ -78,6 +78,16 @@ quantizer-check:
 power-up: extract
 	cd design && $(PYTHON) power_up.py tt ss_cold ff_hot
 	cd design && $(PYTHON) power_up.py ss_cold --ramp 1e-6
+
+# the -30 dBFS burst against an offset at the quantizer input, tt, on the transistors with the burst
+# bench's code and on the loop model with the parameters of make burst's model run; about 17 CPU-minutes
+SMALL_ECHO_OFFSETS = -7.5 -5 -2.5 -1 0 1 2.5 5
+SMALL_ECHO_PARAMETERS = build/signoff/gouvel.sim.burst/spec/burst/tt/model/parameters.txt
+small-echo: extract
+	$(PYTHON) design/small_echo.py transistors --code 24 --offsets $(SMALL_ECHO_OFFSETS) --workers 4 --keep build/small_echo/transistors
+	$(PYTHON) design/small_echo.py model --code 24 --parameters $(SMALL_ECHO_PARAMETERS) --offsets $(SMALL_ECHO_OFFSETS) --keep build/small_echo/model
+	$(PYTHON) design/small_echo.py model --code 24 --parameters $(SMALL_ECHO_PARAMETERS) --offsets $(SMALL_ECHO_OFFSETS) --servo 0.5 --keep build/small_echo/servo
+	$(PYTHON) design/small_echo.py model --code 24 --parameters $(SMALL_ECHO_PARAMETERS) --offsets $(SMALL_ECHO_OFFSETS) --dither 12.5 --keep build/small_echo/dither
 
 # control logic: its Icarus benches; its OpenROAD flow with the slack at the slow and fast corners
 logic:

@@ -34,10 +34,11 @@ def burst_start(power_up):
     return POWER_UP_BURST_START if power_up else BURST_START
 
 
-def burst_deck(code, gain_db, level_dbfs, power_up=False):
+def burst_deck(code, gain_db, level_dbfs, power_up=False, top=None):
     """One burst from the DC operating point with RST high, or from a power-up: every source ramps from
     0 V, the transient starts from the operating point with all of them at 0 V, so no node starts at its
-    working level, and RST is held through the ramp and the datasheet's wait."""
+    working level, and RST is held through the ramp and the datasheet's wait. top stands for the macro's
+    top netlist where given."""
     span = modulator.constants.span(gain_db)
     amplitude = span / 2 * modulator.CREF / (modulator.CREF + modulator.CP) * 10 ** (level_dbfs / 20)
     ramp = modulator.POWER_RAMP if power_up else None
@@ -47,7 +48,7 @@ def burst_deck(code, gain_db, level_dbfs, power_up=False):
     saves = " ".join([f"v(d{k})" for k in range(LEVELS - 1)] + [f"v({node})" for node in SOURCES.values()]
                      + [f"i({source})" for source in SOURCES])
     return f"""burst at the {gain_db} dB setting, {level_dbfs} dBFS, Cc code {code}{", after a power-up" if power_up else ""}
-{modulator.models()}
+{modulator.models(top=top)}
 {modulator.references(span, ramp=ramp)}
 {modulator.clock()}
 * reset until {reset_end * 1e9:.0f} ns
@@ -86,10 +87,10 @@ def jobs():
     return int(text)
 
 
-def run_burst(folder, code, gain_db, level_dbfs, power_up=False):
-    """One burst; returns the codes and the figures of its output."""
+def run_burst(folder, code, gain_db, level_dbfs, power_up=False, top=None):
+    """One burst; returns the figures of its output and its power."""
     folder.mkdir(exist_ok=True)
-    modulator.run_ngspice(folder, "burst.sp", burst_deck(code, gain_db, level_dbfs, power_up))
+    modulator.run_ngspice(folder, "burst.sp", burst_deck(code, gain_db, level_dbfs, power_up, top))
     start = burst_start(power_up)
     columns = ["time"] + [f"v(d{k})" for k in range(LEVELS - 1)] + [f"v({n})" for n in SOURCES.values()] \
         + [f"i({s})" for s in SOURCES]

@@ -511,9 +511,10 @@ def write_parameters(path, table):
 
 # the loop model in Icarus
 
-def compile_model(folder, bench):
-    """Compile the model with one of its benches into folder; returns the vvp file."""
-    sources = sorted(str(p) for p in MODEL.glob("gouvel_*_model.sv")) + [str(MODEL / f"{bench}.sv")]
+def compile_model(folder, bench, source=MODEL):
+    """Compile the model with one of its benches into folder, from source (a copy of model/ for a design
+    run's variant); returns the vvp file."""
+    sources = sorted(str(p) for p in Path(source).glob("gouvel_*_model.sv")) + [str(Path(source) / f"{bench}.sv")]
     if bench == "gouvel_trim_bench":
         sources += [str(ROOT / "rtl" / name) for name in
                     ("gouvel_tgc_decode.sv", "gouvel_trim_sequencer.sv", "gouvel_control.sv")]
@@ -549,14 +550,14 @@ def full_scale(step_db):
 
 
 def loop_codes(folder, program, parameters, name, step_db, code, clocks, level_dbfs, tone_hz, cp_scale=1.0,
-               tone_start=0.0, seed=SEED):
+               tone_start=0.0, seed=SEED, noiseless=False):
     """Closed-loop run: edge times (s) and codes, one a clock after RST."""
     output = Path(folder) / f"{name}.txt"
     arguments = [f"+parameters={parameters}", f"+clocks={clocks}", f"+reset_clocks={RESET_CLOCKS}",
                  f"+step={STEPS_DB.index(step_db)}", f"+cc_code={code}", f"+codes={output}", f"+cp_scale={cp_scale}",
                  f"+tone_amplitude={full_scale(step_db) * 10 ** (level_dbfs / 20):.6e}",
                  f"+tone_frequency={tone_hz:.6e}", f"+tone_start={tone_start:.6e}", f"+seed={seed}"]
-    run_vvp(program, arguments, Path(folder) / f"{name}.log")
+    run_vvp(program, arguments + (["+noiseless"] if noiseless else []), Path(folder) / f"{name}.log")
     try:
         data = np.loadtxt(output, ndmin=2)
     except ValueError as error:

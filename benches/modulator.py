@@ -64,12 +64,12 @@ def reset(end, ramp=None, buffer=None):
 """
 
 
-def models(header=None, netlist=None):
+def models(header=None, netlist=None, top=None):
     """The corner's models, the cells and the top netlist; header and netlist stand for SIGNOFF_HEADER
-    and SIGNOFF_NETLIST where given."""
+    and SIGNOFF_NETLIST where given, and top for the macro's own top netlist."""
     return "\n".join([f".include {header or os.environ['SIGNOFF_HEADER']}",
                       f".include {netlist or os.environ['SIGNOFF_NETLIST']}",
-                      f".include {ROOT / 'circuits/gouvel.spice'}"])
+                      f".include {top or ROOT / 'circuits/gouvel.spice'}"])
 
 
 def clock():

@@ -77,3 +77,11 @@ def test_search_after_a_power_up_holds_reset_through_the_wait(tmp_path):
     start = points(source(deck, "vstart"))
     assert start[1][0] == pytest.approx(trim.POWER_UP_START)
     assert "uic" not in deck
+
+
+def test_burst_takes_another_top_netlist_in_place_of_the_macro_s():
+    own = burst.burst_deck(24, 6, -30.0)
+    assert f".include {modulator.ROOT / 'circuits/gouvel.spice'}" in own
+    other = burst.burst_deck(24, 6, -30.0, top="offset.spice")
+    assert ".include offset.spice" in other and "circuits/gouvel.spice" not in other
+    assert other.replace(".include offset.spice", f".include {modulator.ROOT / 'circuits/gouvel.spice'}") == own

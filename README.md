@@ -120,7 +120,8 @@ Design runs, whose results are kept in `doc/design_notes.rst`: `make calibration
 whole modulator at every corner, step, Cp and residual, about 25 CPU-minutes) and `make loop` (the
 calibrated stability table, bursts and SNR), `python3 design/crossings.py` (the short benches at the
 crossings of the ranges), `make headroom`, `make dac-settling`, `make balance`,
-`make quantizer-check`, `make power-up`, `make layout-picture` and `make gmid`. `make logic` and `make flow` run
+`make quantizer-check`, `make power-up`, `make small-echo` (the -30 dBFS burst against an offset at the
+quantizer input), `make layout-picture` and `make gmid`. `make logic` and `make flow` run
 the control logic's benches and flow alone. The datasheet's curves come from
 `design/datasheet_curves.py` (the loop model at tt), `design/plot_residual.py` and
 `design/datasheet_table.py` (the results table, from the values of the signoff runs).
