@@ -189,7 +189,9 @@ The SNR does not fall steadily with the input level. Below about -20 dBFS on eac
 falls into idle patterns, and on the 0 dB step the code stands still below -30 dBFS: the loop has
 no DC feedback, so the charge left on E at the end of RST and the VGA's offset hold the quantizer
 input on one side of a threshold. The -30 dBFS burst on transistors shows the same behaviour
-(row burst_small).
+(row burst_small): at tt its reading moves from 7.6 dB low to 1.1 dB high for offsets of -5 to
++5 mV at the quantizer input, about the comparators' own spread (sigma 3.9 mV), and from -7.5 mV
+the code does not move (``make small-echo``, transistors).
 
 .. figure:: datasheet_residual.png
 

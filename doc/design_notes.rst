@@ -377,21 +377,49 @@ level was registered at the input and the decision given a clock of its own.
 Transistor results
 ------------------
 
-The signoff run of ``.ci/run`` gives the figures in the datasheet, with the bridge extracted. The
-burst bench takes the Cc code nearest 100 fF at its own corner from two AC runs of the bridge
-(100.8, 121.3 and 114.6 fF at tt, ss_cold and ff_hot). With the trim search's code instead (code
-18, 340.3 fF at tt; code 16, 313.2 fF at ss_cold) the tt bursts at 12 and 18 dB carried lines of
--17.9 and -18.1 dBFS and the 18 dB burst sat on the rails in 15% of clocks, and the ss_cold 6 dB
-burst's line rose to -19.8 dBFS; the bench keeps the stand-in until the search meets cc_residual.
-The five bursts of a corner run side by side after one pair of AC runs, and the loop model runs on
-the 6 dB burst's stimulus (agreement 0.45, 0.13 and 0.64 dB). At tt and ss_cold every burst at 0, 6, 12 and 18 dB stays off
-the rails with its largest other line at -27 dBFS or below; the ss_cold lines near 10 MHz of the
-first build are gone. At ff_hot the 12 and 18 dB bursts carry a line near 10 MHz (-15.0 and
--13.3 dBFS) and the 18 dB burst sits on the rails in 29% of clocks; the 6 dB burst there passes its
-line row by 0.1 dB (-20.1 dBFS near 10 MHz), and its code dips to 1 below each negative peak. The -30 dBFS burst reads
-2.0 dB high at tt, 0.7 dB low at ss_cold and 3.9 dB low at ff_hot, and at ss_cold carries a line at
--16.6 dBFS near 8.5 MHz, an idle pattern of the codes 3 and 4. Power while converting is 1.04 mW at
-tt. Each burst runs 5 to 8 minutes on one core of this machine with the others side by side.
+The signoff run of ``.ci/run`` gives the figures in the datasheet, with the bridge extracted; those
+below come from the burst bench in the clean-clone CI of d5d17b8. Each corner's bench runs the trim
+search after a power-up (codes 24, 19 and 30 at tt, ss_cold and ff_hot), then six bursts side by
+side, and the loop model on the 6 dB burst's stimulus (agreement 0.20, 0.06 and 0.41 dB). The
+-6 dBFS bursts read -7.9 to -9.3 dBFS on every step and corner, about 2.3 dB below the input on the
+6 dB step, as the model's own burst does (-8.47 dBFS at tt): that is the loop's signal transfer at
+5 MHz. No burst sits on the rails but the 18 dB burst at ff_hot (3.67% of clocks), and on the
+-6 dBFS bursts the largest other line from 1.7 to 25 MHz is -25.2 dBFS or below. The -30 dBFS
+burst reads 3.5, 4.2 and 2.3 dB low, and at ss_cold carries a line of -16.5 dBFS near 8.5 MHz, an
+idle pattern of the codes 3 and 4. Power while converting is 1.04 mW at tt.
+
+Small echoes
+~~~~~~~~~~~~
+
+The loop has no DC feedback, so after RST the code stands on one level (4 at tt) until the tone,
+about 8 mV at the quantizer input on the 6 dB step, carries the input across the centre threshold.
+``make small-echo`` (``design/small_echo.py``) runs the -30 dBFS burst at tt with code 24 and a DC
+source between the VGA's output and the quantizer's input, one transistor run per offset, and the
+same burst on the loop model with every threshold moved (the parameters of the burst bench's model
+run at tt in the clean-clone CI of f7cee00, noiseless and over 40 seeds of Rm's and the TIA's noise).
+Tone error in dB, or the count of the 40 seeds outside 2 dB:
+
+============================================ ====== ====== ====== ====== ====== ====== ====== ======
+Offset at the quantizer input (mV)           -7.5   -5     -2.5   -1     0      +1     +2.5   +5
+============================================ ====== ====== ====== ====== ====== ====== ====== ======
+Transistors, extracted bridge                frozen -3.74  +1.09  -2.23  -3.50  -0.08  -7.56  -5.33
+Transistors, the drawing of 5515e3f                 -2.58  +0.63  -1.36  -1.16  -2.10  -1.92
+Model, seeds outside (frozen)                40(40) 40(40) 21(8)  15(1)  10     18     15     27
+Model with a servo, seeds outside            9      5      7      4      3      6      6      13
+Model with an fs/2 dither, seeds outside     13     14     31     40     40     40     40     40
+============================================ ====== ====== ====== ====== ====== ====== ====== ======
+
+The reading is a draw on a millivolt, well inside the comparators' own offset (sigma 3.9 mV): on
+both drawings a step of 1 mV takes it across the 2 dB limit, and the earlier drawing's pass at tt
+was one such draw. An offset inside a quarter LSB, which the plan took to be enough, is therefore
+not. The plan names two ways to keep the quantizer moving, and the model tried both; neither is
+built. A servo that moves the quantizer input 0.5 mV a clock against the centre comparator's
+decision ends the freeze, and the mean reading is then -0.9 to -1.6 dB with 0.8 to 1.0 dB rms over
+the seeds. That spread is the in-band noise of this loop in a 0.6 us window (snr is out of reach),
+so 3 to 13 of 40 seeds still miss. The plan's example of a dither, the centre threshold moved
+12.5 mV up and down on alternate clocks, widens the dead zone instead: the code alternates between
+3 and 4 whatever a small tone does, which reads 4.9 to 22 dB low from -1 mV on. The transistor
+runs take about 11 CPU-minutes, the model runs about 6.
 
 Design failures
 ---------------

@@ -151,9 +151,10 @@ extracted layout.
      - The loop freezes at idle and a -30 dBFS burst reads 1.9 dB low.
      - serious
      - T2 and T3 bring the offset at the quantizer input under a quarter LSB.
-     - Row burst_small (-30 dBFS at 6 dB, every corner): the tone reads 2.0 dB high at tt, 0.7 dB low at ss_cold and
-       3.9 dB low at ff_hot, so the row misses at tt and ff_hot and is pending; no burst freezes
-       on one code.
+     - Row burst_small (-30 dBFS at 6 dB, every corner): 3.5, 4.2 and 2.3 dB low at tt, ss_cold
+       and ff_hot (clean-clone CI of d5d17b8), listed. An offset under a quarter LSB is not
+       enough: at tt a step of 1 mV at the quantizer input moves the reading across the limit
+       (``make small-echo``, transistors; design notes, Small echoes).
    * - T5
      - The SNR is capped near 41 dB by the loop itself, and thermal noise alone is near 47 dB.
      - serious
@@ -321,7 +322,9 @@ extracted layout.
    * - V4
      - Rm's noise cannot dither the allowed offset.
      - serious
-     - Open.
+     - Open. In the model a servo of the idle code ends the freeze but leaves 3 to 13 of 40 noise
+       seeds outside 2 dB, and the fs/2 dither of the centre threshold loses the tone (design
+       notes, Small echoes).
      - Listed with U4.
    * - V5
      - The CPU table does not close.
