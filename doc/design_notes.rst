@@ -338,10 +338,11 @@ runs: a full-swing line beside the MSB's floating bottom plate (up to 180 fF wit
 select and PAT tracks across the TIA's input spines (a fixed charge per edge, 42 to 61 fF V over the
 span), and a trim charge from PAT, which moves the flip by Cinj (1 - k)/k and so with Cp. After the
 redraw, a trim capacitor on N in place of the trim charge, twice the bridge current in trim, a
-0.56 V span, the VGA's offset capture and a wider Cf reset switch, the flips lie between -13 and
-+45 fF over every corner and Cp, and the nine searches leave 39.4 to 131.5 fF, inside the locked
-0 to 150 fF. The element's motional current, which the TIA lags, still puts 25 to 30 fF into each
-flip at tt.
+0.56 V span, the VGA's offset capture, a wider Cf reset switch, and Cf's output plate on VCM through
+the short with the VGA at 6 dB in trim, the flips lie between -6 and +41 fF over every corner and Cp
+(``design/trim_flip.py``, 27 C, 1.8 V), and the nine searches leave 61.8 to 130.9 fF, inside the
+locked 0 to 150 fF (trim bench, clean-clone CI of d5d17b8). The element's motional current, which
+the TIA lags, still puts 26 to 31 fF into each flip at tt.
 
 Loop model
 ----------

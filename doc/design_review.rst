@@ -305,15 +305,15 @@ extracted layout.
      - The trim capacitor moves the flip by its own size at every Cp and tracks Cf over the MIM
        corners; it is sized for flips near +20 fF, which puts the band near the middle of 0 to
        150 fF.
-     - cc_residual met in all nine cases (39.4 to 131.5 fF); cc_residual_target holds in four of
-       nine and stays listed with its figures.
+     - cc_residual met in all nine cases (61.8 to 130.9 fF, clean-clone CI of d5d17b8);
+       cc_residual_target holds in six of nine and stays listed with its figures.
    * - V2
      - The settled read misses 25 fF with the levers named.
      - serious
      - Twice the bridge current in trim, the settle period and the mid-code start; three and four
        times the current leave the TIA's output out of range.
-     - Flip runs with and without the element's motional arm at tt (trim note): the lag is 25 to
-       30 fF; listed as trim_flip_error.
+     - Flip runs with and without the element's motional arm at tt (trim note): the lag is 26 to
+       31 fF; listed as trim_flip_error.
    * - V3
      - E is missing from the coupling rule, and the calibration cannot see coupling.
      - serious
