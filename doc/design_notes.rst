@@ -52,7 +52,7 @@ transistors. At ss_cold it showed both failures that the review had found on the
 (burst bench, residual near 90 fF):
 
 ===================================== ================================ ================================
-ss_cold, -6 dBFS burst, Cp 1.0       Model (75 fF)                    Transistors (91 fF)
+ss_cold, -6 dBFS burst, Cp 1.0        Model (75 fF)                    Transistors (91 fF)
 ===================================== ================================ ================================
 6 dB: largest line beside the tone    -15.9 dBFS at 10.1 MHz           -8.8 dBFS at 10.0 MHz
 18 dB: rail share, largest line       29% of clocks, -0.1 dBFS at      35.7% of clocks, +0.2 dBFS at
@@ -144,9 +144,9 @@ noise and the comparator offsets, on the calibrated calculation (model):
 ============================================ ====== ======= ======
 Case                                         tt     ss_cold ff_hot
 ============================================ ====== ======= ======
-Rf 100 kohm, 75 fF, comparator offsets      37.1   33.8    37.6
-Rf 100 kohm, 75 fF, no comparator offsets   37.5   33.5    37.9
-Rf 100 kohm, 150 fF, comparator offsets     37.3   33.7    36.1
+Rf 100 kohm, 75 fF, comparator offsets       37.1   33.8    37.6
+Rf 100 kohm, 75 fF, no comparator offsets    37.5   33.5    37.9
+Rf 100 kohm, 150 fF, comparator offsets      37.3   33.7    36.1
 ============================================ ====== ======= ======
 
 The attempts, each on the calibration of its day: Rf 200 kohm (the first cut, schematic bridge)
