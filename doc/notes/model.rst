@@ -116,25 +116,25 @@ Model bench (extracted bridge, other blocks schematic, noise estimated from ``.n
 sample). The loop calculation is ``design/loop_scaling.py`` on the whole-modulator AC runs at 75 fF;
 ``design/model_check.py`` runs it on the model's own transfers as well.
 
-==============================  ===================  ===================  ===================
-Figure                          tt                   ss_cold              ff_hot
-==============================  ===================  ===================  ===================
-snr_db (row 40)                 35.7                 35.2                 35.5
-loop calculation SNR            37.1                 33.8                 37.6
-the same on the model's         37.2                 34.2                 36.2
+=============================  ====================  ===================  ====================
+Figure                         tt                    ss_cold              ff_hot
+=============================  ====================  ===================  ====================
+snr_db (row 40)                35.7                  35.2                 35.5
+loop calculation SNR           37.1                  33.8                 37.6
+the same on the model's        37.2                  34.2                 36.2
 transfers
-dr_db (stretch row 60)          53.5                 56.4                 45.9
-rail_pct (worst, step, Cp)      0                    14.3, 18 dB, 0.7     0
-Cc code, Cp 0.7, 1.0, 1.3       13, 23, 33           11, 20, 28           17, 28, 40
-model's Cp - Cc at Cp 1.0       69 fF                38 fF                79 fF
-cref, node_capacitance          0.711, 2.46 pF       0.822, 2.56 pF       0.610, 2.37 pF
-vga_offset at 0, 6, 12, 18 dB   -6.2, 2.6, 8.3, 11.7 -2.9, 4.0, 6.6, 8.0  -7.3, 1.2, 9.2, 14.2
-kickback                        5.9 mV               6.3 mV               5.7 mV
-VGA fit error to 400 MHz        1.5 %                6.9 %                1.8 %
-threshold_error_mv (15)         3.51                 3.51                 4.51
-widest decision band            1 mV                 1 mV                 6 mV
-CPU time of the bench           4 min 9 s            4 min 43 s           4 min 31 s
-==============================  ===================  ===================  ===================
+dr_db (stretch row 60)         53.5                  56.4                 45.9
+rail_pct (worst, step, Cp)     0                     14.3, 18 dB, 0.7     0
+Cc code, Cp 0.7, 1.0, 1.3      13, 23, 33            11, 20, 28           17, 28, 40
+model's Cp - Cc at Cp 1.0      69 fF                 38 fF                79 fF
+cref, node_capacitance         0.711, 2.46 pF        0.822, 2.56 pF       0.610, 2.37 pF
+vga_offset at 0, 6, 12, 18 dB  -6.2, 2.6, 8.3, 11.7  -2.9, 4.0, 6.6, 8.0  -7.3, 1.2, 9.2, 14.2
+kickback                       5.9 mV                6.3 mV               5.7 mV
+VGA fit error to 400 MHz       1.5 %                 6.9 %                1.8 %
+threshold_error_mv (15)        3.51                  3.51                 4.51
+widest decision band           1 mV                  1 mV                 6 mV
+CPU time of the bench          4 min 9 s             4 min 43 s           4 min 31 s
+=============================  ====================  ===================  ====================
 
 The CPU times were taken with the machine's eight cores all busy; under that load the quantizer
 staircase alone took 77 to 88 s against 42 s on a quieter machine. The former bench took 4 min 14 s

@@ -117,19 +117,19 @@ correction pair and 40 uA to the 33 % wider main tail.
 Ports
 -----
 
-====== ====== ================================================================
-Port   Kind   Use
-====== ====== ================================================================
-VDD    supply 1.62 to 1.98 V
-VSS    supply ground
-IN     input  TIA output, VCM plus the signal
-OUT    output quantizer input, VCM +- 0.2 V
-VCM    analog string foot, the quantizer ladder's centre tap, correction reference
-RST    input  high opens the loop and samples the offset correction
-TRIM_ZERO input as RST for the VGA alone: in trim the correction takes the TIA's level
-G0..G3 input  one-hot setting: 0, 6, 12 and 18 dB
-IBIAS  input  10 uA sunk by the bias block; sits near VDD - 0.75 V
-====== ====== ================================================================
+========= ====== ======================================================================
+Port      Kind   Use
+========= ====== ======================================================================
+VDD       supply 1.62 to 1.98 V
+VSS       supply ground
+IN        input  TIA output, VCM plus the signal
+OUT       output quantizer input, VCM +- 0.2 V
+VCM       analog string foot, the quantizer ladder's centre tap, correction reference
+RST       input  high opens the loop and samples the offset correction
+TRIM_ZERO input  as RST for the VGA alone: in trim the correction takes the TIA's level
+G0..G3    input  one-hot setting: 0, 6, 12 and 18 dB
+IBIAS     input  10 uA sunk by the bias block; sits near VDD - 0.75 V
+========= ====== ======================================================================
 
 Benches
 -------
