@@ -584,12 +584,19 @@ def model_burst_tone(folder, code, step_db, level_dbfs, tone_hz, burst_start, bu
     parameters = work / "parameters.txt"
     write_parameters(parameters, table)
     program = compile_model(work, "gouvel_loop_bench")
+    codes = burst_codes(work, program, parameters, "burst", step_db, code, level_dbfs, tone_hz, burst_start,
+                        burst_length, fit_length)
+    return dbfs(tone_amplitude(code_to_signal(codes, LEVELS), constants.CLOCK_HZ, tone_hz))
+
+
+def burst_codes(folder, program, parameters, name, step_db, code, level_dbfs, tone_hz, burst_start, burst_length,
+                fit_length, seed=SEED, noiseless=False):
+    """The model's codes over the last fit_length of a burst, RST released at 150 ns as on the transistors."""
     stop = burst_start + burst_length
     clocks = int(math.floor((stop - modulator.FIRST_EDGE) / constants.CLOCK_PERIOD)) - RESET_CLOCKS
-    times, codes = loop_codes(work, program, parameters, "burst", step_db, code, clocks, level_dbfs, tone_hz,
-                              tone_start=burst_start)
-    last = times >= stop - fit_length
-    return dbfs(tone_amplitude(code_to_signal(codes[last], LEVELS), constants.CLOCK_HZ, tone_hz))
+    times, codes = loop_codes(folder, program, parameters, name, step_db, code, clocks, level_dbfs, tone_hz,
+                              tone_start=burst_start, seed=seed, noiseless=noiseless)
+    return codes[times >= stop - fit_length]
 
 
 def main():

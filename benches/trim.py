@@ -35,7 +35,8 @@ POWER_UP_START = modulator.POWER_RAMP + modulator.POWER_UP_WAIT
 LOGIC_DELAY = "200p"
 LOGIC_EDGE = "100p"
 # the same outputs from a routed sky130hd block: a buf_2 on each pin, and a buf_1 input on each D
-CELL_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CELL_LIBRARY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+                / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 CELL_DRIVER = "sky130_fd_sc_hd__buf_2"
 CELL_LOAD = "sky130_fd_sc_hd__buf_1"
 CELL_DELAY = "350p"
@@ -140,9 +141,7 @@ def search_deck(header, netlist, cp_scale, stop, power_up=False, drive_kind="bri
     saves = " ".join(f"v({n})" for n in ["vdd", "trim", "trst", "pat", "done"] + [f"cc{k}" for k in range(CC_BITS)]
                      + [f"d{k}" for k in range(LEVELS - 1)])
     return f"""trim search at Cp x{cp_scale}, 27 C, {vdd} V{", after a power-up" if power_up else ""}
-.include {header}
-.include {netlist}
-.include {modulator.ROOT / 'circuits/gouvel.spice'}
+{modulator.models(header, netlist)}
 {modulator.references(TRIM_SPAN, ramp=ramp)}
 {modulator.clock()}
 {modulator.element(cp_scale)}

@@ -59,3 +59,14 @@ def header(corner, cells=CELLS, top=True, extracted=()):
     if top:
         lines.append(f".include {ROOT}/circuits/gouvel.spice")
     return "\n".join(lines) + "\n"
+
+
+def prepare(folder, corner, extracted=("gouvel_bridge",)):
+    """The corner's model lines and the cells in folder, as signoff hands them to a bench, and its
+    environment for the benches' own functions."""
+    models = Path(folder) / "header.spice"
+    models.write_text(header(corner, cells=(), top=False))
+    cells = Path(folder) / "cells.spice"
+    cells.write_text("".join(f".include {cell_file(cell, extracted)}\n" for cell in CELLS))
+    os.environ.update(SIGNOFF_HEADER=str(models), SIGNOFF_NETLIST=str(cells), SIGNOFF_CORNER=corner,
+                      SIGNOFF_DIR=str(folder))

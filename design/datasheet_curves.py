@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet curves from the loop model at one corner: output spectrum and SNR against input level."""
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -14,22 +13,12 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import constants  # noqa: E402
 import model  # noqa: E402
-from corner import CELLS, cell_file, header  # noqa: E402
+from corner import prepare  # noqa: E402
 from measure.spectrum import in_band_snr  # noqa: E402
 from measure.tone import code_to_signal  # noqa: E402
 
 LEVELS_DBFS = (-70, -60, -50, -40, -30, -20, -12, -6, -3)
 SWEEP_CLOCKS = 8192
-
-
-def prepare(folder, corner):
-    """The corner's model lines and the cells, the bridge extracted, as signoff hands them to a bench."""
-    models = folder / "header.spice"
-    models.write_text(header(corner, cells=(), top=False))
-    cells = folder / "cells.spice"
-    cells.write_text("".join(f".include {cell_file(cell, ('gouvel_bridge',))}\n" for cell in CELLS))
-    os.environ.update(SIGNOFF_HEADER=str(models), SIGNOFF_NETLIST=str(cells), SIGNOFF_CORNER=corner,
-                      SIGNOFF_DIR=str(folder))
 
 
 def spectrum_db(codes):

@@ -8,7 +8,6 @@ the model can carry a servo or a square dither of the centre threshold, for the 
 """
 import argparse
 import math
-import os
 import re
 import shutil
 import sys
@@ -126,11 +125,9 @@ def model_reading(work, program, parameters, code, offset, seed, noiseless, leve
     name = f"offset{offset * 1e3:+.1f}mV_{'noiseless' if noiseless else f'seed{seed}'}_{level:.0f}dbfs"
     shifted = work / f"{name}.parameters"
     shifted.write_text(shifted_parameters(Path(parameters).read_text(), offset))
-    stop = burst.BURST_START + burst.BURST_LENGTH
-    clocks = int(math.floor((stop - burst.modulator.FIRST_EDGE) / constants.CLOCK_PERIOD)) - model.RESET_CLOCKS
-    times, codes = model.loop_codes(work, program, shifted, name, STEP_DB, code, clocks, level, burst.TONE_HZ,
-                                    tone_start=burst.BURST_START, seed=seed, noiseless=noiseless)
-    return reading(codes[times >= stop - burst.FIT_LENGTH], level)
+    codes = model.burst_codes(work, program, shifted, name, STEP_DB, code, level, burst.TONE_HZ, burst.BURST_START,
+                              burst.BURST_LENGTH, burst.FIT_LENGTH, seed=seed, noiseless=noiseless)
+    return reading(codes, level)
 
 
 def shown(value):
@@ -158,16 +155,11 @@ def run_model(args):
 def run_transistors(args):
     work = Path(args.keep).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    drawn = () if args.schematic else ("gouvel_bridge",)
     if args.bridge:
         corner.REPLACED["gouvel_bridge"] = Path(args.bridge).resolve()
-    header = work / "header.spice"
-    header.write_text(corner.header(args.corner, cells=(), top=False))
-    cells = work / "cells.spice"
-    cells.write_text("".join(f".include {corner.cell_file(cell, drawn)}\n" for cell in corner.CELLS))
+    corner.prepare(work, args.corner, () if args.schematic else ("gouvel_bridge",))
     top = work / "top.spice"
     top.write_text(shifted_top((corner.ROOT / "circuits/gouvel.spice").read_text()))
-    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells))
 
     def one(offset):
         folder = work / f"offset{offset:+.1f}mV"
