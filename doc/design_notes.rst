@@ -410,9 +410,10 @@ Model with a servo, seeds outside            9      5      7      4      3      
 Model with an fs/2 dither, seeds outside     13     14     31     40     40     40     40     40
 ============================================ ====== ====== ====== ====== ====== ====== ====== ======
 
-The reading is a draw on a millivolt, well inside the comparators' own offset (sigma 3.9 mV): on
-both drawings a step of 1 mV takes it across the 2 dB limit, and the earlier drawing's pass at tt
-was one such draw. An offset inside a quarter LSB, which the plan took to be enough, is therefore
+At -5, +2.5 and +5 mV the code leaves its level in only 3 to 11 of the window's 120 clocks on
+either drawing, so those figures come from a loop that has nearly frozen. The reading is a draw on
+a millivolt, well inside the comparators' own offset (sigma 3.9 mV): on both drawings a step of
+1 mV takes it across the 2 dB limit, and the earlier drawing's pass at tt was one such draw. An offset inside a quarter LSB, which the plan took to be enough, is therefore
 not. The plan names two ways to keep the quantizer moving, and the model tried both; neither is
 built. A servo that moves the quantizer input 0.5 mV a clock against the centre comparator's
 decision ends the freeze, and the mean reading is then -0.9 to -1.6 dB with 0.8 to 1.0 dB rms over
